@@ -1,0 +1,35 @@
+* Fine regulation
+.subckt keesh_finereg ref clk_div load preset vbp vbn vstart vctrl vdd vss
+
+* Reference and update gate
+xgate ref clk_div refb refg vdd vss keesh_frgate
+
+* Replica DTCs at codes 0 and 31
+xd0 refb i0 vdd vss keesh_frinv
+xd31 refb i31 vdd vss keesh_frinv
+cw_i0 i0 vss 10f ; 65 um to the replica input
+cw_i31 i31 vss 10f ; 65 um to the replica input
+xrep0 i0 o0 vss vss vss vss vss vctrl vdd vss keesh_dtc
+xrep31 i31 o31 vdd vdd vdd vdd vdd vctrl vdd vss keesh_dtc
+cw_o0 o0 vss 10f ; 65 um to the pulse gate, close to a segment output wire
+cw_o31 o31 vss 10f ; 65 um to the pulse gate
+
+* Replica coarse cell
+* The measured cell (xcell) is driven by a cell and loads a cell, and each of its two nodes also
+* carries one pulse-gate input of the same size as a tap multiplexer input, as in a line.
+xdc refb ic vdd vss keesh_frinv
+xdrive ic c1 vbp vbn vdd vss keesh_cell
+xcell c1 c2 vbp vbn vdd vss keesh_cell
+xload c2 c3 vbp vbn vdd vss keesh_cell
+cw_c1 c1 vss 3f ; 20 um tap wire, as in the line
+cw_c2 c2 vss 3f ; 20 um tap wire, as in the line
+
+* Pulses, pump and filter
+xpup refg o0 o31 up vdd vss keesh_frpulse
+xpdn refg c1 c2 dn vdd vss keesh_frpulse
+xcp up dn cpo vdd vss keesh_cp
+xslf cpo vctrl load vdd vss keesh_slf
+xpre preset vstart cpo vctrl vdd vss keesh_frpreset
+cw_vctrl vctrl vss 60f ; 400 um to five DTCs
+
+.ends keesh_finereg

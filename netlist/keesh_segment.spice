@@ -1,0 +1,103 @@
+* Delay segment
+.subckt keesh_segment in out sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 preset vctrl vbp vbn vdd vss
+
+* Coarse line
+* The segment input drives the first cell and tap 0 of the multiplexer directly: a buffer in
+* front of the line added about 60 ps at tt to the code-0 delay, which must stay under T/4 at
+* 800 MHz. Every segment input therefore presents the same load, and keesh_ibuf replicates it
+* wherever a net must be loaded like a segment input.
+* Cell 16 is only the load of t15, so every tap sees the same next-cell input.
+xc1 in t1 vbp vbn vdd vss keesh_cell
+xc2 t1 t2 vbp vbn vdd vss keesh_cell
+xc3 t2 t3 vbp vbn vdd vss keesh_cell
+xc4 t3 t4 vbp vbn vdd vss keesh_cell
+xc5 t4 t5 vbp vbn vdd vss keesh_cell
+xc6 t5 t6 vbp vbn vdd vss keesh_cell
+xc7 t6 t7 vbp vbn vdd vss keesh_cell
+xc8 t7 t8 vbp vbn vdd vss keesh_cell
+xc9 t8 t9 vbp vbn vdd vss keesh_cell
+xc10 t9 t10 vbp vbn vdd vss keesh_cell
+xc11 t10 t11 vbp vbn vdd vss keesh_cell
+xc12 t11 t12 vbp vbn vdd vss keesh_cell
+xc13 t12 t13 vbp vbn vdd vss keesh_cell
+xc14 t13 t14 vbp vbn vdd vss keesh_cell
+xc15 t14 t15 vbp vbn vdd vss keesh_cell
+xc16 t15 t16 vbp vbn vdd vss keesh_cell
+
+* Tap routes to the multiplexer, about 20 um each
+cw_in in vss 3f ; input route to the first cell and tap 0, about 20 um
+cw_t1 t1 vss 3f
+cw_t2 t2 vss 3f
+cw_t3 t3 vss 3f
+cw_t4 t4 vss 3f
+cw_t5 t5 vss 3f
+cw_t6 t6 vss 3f
+cw_t7 t7 vss 3f
+cw_t8 t8 vss 3f
+cw_t9 t9 vss 3f
+cw_t10 t10 vss 3f
+cw_t11 t11 vss 3f
+cw_t12 t12 vss 3f
+cw_t13 t13 vss 3f
+cw_t14 t14 vss 3f
+cw_t15 t15 vss 3f
+cw_t16 t16 vss 1f
+
+* Tap select and fine stage
+xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dtc_in vdd vss keesh_tapmux
+cw_dtc_in dtc_in vss 10f ; 60 um from the multiplexer to the fine stage
+xdtc dtc_in out d0 d1 d2 d3 d4 vctrl vdd vss keesh_dtc
+
+* Retiming bank
+* The bank takes the code on the fall of the fine stage's input, the multiplexer output. Taken
+* on the fall of the DTC output, the new select reached the multiplexer after the neighbouring tap
+* had risen again at tt, so the first edge after a coarse step kept the old tap. While preset is
+* high the bank clock stays high, so the bank follows the decoder and starts with one select.
+xbck dtc_in preset bck vdd vss keesh_bankck
+cw_bck bck vss 30f ; 200 um along the bank
+xr0 sd0 bck s0 vdd vss keesh_rtff
+xr1 sd1 bck s1 vdd vss keesh_rtff
+xr2 sd2 bck s2 vdd vss keesh_rtff
+xr3 sd3 bck s3 vdd vss keesh_rtff
+xr4 sd4 bck s4 vdd vss keesh_rtff
+xr5 sd5 bck s5 vdd vss keesh_rtff
+xr6 sd6 bck s6 vdd vss keesh_rtff
+xr7 sd7 bck s7 vdd vss keesh_rtff
+xr8 sd8 bck s8 vdd vss keesh_rtff
+xr9 sd9 bck s9 vdd vss keesh_rtff
+xr10 sd10 bck s10 vdd vss keesh_rtff
+xr11 sd11 bck s11 vdd vss keesh_rtff
+xr12 sd12 bck s12 vdd vss keesh_rtff
+xr13 sd13 bck s13 vdd vss keesh_rtff
+xr14 sd14 bck s14 vdd vss keesh_rtff
+xr15 sd15 bck s15 vdd vss keesh_rtff
+xr16 fd0 bck d0 vdd vss keesh_rtff
+xr17 fd1 bck d1 vdd vss keesh_rtff
+xr18 fd2 bck d2 vdd vss keesh_rtff
+xr19 fd3 bck d3 vdd vss keesh_rtff
+xr20 fd4 bck d4 vdd vss keesh_rtff
+
+* Select and fine-bit routes, about 20 um each
+cw_s0 s0 vss 3f
+cw_s1 s1 vss 3f
+cw_s2 s2 vss 3f
+cw_s3 s3 vss 3f
+cw_s4 s4 vss 3f
+cw_s5 s5 vss 3f
+cw_s6 s6 vss 3f
+cw_s7 s7 vss 3f
+cw_s8 s8 vss 3f
+cw_s9 s9 vss 3f
+cw_s10 s10 vss 3f
+cw_s11 s11 vss 3f
+cw_s12 s12 vss 3f
+cw_s13 s13 vss 3f
+cw_s14 s14 vss 3f
+cw_s15 s15 vss 3f
+cw_d0 d0 vss 3f
+cw_d1 d1 vss 3f
+cw_d2 d2 vss 3f
+cw_d3 d3 vss 3f
+cw_d4 d4 vss 3f
+
+.ends keesh_segment
