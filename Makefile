@@ -36,7 +36,7 @@ signoff: setup logic-so
 
 # lock transient picture from the last loop run at tt
 plot: setup
-	$(PYTHON) scripts/plot_lock.py build/signoff/keesh.sim.loop/spec/loop/tt_fref_800000000.0/loop_updates.csv doc/img/lock_transient_tt.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/keesh.sim.loop/spec/loop/tt_fref_800000000.0/loop_updates.csv --out doc/img/lock_transient_tt.png
 
 clean:
 	rm -rf build

@@ -25,8 +25,8 @@ that it is not built yet.
      - early is the detector's inverted output qb (netlist/keesh_core.spice), and the model will
        take the detector's sign from the detector's own figure.
      - The loop bench at tt, 800 MHz prints first_step, the sign of the first code step from six
-       codes below lock, which must be +1. The lockpoint bench, which prints early below and
-       above lock, is not built yet.
+       codes below lock, which must be +1. It was +1 in the CI run of commit 8beb238. The lockpoint
+       bench, which prints early below and above lock, is not built yet.
    * - D2
      - With the pump's adding and removing currents at 31 : 32 the fine full scale settles at
        32/31 of a coarse step, so fs_error_pct reads +6.6 % at every corner and each carry steps
@@ -87,7 +87,9 @@ that it is not built yet.
      - serious
      - A 32-code segment sweep at one code a cycle, a preset vctrl, a loop of at most 160
        reference cycles, and the two-run form at 400 MHz.
-     - The README records the CPU time of the loop at tt and the wall time of CI.
+     - The README records the CPU time of the loop at tt (2,860 s, over the 30 minutes allowed
+       a whole-core run) and the wall time of CI (4,428 s), both from the CI run of commit
+       8beb238. The two-run form is not built yet.
    * - D9
      - The DTC delays rising edges only, so ck90's duty cycle falls by up to one coarse step at fine
        code 31.

@@ -56,21 +56,19 @@ class LoopCharacteriseTest(unittest.TestCase):
                            ["v(master_out)"] + segment_post.COLUMNS)
         return loop.master_delays(table, params["tref"], params["vdd"], params["settle"])
 
-    def test_master_delay_is_a_plus_b(self):
-        print("loop bench: master delay of a synthetic A and B", flush=True)
-        codes, delays = self.measure()
+    def check_master(self, codes, delays):
         self.assertEqual(sorted(set(codes.tolist())), SCHEDULE)
         for code, delay in zip(codes, delays):
             want = (1 + B_SCALE) * a_delay(int(code), self.lsbs)
             self.assertAlmostEqual(delay / PS, want / PS, delta=1.0, msg=f"code {code}")
 
+    def test_master_delay_is_a_plus_b(self):
+        print("loop bench: master delay of a synthetic A and B", flush=True)
+        self.check_master(*self.measure())
+
     def test_first_edges_after_a_step_are_left_out(self):
         print("loop bench: B's first two edges after a code step are left out", flush=True)
-        codes, delays = self.measure(first_edge_late=100 * PS)
-        self.assertEqual(sorted(set(codes.tolist())), SCHEDULE)
-        for code, delay in zip(codes, delays):
-            want = (1 + B_SCALE) * a_delay(int(code), self.lsbs)
-            self.assertAlmostEqual(delay / PS, want / PS, delta=1.0, msg=f"code {code}")
+        self.check_master(*self.measure(first_edge_late=100 * PS))
 
     def test_lock_code_at_half_period(self):
         print("loop bench: lock code where the master delays T/2", flush=True)

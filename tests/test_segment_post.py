@@ -63,8 +63,8 @@ def build(folder, lsbs, schedule=SCHEDULE, late=None, glitches=False, drop=None,
     changes = []
     for n in range(len(applied) - 1):
         if applied[n + 1] != applied[n]:
-            lead_time = 10 * PS if n + 1 == late_cycle else 200 * PS
-            changes.append((out_falls[n] - lead_time, applied[n + 1]))
+            advance = 10 * PS if n + 1 == late_cycle else 200 * PS
+            changes.append((out_falls[n] - advance, applied[n + 1]))
 
     # add glitches before and after settle
     out_changes = [(t, 1) for t in out_rises] + [(t, 0) for t in out_falls]

@@ -42,3 +42,7 @@ test in its characterisation run) rather than from twice one segment. A lasting 
 multiplexer whose falling edge is as fast as its rising edge, or a fine stage whose delay does not
 depend on its input's low time. The lockpoint bench, which would measure the error, is not built
 yet.
+
+In the CI run of commit 8beb238 the loop bench locked at tt, 800 MHz with the master's lock code
+predicted at 21.6 and a final mean code of 15.25. At ss, 800 MHz segment B gave no output edge at
+all in the characterisation run, and at ff, 800 MHz the master reached half a period at code 31.5.

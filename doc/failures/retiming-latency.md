@@ -42,6 +42,7 @@ coarse step down came one coarse step late (63 after 64 measured 568 ps against 
 up) and fs_error_pct read +50 %. The bank clock input was moved to the DTC input (keesh_segment,
 xbck). In the same bench (`make segment`, schematic, tt, 27 C, 1.8 V) every first edge is now within
 about 10 ps of its code on the way up and down, except across the group boundary between taps 7 and
-8 (up to 36 ps), fs_error_pct reads -4.3 % and no pulse is shorter than a quarter period. At ss the
-path is still expected to be too slow at 800 MHz. That corner is not run yet.
+8 (up to 36 ps), fs_error_pct reads -4.3 % and no pulse is shorter than a quarter period. In the CI run
+of commit 8beb238 the same bench counted no short pulse at tt and ff but 8 at ss, -40 C, where the
+path is still too slow at 800 MHz.
 
