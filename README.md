@@ -111,5 +111,6 @@ The whole core in the loop bench has 1,811 MOSFETs, 174 MIM capacitors and 7 res
 machine (Intel Xeon at 2.0 GHz, one ngspice thread a run) the tt loop bench took 2,860 s of CPU in
 the CI run: 742 s to characterise the master over its first two taps and 2,118 s for 160 reference
 cycles of the core. The segment bench takes about 14 minutes a corner. The CI run of commit 8beb238
-took 4,428 s of wall time on 8 cores, most of it the loop bench at tt and ff; the ff loop did not
-end within the bench's 60 minutes.
+took 4,428 s of wall time on 8 cores, most of it the loop bench at tt and ff. The tt loop took 55 minutes of wall
+time beside the other runs and the ff loop did not end within the bench's limit, then 60 minutes,
+so the limit is now 90 minutes.
