@@ -34,12 +34,9 @@ cell. The loop logic is SystemVerilog, clocked at the reference divided by 8.
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
 capacitors). No block is drawn yet, so no figure is from an extracted layout, and the model is not
-built yet. Runs are named by their make target or by the CI run of `signoff run signoff/keesh.toml`
-(report in build/signoff/keesh/report.json).
-
-The figures come from the CI run of `signoff run signoff/keesh.toml` on commit 8beb238 (2026-12-20),
-whose report is build/signoff/keesh/report.json. Where a row runs at several corners and
-temperatures, the worst figure is given with its place, and the spread of the others after it.
+built yet. The figures come from the CI run of `signoff run signoff/keesh.toml` on commit 8beb238
+(2026-12-20), whose report is build/signoff/keesh/report.json. Where a row runs at several corners
+and temperatures, the worst figure is given with its place, and the spread of the others after it.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -111,6 +108,6 @@ The whole core in the loop bench has 1,811 MOSFETs, 174 MIM capacitors and 7 res
 machine (Intel Xeon at 2.0 GHz, one ngspice thread a run) the tt loop bench took 2,860 s of CPU in
 the CI run: 742 s to characterise the master over its first two taps and 2,118 s for 160 reference
 cycles of the core. The segment bench takes about 14 minutes a corner. The CI run of commit 8beb238
-took 4,428 s of wall time on 8 cores, most of it the loop bench at tt and ff. The tt loop took 55 minutes of wall
-time beside the other runs and the ff loop did not end within the bench's limit, then 60 minutes,
-so the limit is now 90 minutes.
+took 4,428 s of wall time on 8 cores, most of it the loop bench at tt and ff. The tt loop took 55
+minutes of wall time beside the other runs and the ff loop did not end within the bench's limit,
+then 60 minutes, so the limit is now 90 minutes.
