@@ -10,6 +10,7 @@ all: logic-so bench-so
 
 include mk/logic.mk
 include mk/bench.mk
+include mk/model.mk
 
 # install the Python packages the scripts import
 setup: build/.setup
