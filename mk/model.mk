@@ -4,9 +4,10 @@ MODEL_BUILD   := build/model
 MODEL_VOBJ    := $(MODEL_BUILD)/verilated
 MODEL_VLIBS   := $(MODEL_VOBJ)/libVkeesh_logic.a $(MODEL_VOBJ)/libverilated.a
 MODEL_LIBRARY := model/figures.cpp model/blocks.cpp model/logic_port.cpp model/loop.cpp \
-                 model/analysis.cpp model/cli.cpp
+                 model/analysis.cpp model/cli.cpp model/logic_cases.cpp
 MODEL_OBJECTS := $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY))
 MODEL_PROGRAM := $(MODEL_BUILD)/keesh_model
+MODEL_BENCH   := $(MODEL_BUILD)/keesh_logic_bench
 MODEL_TESTS   := $(MODEL_BUILD)/keesh_model_test
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 
@@ -17,12 +18,12 @@ MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP -Imodel -isystem $(MODEL
                   -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LDFLAGS  := -pthread
 
-.PHONY: model model-test
+.PHONY: model model-test logic-bench
 
 all: model
 test: model-test
 
-model: $(MODEL_PROGRAM) $(MODEL_TESTS)
+model: $(MODEL_PROGRAM) $(MODEL_BENCH) $(MODEL_TESTS)
 
 # Verilate the logic
 # Every flop starts at a seeded random value instead of 0, so that a missed reset shows.
@@ -45,6 +46,9 @@ $(MODEL_BUILD)/keesh_model_test.o: tests/model/keesh_model_test.cpp | $(MODEL_VL
 $(MODEL_PROGRAM): $(MODEL_BUILD)/main.o $(MODEL_OBJECTS) $(MODEL_VLIBS)
 	$(MODEL_CXX) -o $@ $^ $(MODEL_LDFLAGS)
 
+$(MODEL_BENCH): $(MODEL_BUILD)/logic_bench.o $(MODEL_OBJECTS) $(MODEL_VLIBS)
+	$(MODEL_CXX) -o $@ $^ $(MODEL_LDFLAGS)
+
 $(MODEL_TESTS): $(MODEL_BUILD)/keesh_model_test.o $(MODEL_OBJECTS) $(MODEL_VLIBS)
 	$(MODEL_CXX) -o $@ $^ $(MODEL_LDFLAGS)
 
@@ -53,3 +57,8 @@ $(MODEL_TESTS): $(MODEL_BUILD)/keesh_model_test.o $(MODEL_OBJECTS) $(MODEL_VLIBS
 # Run the unit tests
 model-test: $(MODEL_TESTS)
 	$(MODEL_TESTS) tests/cases
+
+# Run the logic bench on the synthetic corner figures
+logic-bench: $(MODEL_BENCH)
+	$(MODEL_BENCH) --tt tests/cases/figures_tt.txt --ss tests/cases/figures_ss.txt \
+		--ff tests/cases/figures_ff.txt

@@ -11,6 +11,7 @@
 #include "blocks.hpp"
 #include "cli.hpp"
 #include "figures.hpp"
+#include "logic_cases.hpp"
 #include "logic_port.hpp"
 #include "loop.hpp"
 
@@ -521,6 +522,193 @@ void test_cli() {
     check(err.find("lock_time_us can't be formed") != std::string::npos, "says why");
 }
 
+// Logic bench rules
+
+Case rule_case(RunOptions options) {
+    Case test;
+    test.name = "synthetic";
+    test.figures = corner("linear");
+    test.options = options;
+    return test;
+}
+
+RunOptions at_800() {
+    RunOptions options;
+    options.fref_hz = 800e6;
+    options.stop_ns = 5000;
+    return options;
+}
+
+std::string judged(const Case& test, const RunRecord& run, const RunRecord* other = nullptr) {
+    Verdict verdict;
+    try {
+        test.rule(test, run, other, verdict);
+    } catch (const std::exception& error) {
+        verdict.require(false, std::string("could not run: ") + error.what());
+    }
+    std::string failed;
+    for (const std::string& text : verdict.failed) failed += text + "; ";
+    return failed;
+}
+
+RunRecord locked_run(int unlocked, int locked, std::vector<int> dither) {
+    std::vector<int> codes, locks;
+    for (int n = 0; n < unlocked + locked; ++n) {
+        codes.push_back(n < unlocked ? n * 92 / unlocked : dither[n % dither.size()]);
+        locks.push_back(n >= unlocked);
+    }
+    return synthetic(codes, locks);
+}
+
+void test_rule_cold_start() {
+    Case test = rule_case(at_800());
+    test.rule = cold_start;
+
+    // Lock rises at update 189 or 191, 1.89 or 1.91 us after release
+    check(judged(test, locked_run(189, 50, {92, 93})).empty(), "lock at 1.89 us passes");
+    check(judged(test, locked_run(201, 50, {92, 93})) == "lock time over 2 us; ",
+          "lock at 2.01 us fails");
+    check(judged(test, locked_run(100, 50, {96, 97})) == "locked away from the lock code; ",
+          "lock three codes high fails");
+    check(judged(test, locked_run(100, 50, {88, 89})) == "locked away from the lock code; ",
+          "lock three codes low fails");
+    RunRecord failed = locked_run(100, 50, {92, 93});
+    failed.updates[5].cal_fail = true;
+    check(judged(test, failed) == "cal_fail raised; ", "cal_fail in a cold start fails");
+    check(judged(test, locked_run(100, 11, {92, 93})) == "lock not held; ",
+          "eleven locked updates fail");
+}
+
+void test_rule_three_halves() {
+    Case test = rule_case(at_800());
+    test.rule = not_at_three_halves;
+    test.options.stop_ns = 20000;
+    double false_code = code_for_master_delay(test.figures, 1875);
+    int low = static_cast<int>(std::floor(false_code));
+    std::string failed = judged(test, locked_run(100, 50, {low, low + 1}));
+    check(failed.find("locked with the master at 3T/2") != std::string::npos,
+          "a lock at 3T/2 fails: " + failed);
+    check(judged(test, locked_run(100, 50, {92, 93})).empty(), "a lock at T/2 passes");
+}
+
+RunRecord calibration_run(int reassertions, int final_code, int lock_at) {
+    std::vector<int> codes(60, 300), locks(60, 0);
+    codes.back() = final_code;
+    if (lock_at >= 0) locks[lock_at] = 1;
+    RunRecord record = synthetic(codes, locks);
+    for (int n = 0; n < 60; ++n) {
+        Update& update = record.updates[n];
+        update.vctrl_preset = n < 3 || (reassertions >= 1 && n >= 20 && n < 23) ||
+                              (reassertions >= 2 && n >= 40 && n < 43);
+        update.cal_fail = n >= 20;
+    }
+    return record;
+}
+
+void test_rule_calibration() {
+    Case test = rule_case(at_800());
+    test.rule = calibration_fails;
+    check(judged(test, calibration_run(1, 511, -1)).empty(), "one retry at 511 passes");
+    check(judged(test, calibration_run(0, 511, -1)) ==
+              "vctrl_preset reasserted 0 times, not exactly once; ",
+          "no retry fails");
+    check(judged(test, calibration_run(2, 511, -1)) ==
+              "vctrl_preset reasserted 2 times, not exactly once; ",
+          "two retries fail");
+    check(judged(test, calibration_run(1, 510, -1)) == "code not left at 511; ",
+          "ending off the rail fails");
+    check(judged(test, calibration_run(1, 511, 30)) == "lock asserted; ", "a lock fails");
+    RunRecord cleared = calibration_run(1, 511, -1);
+    cleared.updates.back().cal_fail = false;
+    check(judged(test, cleared) == "cal_fail not set at the end; ", "cal_fail cleared fails");
+
+    test.rule = rail_without_lock;
+    check(judged(test, calibration_run(1, 0, -1)).empty(), "a rail without lock passes");
+    check(judged(test, calibration_run(1, 0, 30)) == "lock asserted on a rail; ",
+          "a lock on the rail fails");
+}
+
+void test_rule_never_locks() {
+    Case test = rule_case(at_800());
+    test.rule = never_locks;
+    check(judged(test, synthetic({1, 2, 1, 2}, {0, 0, 0, 0})).empty(), "no lock passes");
+    check(judged(test, synthetic({1, 2, 1, 2}, {0, 0, 1, 0})) == "lock asserted; ",
+          "one locked update fails");
+}
+
+void test_rule_latency() {
+    Case test = rule_case(at_800());
+    test.rule = latency_holds;
+    check(judged(test, locked_run(100, 200, {91, 92, 93, 92})).empty(),
+          "200 updates over two codes pass");
+    check(judged(test, locked_run(100, 199, {91, 92, 93, 92})) == "lock held under 200 updates; ",
+          "199 updates fail");
+    check(judged(test, locked_run(100, 200, {90, 92, 94, 92})) ==
+              "locked code spans over 3 codes; ",
+          "a four-code span fails");
+}
+
+void test_rule_frequency_step() {
+    RunOptions options = at_800();
+    options.frequency_steps.push_back({1020, 400e6});
+    Case test = rule_case(options);
+    test.rule = relocks_after_step;
+
+    // Lock at 800 MHz, loss at the step, relock at the 400 MHz code
+    std::vector<int> codes, locks;
+    for (int n = 0; n < 200; ++n) {
+        codes.push_back(n < 100 ? 92 : n < 150 ? 92 + (n - 100) * 3 : 264 + n % 2);
+        locks.push_back((n >= 50 && n < 110) || n >= 160);
+    }
+    check(judged(test, synthetic(codes, locks)).empty(), "loss then relock passes");
+    std::vector<int> kept(200, 1);
+    for (int n = 0; n < 50; ++n) kept[n] = 0;
+    check(judged(test, synthetic(codes, kept)).find("lock never lost") != std::string::npos,
+          "lock kept through the step fails");
+    std::vector<int> stuck(200, 92);
+    check(judged(test, synthetic(stuck, locks)).find("locked away") != std::string::npos,
+          "relock at the old code fails");
+}
+
+void test_rule_reset() {
+    RunOptions options = at_800();
+    options.resets.push_back({1020, 1120});
+    Case test = rule_case(options);
+    test.rule = relocks_after_reset;
+
+    std::vector<int> codes, locks;
+    for (int n = 0; n < 300; ++n) {
+        bool in_reset = n < 1 || (n >= 100 && n < 110);
+        codes.push_back(in_reset ? 0 : n < 100 ? 92 + n % 2 : n < 150 ? (n - 110) * 2 : 92 + n % 2);
+        locks.push_back(!in_reset && ((n >= 50 && n < 100) || n >= 180));
+    }
+    RunRecord run = synthetic(codes, locks);
+    for (int n = 0; n < 300; ++n) {
+        run.updates[n].reset = n < 1 || (n >= 100 && n < 110);
+        run.updates[n].vctrl_preset = run.updates[n].reset;
+    }
+    check(judged(test, run, &run).empty(), "relock with reset values passes");
+
+    RunRecord other = run;
+    other.updates[120].code += 1;
+    check(judged(test, run, &other) == "outputs depend on the random start; ",
+          "a difference between random starts fails");
+    RunRecord stuck = run;
+    stuck.updates[105].lock = true;
+    check(judged(test, stuck, &stuck) == "outputs off their reset values in reset; ",
+          "lock high in reset fails");
+    check(judged(test, run).find("could not run") != std::string::npos,
+          "a missing second start can't pass");
+}
+
+void test_run_case() {
+    Case test = rule_case(at_800());
+    test.rule = relocks_after_reset;
+    Verdict verdict = run_case(test, "");
+    check(!verdict.pass() && verdict.failed.front().rfind("could not run", 0) == 0,
+          "a case that can't run is a failure");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -546,6 +734,14 @@ int main(int argc, char** argv) {
         {"closed loop start-ups", test_closed_loop_startups},
         {"code trace", test_trace},
         {"command line", test_cli},
+        {"bench rule: cold start", test_rule_cold_start},
+        {"bench rule: not at 3T/2", test_rule_three_halves},
+        {"bench rule: calibration failure and rails", test_rule_calibration},
+        {"bench rule: never lock", test_rule_never_locks},
+        {"bench rule: latency", test_rule_latency},
+        {"bench rule: frequency step", test_rule_frequency_step},
+        {"bench rule: reset while locked", test_rule_reset},
+        {"bench case that can't run", test_run_case},
     };
 
     int count = 0;
