@@ -14,7 +14,7 @@ VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 # CFLAGS and CXXFLAGS from the environment are never used, so that no host tuning such as
 # -march=native gets in.
 MODEL_CXX      := g++
-MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP -Imodel -isystem $(MODEL_VOBJ) \
+MODEL_CXXFLAGS  = -std=c++17 -O2 -Wall -Wextra -MMD -MP -Imodel -isystem $(MODEL_VOBJ) \
                   -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LDFLAGS  := -pthread
 
