@@ -1,6 +1,7 @@
 # Loop model build and tests
 
 MODEL_BUILD   := build/model
+MODEL_RTL     := rtl/keesh_logic.sv
 MODEL_VOBJ    := $(MODEL_BUILD)/verilated
 MODEL_VLIBS   := $(MODEL_VOBJ)/libVkeesh_logic.a $(MODEL_VOBJ)/libverilated.a
 MODEL_LIBRARY := model/figures.cpp model/blocks.cpp model/logic_port.cpp model/loop.cpp \
@@ -15,7 +16,8 @@ VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 # -march=native gets in.
 MODEL_CXX      := g++
 MODEL_CXXFLAGS  = -std=c++17 -O2 -Wall -Wextra -MMD -MP -Imodel -isystem $(MODEL_VOBJ) \
-                  -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+                  -isystem $(VERILATOR_ROOT_DIR)/include \
+                  -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LDFLAGS  := -pthread
 
 .PHONY: model model-test logic-bench
@@ -27,12 +29,12 @@ model: $(MODEL_PROGRAM) $(MODEL_BENCH) $(MODEL_TESTS)
 
 # Verilate the logic
 # Every flop starts at a seeded random value instead of 0, so that a missed reset shows.
-$(MODEL_VLIBS) &: rtl/keesh_logic.sv
+$(MODEL_VLIBS) &: $(MODEL_RTL)
 	@mkdir -p $(MODEL_BUILD)
 	rm -rf $(MODEL_VOBJ)
 	CFLAGS= CXXFLAGS= verilator --cc --build -j 1 --x-assign unique --x-initial unique \
-		--top-module keesh_logic --Mdir $(MODEL_VOBJ) $< > $(MODEL_BUILD)/verilator.log 2>&1 \
-		|| { tail -n 20 $(MODEL_BUILD)/verilator.log; exit 1; }
+		--top-module keesh_logic --Mdir $(MODEL_VOBJ) $(abspath $(MODEL_RTL)) \
+		> $(MODEL_BUILD)/verilator.log 2>&1 || { tail -n 20 $(MODEL_BUILD)/verilator.log; exit 1; }
 
 # Compile the model
 $(MODEL_BUILD)/%.o: model/%.cpp | $(MODEL_VLIBS)
