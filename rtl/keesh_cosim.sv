@@ -2,16 +2,16 @@
 `timescale 1ns / 1ps
 
 module keesh_cosim (
-    input  logic [14:0] inputs,
+    input  logic [15:0] inputs,
     output logic [19:0] outputs
 );
 
     keesh_logic loop_logic (
-        .clk_div      (inputs[14]),
-        .rst_n        (inputs[13]),
-        .early        (inputs[12]),
-        .reg_we       (inputs[11]),
-        .reg_addr     (inputs[10:8]),
+        .clk_div      (inputs[15]),
+        .rst_n        (inputs[14]),
+        .early        (inputs[13]),
+        .reg_we       (inputs[12]),
+        .reg_addr     (inputs[11:8]),
         .reg_wdata    (inputs[7:0]),
         .code         (outputs[19:11]),
         .vctrl_preset (outputs[10]),

@@ -10,22 +10,27 @@ module keesh_logic (
     output logic       lock,
     output logic       cal_fail,
     input  logic       reg_we,
-    input  logic [2:0] reg_addr,
+    input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata
 );
 
     // Register addresses
-    localparam logic [2:0] ADDR_CONTROL   = 3'd0;
-    localparam logic [2:0] ADDR_BIAS_WAIT = 3'd1;
-    localparam logic [2:0] ADDR_STRIDE    = 3'd2;
-    localparam logic [2:0] ADDR_THRESHOLD = 3'd3;
-    localparam logic [2:0] ADDR_WINDOW    = 3'd4;
-    localparam logic [2:0] ADDR_STATUS    = 3'd5;
-    localparam logic [2:0] ADDR_CODE_LOW  = 3'd6;
-    localparam logic [2:0] ADDR_CODE_HIGH = 3'd7;
+    localparam logic [3:0] ADDR_CONTROL       = 4'd0;
+    localparam logic [3:0] ADDR_BIAS_WAIT     = 4'd1;
+    localparam logic [3:0] ADDR_STRIDE        = 4'd2;
+    localparam logic [3:0] ADDR_SEARCH_WAIT   = 4'd3;
+    localparam logic [3:0] ADDR_FINE_SETTLING = 4'd4;
+    localparam logic [3:0] ADDR_ACQUIRE       = 4'd5;
+    localparam logic [3:0] ADDR_TRACK         = 4'd6;
+    localparam logic [3:0] ADDR_WINDOW        = 4'd7;
+    localparam logic [3:0] ADDR_GAP           = 4'd8;
+    localparam logic [3:0] ADDR_STATUS        = 4'd9;
+    localparam logic [3:0] ADDR_CODE_LOW      = 4'd10;
+    localparam logic [3:0] ADDR_CODE_HIGH     = 4'd11;
 
     localparam logic [8:0] CODE_MAX = 9'd511;
+    localparam logic [4:0] TAP_TOP  = 5'd16;
     localparam logic [4:0] LOSS_RUN = 5'd16;
 
     // Synchronise the reset release
@@ -39,7 +44,7 @@ module keesh_logic (
     assign reset_n = reset_sync[1];
 
     // Synchronise early
-    // These two flops have no reset, so they hold real samples by the time tracking starts.
+    // These two flops have no reset, so they hold real samples by the time the reset is released.
     logic [1:0] early_sync;
     logic       decision_up;
 
@@ -48,160 +53,329 @@ module keesh_logic (
 
     assign decision_up = early_sync[1];
 
-    // Write the registers
-    logic [7:0] control;
+    // Decode the writes
+    logic restart;
+    logic code_write;
+    logic threshold_write;
+
+    assign restart         = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[1];
+    assign code_write      = reg_we && reg_addr == ADDR_CODE_LOW;
+    assign threshold_write = reg_we && (reg_addr == ADDR_ACQUIRE || reg_addr == ADDR_TRACK);
+
+    // Store the registers
+    logic       enable;
+    logic       override;
     logic [7:0] bias_wait;
     logic [7:0] stride;
-    logic [7:0] threshold;
+    logic [7:0] search_wait;
+    logic [7:0] fine_settling;
+    logic [7:0] acquire_threshold;
+    logic [7:0] track_threshold;
     logic [7:0] window;
+    logic [7:0] gap;
     logic       code_high;
-    logic       code_write;
 
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
-            control   <= 8'h01;
-            bias_wait <= 8'd32;
-            stride    <= 8'd3;
-            threshold <= 8'd1;
-            window    <= 8'd8;
-            code_high <= 1'b0;
+            enable            <= 1'b1;
+            override          <= 1'b0;
+            bias_wait         <= 8'd32;
+            stride            <= 8'd3;
+            search_wait       <= 8'd5;
+            fine_settling     <= 8'd8;
+            acquire_threshold <= 8'd1;
+            track_threshold   <= 8'd5;
+            window            <= 8'd8;
+            gap               <= 8'd3;
+            code_high         <= 1'b0;
         end else if (reg_we) begin
             case (reg_addr)
-                ADDR_CONTROL:   control   <= reg_wdata;
-                ADDR_BIAS_WAIT: bias_wait <= reg_wdata;
-                ADDR_STRIDE:    stride    <= reg_wdata;
-                ADDR_THRESHOLD: threshold <= reg_wdata;
-                ADDR_WINDOW:    window    <= reg_wdata;
-                ADDR_CODE_HIGH: code_high <= reg_wdata[0];
+                ADDR_CONTROL:       {override, enable} <= {reg_wdata[2], reg_wdata[0]};
+                ADDR_BIAS_WAIT:     bias_wait          <= reg_wdata;
+                ADDR_STRIDE:        stride             <= reg_wdata;
+                ADDR_SEARCH_WAIT:   search_wait        <= reg_wdata;
+                ADDR_FINE_SETTLING: fine_settling      <= reg_wdata;
+                ADDR_ACQUIRE:       acquire_threshold  <= reg_wdata;
+                ADDR_TRACK:         track_threshold    <= reg_wdata;
+                ADDR_WINDOW:        window             <= reg_wdata;
+                ADDR_GAP:           gap                <= reg_wdata;
+                ADDR_CODE_HIGH:     code_high          <= reg_wdata[0];
                 default: ;
             endcase
         end
 
-    assign code_write = reg_we && reg_addr == ADDR_CODE_LOW;
+    // Name the sequencer states
+    // WAIT must stay at 0, because Verilator starts every flop at 0 and the outputs must then
+    // show their reset values.
+    typedef enum logic [2:0] {
+        STATE_WAIT   = 3'd0,
+        STATE_CLIMB  = 3'd1,
+        STATE_BISECT = 3'd2,
+        STATE_FINE   = 3'd3,
+        STATE_TRACK  = 3'd4,
+        STATE_FAIL   = 3'd5
+    } state_t;
+
+    state_t state;
 
     // Select the read data
     logic [7:0] status;
     logic [7:0] code_low_read;
     logic [7:0] code_high_read;
 
-    assign status         = {6'b0, cal_fail, lock};
+    assign status         = {3'b0, state, cal_fail, lock};
     assign code_low_read  = code[7:0];
     assign code_high_read = {7'b0, code[8]};
 
     always_comb
         case (reg_addr)
-            ADDR_CONTROL:   reg_rdata = control;
-            ADDR_BIAS_WAIT: reg_rdata = bias_wait;
-            ADDR_STRIDE:    reg_rdata = stride;
-            ADDR_THRESHOLD: reg_rdata = threshold;
-            ADDR_WINDOW:    reg_rdata = window;
-            ADDR_STATUS:    reg_rdata = status;
-            ADDR_CODE_LOW:  reg_rdata = code_low_read;
-            ADDR_CODE_HIGH: reg_rdata = code_high_read;
+            ADDR_CONTROL:       reg_rdata = {5'b0, override, 1'b0, enable};
+            ADDR_BIAS_WAIT:     reg_rdata = bias_wait;
+            ADDR_STRIDE:        reg_rdata = stride;
+            ADDR_SEARCH_WAIT:   reg_rdata = search_wait;
+            ADDR_FINE_SETTLING: reg_rdata = fine_settling;
+            ADDR_ACQUIRE:       reg_rdata = acquire_threshold;
+            ADDR_TRACK:         reg_rdata = track_threshold;
+            ADDR_WINDOW:        reg_rdata = window;
+            ADDR_GAP:           reg_rdata = gap;
+            ADDR_STATUS:        reg_rdata = status;
+            ADDR_CODE_LOW:      reg_rdata = code_low_read;
+            ADDR_CODE_HIGH:     reg_rdata = code_high_read;
+            default:            reg_rdata = 8'h00;
         endcase
 
-    // Sequence the loop
-    typedef enum logic {
-        STATE_RESET,
-        STATE_TRACK
-    } state_t;
+    // Gate the loop
+    logic loop_running;
+    logic tracking;
 
-    state_t state;
-    logic   tracking;
+    assign loop_running = enable && !override;
+    assign tracking     = loop_running && state == STATE_TRACK;
 
-    always_ff @(posedge clk_div or negedge reset_n)
-        if (!reset_n) state <= STATE_RESET;
-        else
-            case (state)
-                STATE_RESET: state <= STATE_TRACK;
-                STATE_TRACK: state <= STATE_TRACK;
-            endcase
+    // Time the trials
+    logic [7:0] count;
+    logic [7:0] settle_count;
+    logic       settled;
+    logic       trial_read;
 
-    assign vctrl_preset = state == STATE_RESET;
-    assign tracking     = state == STATE_TRACK && control[0];
-    assign cal_fail     = 1'b0;
+    assign settled    = settle_count >= fine_settling;
+    assign trial_read = loop_running && {1'b0, count} + 9'd1 >= {1'b0, search_wait}
+                        && (state == STATE_CLIMB || state == STATE_BISECT
+                            || (state == STATE_FINE && settled));
 
-    // Filter the decisions and step the code
-    logic signed [9:0] accumulator;
-    logic signed [9:0] accumulator_next;
-    logic        [9:0] magnitude;
+    // Plan the next trial
+    // A climb trial at tap 16 stands for code 511, the last code below the top of the line.
+    logic [3:0] low_tap;
+    logic [4:0] high_tap;
+    logic [4:0] trial_tap;
+    logic [4:0] climb_tap;
+    logic [5:0] climb_sum;
+    logic [7:0] stride_taps;
+    logic [3:0] bound_low;
+    logic [4:0] bound_high;
+    logic [3:0] middle_tap;
+    logic       bracketed;
+    logic [4:0] fine_bit;
+    logic [4:0] fine_kept;
+    logic       failed;
+
+    assign trial_tap   = code == CODE_MAX ? TAP_TOP : {1'b0, code[8:5]};
+    assign stride_taps = stride == 8'd0 ? 8'd1 : stride;
+    assign climb_sum   = {1'b0, trial_tap} + (stride_taps > 8'd16 ? 6'd16 : stride_taps[5:0]);
+    assign climb_tap   = climb_sum >= {1'b0, TAP_TOP} ? TAP_TOP : climb_sum[4:0];
+
+    assign bound_low  = state == STATE_BISECT && decision_up ? trial_tap[3:0] : low_tap;
+    assign bound_high = state == STATE_CLIMB || !decision_up ? trial_tap : high_tap;
+    assign middle_tap = 4'(({1'b0, bound_high} + {2'b0, bound_low}) >> 1);
+    assign bracketed  = bound_high - {1'b0, bound_low} <= 5'd1;
+    assign fine_kept  = decision_up ? code[4:0] : code[4:0] & ~fine_bit;
+
+    assign failed = trial_read && state == STATE_CLIMB
+                    && (decision_up ? code == CODE_MAX : code == 9'd0);
+
+    // Filter the decisions
+    logic signed [8:0] accumulator;
+    logic signed [8:0] accumulator_next;
+    logic        [7:0] magnitude;
+    logic        [7:0] threshold;
     logic              step;
     logic              step_up;
+    logic              update;
 
-    assign accumulator_next = decision_up ? accumulator + 10'sd1 : accumulator - 10'sd1;
-    assign magnitude        = accumulator_next[9] ? 10'(-accumulator_next) : 10'(accumulator_next);
-    assign step             = tracking && magnitude >= {2'b00, threshold};
-    assign step_up          = !accumulator_next[9];
+    assign threshold        = lock ? track_threshold : acquire_threshold;
+    assign accumulator_next = decision_up ? accumulator + 9'sd1 : accumulator - 9'sd1;
+    assign magnitude        = accumulator_next[8] ? 8'(-accumulator_next) : accumulator_next[7:0];
+    assign step_up          = !accumulator_next[8];
 
-    always_ff @(posedge clk_div or negedge reset_n)
-        if (!reset_n) begin
-            code        <= 9'd0;
-            accumulator <= 10'sd0;
-        end else if (code_write) begin
-            code        <= {code_high, reg_wdata};
-            accumulator <= 10'sd0;
-        end else if (step) begin
-            accumulator <= 10'sd0;
-            if (step_up && code != CODE_MAX)   code <= code + 9'd1;
-            else if (!step_up && code != 9'd0) code <= code - 9'd1;
-        end else if (tracking) begin
-            accumulator <= accumulator_next;
-        end
-
-    // Detect lock and loss of lock
-    logic       last_up;
-    logic       have_direction;
-    logic       have_reversal;
-    logic [7:0] updates_since_reversal;
+    // Count decisions in one direction
     logic       last_decision;
     logic [4:0] run_length;
     logic [4:0] run_length_next;
-    logic       reversal;
-    logic       lock_gained;
-    logic       lock_lost;
+    logic       lost;
 
     assign run_length_next = decision_up == last_decision && run_length != 5'd0
                              ? (run_length == 5'd31 ? run_length : run_length + 5'd1)
                              : 5'd1;
-    assign reversal        = step && have_direction && step_up != last_up;
-    assign lock_gained     = reversal && have_reversal
-                             && {1'b0, updates_since_reversal} + 9'd1 < {1'b0, window};
-    assign lock_lost       = tracking && run_length_next >= LOSS_RUN;
+    assign lost            = tracking && run_length_next >= LOSS_RUN;
+    assign step            = tracking && !lost && magnitude >= threshold;
+    assign update          = step && (step_up ? code != CODE_MAX : code != 9'd0);
+
+    // Find reversals
+    logic       last_up;
+    logic       have_direction;
+    logic       have_reversal;
+    logic [7:0] since_reversal;
+    logic [8:0] distance;
+    logic [8:0] turn_code;
+    logic [8:0] middle_code;
+    logic       at_rail;
+    logic       reversal;
+    logic       gained;
+
+    assign distance    = {1'b0, since_reversal} + 9'd1;
+    assign at_rail     = code == 9'd0 || code == CODE_MAX;
+    assign reversal    = update && have_direction && step_up != last_up;
+    assign gained      = reversal && have_reversal && !at_rail && !lock
+                         && distance >= {1'b0, gap} && distance < {1'b0, window};
+    assign middle_code = 9'(({1'b0, code} + {1'b0, turn_code}) >> 1);
+
+    // Sequence the search and step the code
+    logic released;
+
+    assign vctrl_preset = !released;
 
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
-            lock                   <= 1'b0;
-            last_up                <= 1'b0;
-            have_direction         <= 1'b0;
-            have_reversal          <= 1'b0;
-            updates_since_reversal <= 8'd0;
-            last_decision          <= 1'b0;
-            run_length             <= 5'd0;
+            state        <= STATE_WAIT;
+            code         <= 9'd0;
+            released     <= 1'b0;
+            cal_fail     <= 1'b0;
+            count        <= 8'd0;
+            settle_count <= 8'd0;
+            low_tap      <= 4'd0;
+            high_tap     <= 5'd0;
+            fine_bit     <= 5'd0;
+        end else if (restart) begin
+            state        <= STATE_WAIT;
+            code         <= 9'd0;
+            released     <= 1'b0;
+            cal_fail     <= 1'b0;
+            count        <= 8'd0;
+            settle_count <= 8'd0;
         end else if (code_write) begin
+            state    <= STATE_TRACK;
+            code     <= {code_high, reg_wdata};
+            released <= 1'b1;
+        end else if (enable) begin
+            if (state != STATE_WAIT && settle_count != 8'hff)
+                settle_count <= settle_count + 8'd1;
+
+            case (state)
+                STATE_WAIT:
+                    if ({1'b0, count} + 9'd1 >= {1'b0, bias_wait}) begin
+                        state    <= STATE_CLIMB;
+                        released <= 1'b1;
+                        count    <= 8'd0;
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+
+                STATE_CLIMB, STATE_BISECT, STATE_FINE:
+                    if (failed && cal_fail) begin
+                        state <= STATE_FAIL;
+                    end else if (failed) begin
+                        state        <= STATE_WAIT;
+                        code         <= 9'd0;
+                        released     <= 1'b0;
+                        cal_fail     <= 1'b1;
+                        count        <= 8'd0;
+                        settle_count <= 8'd0;
+                    end else if (trial_read) begin
+                        count <= 8'd0;
+
+                        if (state == STATE_FINE) begin
+                            fine_bit <= fine_bit >> 1;
+                            code     <= {code[8:5], fine_kept | (fine_bit >> 1)};
+                            if (fine_bit[0]) begin
+                                state    <= STATE_TRACK;
+                                cal_fail <= 1'b0;
+                            end
+                        end else if (state == STATE_CLIMB && decision_up) begin
+                            low_tap <= trial_tap[3:0];
+                            code    <= climb_tap == TAP_TOP ? CODE_MAX : {climb_tap[3:0], 5'd0};
+                        end else if (bracketed) begin
+                            state    <= STATE_FINE;
+                            low_tap  <= bound_low;
+                            fine_bit <= 5'b10000;
+                            code     <= {bound_low, 5'b10000};
+                        end else begin
+                            state    <= STATE_BISECT;
+                            low_tap  <= bound_low;
+                            high_tap <= bound_high;
+                            code     <= {middle_tap, 5'd0};
+                        end
+                    end else if (state == STATE_FINE && !settled) begin
+                        count <= 8'd0;
+                    end else if (loop_running) begin
+                        count <= count + 8'd1;
+                    end
+
+                STATE_TRACK:
+                    if (lost) begin
+                        state <= STATE_CLIMB;
+                        code  <= 9'd0;
+                        count <= 8'd0;
+                    end else if (gained) begin
+                        code <= middle_code;
+                    end else if (update) begin
+                        code <= step_up ? code + 9'd1 : code - 9'd1;
+                    end
+
+                default: ;
+            endcase
+        end
+
+    // Track the decisions and detect lock
+    always_ff @(posedge clk_div or negedge reset_n)
+        if (!reset_n) begin
+            accumulator    <= 9'sd0;
+            lock           <= 1'b0;
+            last_up        <= 1'b0;
+            have_direction <= 1'b0;
+            have_reversal  <= 1'b0;
+            since_reversal <= 8'd0;
+            turn_code      <= 9'd0;
+            last_decision  <= 1'b0;
+            run_length     <= 5'd0;
+        end else if (restart || code_write || lost || state != STATE_TRACK) begin
+            accumulator    <= 9'sd0;
             lock           <= 1'b0;
             have_direction <= 1'b0;
             have_reversal  <= 1'b0;
+            since_reversal <= 8'd0;
             run_length     <= 5'd0;
-        end else if (tracking) begin
-            last_decision <= decision_up;
-            run_length    <= run_length_next;
+        end else begin
+            if (threshold_write || step) accumulator <= 9'sd0;
+            else if (tracking)           accumulator <= accumulator_next;
 
-            if (step) begin
-                last_up        <= step_up;
-                have_direction <= 1'b1;
-                if (reversal) begin
-                    have_reversal          <= 1'b1;
-                    updates_since_reversal <= 8'd0;
-                end else if (updates_since_reversal != 8'hff) begin
-                    updates_since_reversal <= updates_since_reversal + 8'd1;
-                end
+            if (gained) begin
+                lock       <= 1'b1;
+                run_length <= 5'd0;
+            end else if (tracking) begin
+                last_decision <= decision_up;
+                run_length    <= run_length_next;
             end
 
-            if (lock_lost) begin
-                lock          <= 1'b0;
-                have_reversal <= 1'b0;
-            end else if (lock_gained) begin
-                lock <= 1'b1;
+            if (update) begin
+                last_up        <= step_up;
+                have_direction <= 1'b1;
+                // Forget a turn at a rail, because the rail and not the loop turned the code
+                if (reversal) begin
+                    have_reversal  <= !at_rail;
+                    since_reversal <= 8'd0;
+                    turn_code      <= code;
+                end else if (since_reversal != 8'hff) begin
+                    since_reversal <= since_reversal + 8'd1;
+                end
             end
         end
 
