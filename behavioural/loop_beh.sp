@@ -1,28 +1,19 @@
 Keesh behavioural loop at 800 MHz
 * Paths are relative to the project root.
 
-.include behavioural/keesh_segment_beh.spice
-.include behavioural/keesh_bbpd_beh.spice
-.include behavioural/keesh_div8_beh.spice
-.include behavioural/keesh_codereg_beh.spice
-
 .param fref=800meg vdd=1.8 d0=145p s=58p
-.param period={1/fref}
-.param lock_code={(period/4 - d0) * 32 / s}
+.include behavioural/loop_core_beh.spice
+
 .param preset_code={floor(lock_code) - 6}
 
 * Give bit k of the preset code as a level
 .func preset_bit(k) {vdd * (floor(preset_code / 2**k) - 2 * floor(preset_code / 2**(k + 1)))}
 
-* Supply and reference
-vsupply vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} 0 60p 60p {period/2 - 60p} {period})
-vrefb refb 0 pulse({vdd} 0 0 60p 60p {period/2 - 60p} {period})
-
-* Release reset, then preset the code with one write to address 6 at the third clk_div edge
+* Release reset, then preset the code with one write to code low (address 10) at the third clk_div edge
 vreset rst_n 0 pwl(0 0 1n 0 1.06n {vdd})
 vwrite reg_we 0 pwl(0 0 25n 0 25.06n {vdd} 35n {vdd} 35.06n 0)
-vaddr2 reg_addr2 0 {vdd}
+vaddr3 reg_addr3 0 {vdd}
+vaddr2 reg_addr2 0 0
 vaddr1 reg_addr1 0 {vdd}
 vaddr0 reg_addr0 0 0
 vdata7 reg_wdata7 0 {preset_bit(7)}
@@ -34,55 +25,6 @@ vdata2 reg_wdata2 0 {preset_bit(2)}
 vdata1 reg_wdata1 0 {preset_bit(1)}
 vdata0 reg_wdata0 0 {preset_bit(0)}
 
-* Build the master, the slave and the detector
-xa ref a code0 code1 code2 code3 code4 code5 code6 code7 code8 vdd 0 keesh_segment_beh d0={d0} s={s}
-xb a mout code0 code1 code2 code3 code4 code5 code6 code7 code8 vdd 0 keesh_segment_beh d0={d0} s={s}
-xs ref ck90 code0 code1 code2 code3 code4 code5 code6 code7 code8 vdd 0 keesh_segment_beh d0={d0} s={s}
-xdetector refb mout q early vdd 0 keesh_bbpd_beh
-
-* Add the divider and the code register
-xdivider ref clk_div load vdd 0 keesh_div8_beh
-xregister ref load
-+ logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 vdd 0 keesh_codereg_beh
-
-* Bridge into the logic
-* The first node of each vector is its most significant bit.
-alogic_in [clk_div rst_n early reg_we reg_addr2 reg_addr1 reg_addr0
-+ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
-+ [clk_div_digital rst_n_digital early_digital reg_we_digital
-+ reg_addr2_digital reg_addr1_digital reg_addr0_digital
-+ reg_wdata7_digital reg_wdata6_digital reg_wdata5_digital reg_wdata4_digital
-+ reg_wdata3_digital reg_wdata2_digital reg_wdata1_digital reg_wdata0_digital] logic_in
-.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-
-* Run the logic
-alogic [clk_div_digital rst_n_digital early_digital reg_we_digital
-+ reg_addr2_digital reg_addr1_digital reg_addr0_digital
-+ reg_wdata7_digital reg_wdata6_digital reg_wdata5_digital reg_wdata4_digital
-+ reg_wdata3_digital reg_wdata2_digital reg_wdata1_digital reg_wdata0_digital]
-+ [code8_digital code7_digital code6_digital code5_digital code4_digital
-+ code3_digital code2_digital code1_digital code0_digital
-+ vctrl_preset_digital lock_digital cal_fail_digital
-+ reg_rdata7_digital reg_rdata6_digital reg_rdata5_digital reg_rdata4_digital
-+ reg_rdata3_digital reg_rdata2_digital reg_rdata1_digital reg_rdata0_digital] keesh_logic_cosim
-.model keesh_logic_cosim d_cosim(simulation="build/logic/keesh_cosim.so" delay=10p)
-
-* Bridge out of the logic
-alogic_out [code8_digital code7_digital code6_digital code5_digital code4_digital
-+ code3_digital code2_digital code1_digital code0_digital
-+ vctrl_preset_digital lock_digital cal_fail_digital]
-+ [logic_code8 logic_code7 logic_code6 logic_code5 logic_code4
-+ logic_code3 logic_code2 logic_code1 logic_code0 vctrl_preset lock cal_fail] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
-
-* Read the applied code as a number
-bcode code 0 v = (v(code0) > {vdd/2}) + 2*(v(code1) > {vdd/2}) + 4*(v(code2) > {vdd/2})
-+ + 8*(v(code3) > {vdd/2}) + 16*(v(code4) > {vdd/2}) + 32*(v(code5) > {vdd/2})
-+ + 64*(v(code6) > {vdd/2}) + 128*(v(code7) > {vdd/2}) + 256*(v(code8) > {vdd/2})
-
-.meas tran lock_code param='lock_code'
-
 .option method=trap
 .control
 set num_threads=1
@@ -90,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Start from zero because the ramps of the segment models have no DC solution
-tran 50p 200n 0 1p uic
+tran 50p 320n 0 1p uic
 rusage time
 
 * Sample the code and lock after each clk_div edge
@@ -101,7 +43,7 @@ let code_sum = 0
 let code_low = 511
 let code_high = 0
 let edge = 4
-while edge <= 19
+while edge <= 31
   meas tran edge_time when v(clk_div)=0.9 rise=$&edge
   let sample = edge_time + 8n
   meas tran code_now find v(code) at=$&sample
@@ -113,7 +55,7 @@ while edge <= 19
       let lock_update = update
     end
   end
-  if update > 8
+  if update > 20
     let code_sum = code_sum + code_now
     let code_low = min(code_low, code_now)
     let code_high = max(code_high, code_now)
@@ -124,7 +66,7 @@ end
 * Summarise the run
 meas tran lock_time when v(lock)=0.9 rise=1
 let after_lock = lock_time + 0.1n
-meas tran lock_low min v(lock) from=$&after_lock to=200n
+meas tran lock_low min v(lock) from=$&after_lock to=320n
 let code_mean = code_sum / 8
 echo "lock_update = $&lock_update"
 echo "code_mean_last8 = $&code_mean"

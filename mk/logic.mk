@@ -5,7 +5,7 @@ LOGIC_RTL   := rtl/keesh_cosim.sv rtl/keesh_logic.sv
 LOGIC_SO    := $(LOGIC_BUILD)/keesh_cosim.so
 LOGIC_TB    := $(LOGIC_BUILD)/keesh_logic_tb.vvp
 
-.PHONY: logic-so logic-test logic-loop
+.PHONY: logic-so logic-test logic-reset logic-synth logic-loop logic-start
 
 logic-so: $(LOGIC_SO)
 
@@ -20,14 +20,28 @@ $(LOGIC_SO): $(LOGIC_RTL)
 	@test -f $(LOGIC_BUILD)/.so || { tail -n 20 $(LOGIC_BUILD)/vlnggen.log; exit 1; }
 	mv $(LOGIC_BUILD)/.so $@
 
-# Run the Icarus testbench
-logic-test: $(LOGIC_TB)
+# Run the Icarus testbench and the reset test
+logic-test: $(LOGIC_TB) logic-reset
 	vvp -N $<
+
+logic-reset:
+	$(PYTHON) benches/logic_reset.py
 
 $(LOGIC_TB): rtl/keesh_logic.sv tests/rtl/keesh_logic_tb.sv
 	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
+# Synthesise with Yosys and count the generic cells
+logic-synth:
+	@mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -p "read_slang rtl/keesh_logic.sv; synth -top keesh_logic; stat" \
+		> $(LOGIC_BUILD)/synth.log 2>&1 || { tail -n 20 $(LOGIC_BUILD)/synth.log; exit 1; }
+	@grep -E "^ +[0-9]+ cells$$" $(LOGIC_BUILD)/synth.log | tail -n 1
+
 # Close the behavioural loop around the logic
 logic-loop: $(LOGIC_SO)
 	ngspice -b behavioural/loop_beh.sp
+
+# Start the behavioural loop cold, through the bias wait and the search
+logic-start: $(LOGIC_SO)
+	ngspice -b behavioural/loop_start_beh.sp

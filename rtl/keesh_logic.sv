@@ -116,32 +116,36 @@ module keesh_logic (
         STATE_FAIL   = 3'd5
     } state_t;
 
-    state_t state;
+    state_t     state;
+    logic [8:0] delay_code;
+    logic       locked;
+    logic       calibration_failed;
 
     // Select the read data
+    logic [7:0] read_data;
     logic [7:0] status;
     logic [7:0] code_low_read;
     logic [7:0] code_high_read;
 
-    assign status         = {3'b0, state, cal_fail, lock};
-    assign code_low_read  = code[7:0];
-    assign code_high_read = {7'b0, code[8]};
+    assign status         = {3'b0, state, calibration_failed, locked};
+    assign code_low_read  = delay_code[7:0];
+    assign code_high_read = {7'b0, delay_code[8]};
 
     always_comb
         case (reg_addr)
-            ADDR_CONTROL:       reg_rdata = {5'b0, override, 1'b0, enable};
-            ADDR_BIAS_WAIT:     reg_rdata = bias_wait;
-            ADDR_STRIDE:        reg_rdata = stride;
-            ADDR_SEARCH_WAIT:   reg_rdata = search_wait;
-            ADDR_FINE_SETTLING: reg_rdata = fine_settling;
-            ADDR_ACQUIRE:       reg_rdata = acquire_threshold;
-            ADDR_TRACK:         reg_rdata = track_threshold;
-            ADDR_WINDOW:        reg_rdata = window;
-            ADDR_GAP:           reg_rdata = gap;
-            ADDR_STATUS:        reg_rdata = status;
-            ADDR_CODE_LOW:      reg_rdata = code_low_read;
-            ADDR_CODE_HIGH:     reg_rdata = code_high_read;
-            default:            reg_rdata = 8'h00;
+            ADDR_CONTROL:       read_data = {5'b0, override, 1'b0, enable};
+            ADDR_BIAS_WAIT:     read_data = bias_wait;
+            ADDR_STRIDE:        read_data = stride;
+            ADDR_SEARCH_WAIT:   read_data = search_wait;
+            ADDR_FINE_SETTLING: read_data = fine_settling;
+            ADDR_ACQUIRE:       read_data = acquire_threshold;
+            ADDR_TRACK:         read_data = track_threshold;
+            ADDR_WINDOW:        read_data = window;
+            ADDR_GAP:           read_data = gap;
+            ADDR_STATUS:        read_data = status;
+            ADDR_CODE_LOW:      read_data = code_low_read;
+            ADDR_CODE_HIGH:     read_data = code_high_read;
+            default:            read_data = 8'h00;
         endcase
 
     // Gate the loop
@@ -176,9 +180,9 @@ module keesh_logic (
     logic       bracketed;
     logic [4:0] fine_bit;
     logic [4:0] fine_kept;
-    logic       failed;
+    logic       search_failed;
 
-    assign trial_tap   = code == CODE_MAX ? TAP_TOP : {1'b0, code[8:5]};
+    assign trial_tap   = delay_code == CODE_MAX ? TAP_TOP : {1'b0, delay_code[8:5]};
     assign stride_taps = stride == 8'd0 ? 8'd1 : stride;
     assign climb_sum   = {1'b0, trial_tap} + (stride_taps > 8'd16 ? 6'd16 : stride_taps[5:0]);
     assign climb_tap   = climb_sum >= {1'b0, TAP_TOP} ? TAP_TOP : climb_sum[4:0];
@@ -187,10 +191,10 @@ module keesh_logic (
     assign bound_high = state == STATE_CLIMB || !decision_up ? trial_tap : high_tap;
     assign middle_tap = 4'(({1'b0, bound_high} + {2'b0, bound_low}) >> 1);
     assign bracketed  = bound_high - {1'b0, bound_low} <= 5'd1;
-    assign fine_kept  = decision_up ? code[4:0] : code[4:0] & ~fine_bit;
+    assign fine_kept  = decision_up ? delay_code[4:0] : delay_code[4:0] & ~fine_bit;
 
-    assign failed = trial_read && state == STATE_CLIMB
-                    && (decision_up ? code == CODE_MAX : code == 9'd0);
+    assign search_failed = trial_read && state == STATE_CLIMB
+                    && (decision_up ? delay_code == CODE_MAX : delay_code == 9'd0);
 
     // Filter the decisions
     logic signed [8:0] accumulator;
@@ -201,7 +205,7 @@ module keesh_logic (
     logic              step_up;
     logic              update;
 
-    assign threshold        = lock ? track_threshold : acquire_threshold;
+    assign threshold        = locked ? track_threshold : acquire_threshold;
     assign accumulator_next = decision_up ? accumulator + 9'sd1 : accumulator - 9'sd1;
     assign magnitude        = accumulator_next[8] ? 8'(-accumulator_next) : accumulator_next[7:0];
     assign step_up          = !accumulator_next[8];
@@ -217,9 +221,10 @@ module keesh_logic (
                              : 5'd1;
     assign lost            = tracking && run_length_next >= LOSS_RUN;
     assign step            = tracking && !lost && magnitude >= threshold;
-    assign update          = step && (step_up ? code != CODE_MAX : code != 9'd0);
+    assign update          = step && (step_up ? delay_code != CODE_MAX : delay_code != 9'd0);
 
     // Find reversals
+    // A turn at a rail never asserts lock, because the rail and not the loop turned the code.
     logic       last_up;
     logic       have_direction;
     logic       have_reversal;
@@ -232,39 +237,47 @@ module keesh_logic (
     logic       gained;
 
     assign distance    = {1'b0, since_reversal} + 9'd1;
-    assign at_rail     = code == 9'd0 || code == CODE_MAX;
+    assign at_rail     = delay_code == 9'd0 || delay_code == CODE_MAX;
     assign reversal    = update && have_direction && step_up != last_up;
-    assign gained      = reversal && have_reversal && !at_rail && !lock
+    assign gained      = reversal && have_reversal && !at_rail && !locked
                          && distance >= {1'b0, gap} && distance < {1'b0, window};
-    assign middle_code = 9'(({1'b0, code} + {1'b0, turn_code}) >> 1);
+    assign middle_code = 9'(({1'b0, delay_code} + {1'b0, turn_code}) >> 1);
 
-    // Sequence the search and step the code
+    // Drive the outputs
+    // The outputs also take their reset values straight from rst_n, because a simulator that
+    // sees no falling edge on an rst_n held low from time 0 would otherwise show unknown
+    // outputs until the first clk_div edge.
     logic released;
 
-    assign vctrl_preset = !released;
+    assign code         = rst_n ? delay_code : 9'd0;
+    assign vctrl_preset = !rst_n || !released;
+    assign lock         = rst_n && locked;
+    assign cal_fail     = rst_n && calibration_failed;
+    assign reg_rdata    = rst_n ? read_data : 8'h00;
 
+    // Sequence the search and step the code
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
-            state        <= STATE_WAIT;
-            code         <= 9'd0;
-            released     <= 1'b0;
-            cal_fail     <= 1'b0;
-            count        <= 8'd0;
-            settle_count <= 8'd0;
-            low_tap      <= 4'd0;
-            high_tap     <= 5'd0;
-            fine_bit     <= 5'd0;
+            state              <= STATE_WAIT;
+            delay_code         <= 9'd0;
+            released           <= 1'b0;
+            calibration_failed <= 1'b0;
+            count              <= 8'd0;
+            settle_count       <= 8'd0;
+            low_tap            <= 4'd0;
+            high_tap           <= 5'd0;
+            fine_bit           <= 5'd0;
         end else if (restart) begin
-            state        <= STATE_WAIT;
-            code         <= 9'd0;
-            released     <= 1'b0;
-            cal_fail     <= 1'b0;
-            count        <= 8'd0;
-            settle_count <= 8'd0;
+            state              <= STATE_WAIT;
+            delay_code         <= 9'd0;
+            released           <= 1'b0;
+            calibration_failed <= 1'b0;
+            count              <= 8'd0;
+            settle_count       <= 8'd0;
         end else if (code_write) begin
-            state    <= STATE_TRACK;
-            code     <= {code_high, reg_wdata};
-            released <= 1'b1;
+            state      <= STATE_TRACK;
+            delay_code <= {code_high, reg_wdata};
+            released   <= 1'b1;
         end else if (enable) begin
             if (state != STATE_WAIT && settle_count != 8'hff)
                 settle_count <= settle_count + 8'd1;
@@ -280,38 +293,38 @@ module keesh_logic (
                     end
 
                 STATE_CLIMB, STATE_BISECT, STATE_FINE:
-                    if (failed && cal_fail) begin
+                    if (search_failed && calibration_failed) begin
                         state <= STATE_FAIL;
-                    end else if (failed) begin
-                        state        <= STATE_WAIT;
-                        code         <= 9'd0;
-                        released     <= 1'b0;
-                        cal_fail     <= 1'b1;
-                        count        <= 8'd0;
-                        settle_count <= 8'd0;
+                    end else if (search_failed) begin
+                        state              <= STATE_WAIT;
+                        delay_code         <= 9'd0;
+                        released           <= 1'b0;
+                        calibration_failed <= 1'b1;
+                        count              <= 8'd0;
+                        settle_count       <= 8'd0;
                     end else if (trial_read) begin
                         count <= 8'd0;
 
                         if (state == STATE_FINE) begin
-                            fine_bit <= fine_bit >> 1;
-                            code     <= {code[8:5], fine_kept | (fine_bit >> 1)};
+                            fine_bit   <= fine_bit >> 1;
+                            delay_code <= {delay_code[8:5], fine_kept | (fine_bit >> 1)};
                             if (fine_bit[0]) begin
-                                state    <= STATE_TRACK;
-                                cal_fail <= 1'b0;
+                                state              <= STATE_TRACK;
+                                calibration_failed <= 1'b0;
                             end
                         end else if (state == STATE_CLIMB && decision_up) begin
-                            low_tap <= trial_tap[3:0];
-                            code    <= climb_tap == TAP_TOP ? CODE_MAX : {climb_tap[3:0], 5'd0};
+                            low_tap    <= trial_tap[3:0];
+                            delay_code <= climb_tap == TAP_TOP ? CODE_MAX : {climb_tap[3:0], 5'd0};
                         end else if (bracketed) begin
-                            state    <= STATE_FINE;
-                            low_tap  <= bound_low;
-                            fine_bit <= 5'b10000;
-                            code     <= {bound_low, 5'b10000};
+                            state      <= STATE_FINE;
+                            low_tap    <= bound_low;
+                            fine_bit   <= 5'b10000;
+                            delay_code <= {bound_low, 5'b10000};
                         end else begin
-                            state    <= STATE_BISECT;
-                            low_tap  <= bound_low;
-                            high_tap <= bound_high;
-                            code     <= {middle_tap, 5'd0};
+                            state      <= STATE_BISECT;
+                            low_tap    <= bound_low;
+                            high_tap   <= bound_high;
+                            delay_code <= {middle_tap, 5'd0};
                         end
                     end else if (state == STATE_FINE && !settled) begin
                         count <= 8'd0;
@@ -321,13 +334,13 @@ module keesh_logic (
 
                 STATE_TRACK:
                     if (lost) begin
-                        state <= STATE_CLIMB;
-                        code  <= 9'd0;
-                        count <= 8'd0;
+                        state      <= STATE_CLIMB;
+                        delay_code <= 9'd0;
+                        count      <= 8'd0;
                     end else if (gained) begin
-                        code <= middle_code;
+                        delay_code <= middle_code;
                     end else if (update) begin
-                        code <= step_up ? code + 9'd1 : code - 9'd1;
+                        delay_code <= step_up ? delay_code + 9'd1 : delay_code - 9'd1;
                     end
 
                 default: ;
@@ -338,7 +351,7 @@ module keesh_logic (
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
             accumulator    <= 9'sd0;
-            lock           <= 1'b0;
+            locked         <= 1'b0;
             last_up        <= 1'b0;
             have_direction <= 1'b0;
             have_reversal  <= 1'b0;
@@ -348,7 +361,7 @@ module keesh_logic (
             run_length     <= 5'd0;
         end else if (restart || code_write || lost || state != STATE_TRACK) begin
             accumulator    <= 9'sd0;
-            lock           <= 1'b0;
+            locked         <= 1'b0;
             have_direction <= 1'b0;
             have_reversal  <= 1'b0;
             since_reversal <= 8'd0;
@@ -358,7 +371,7 @@ module keesh_logic (
             else if (tracking)           accumulator <= accumulator_next;
 
             if (gained) begin
-                lock       <= 1'b1;
+                locked     <= 1'b1;
                 run_length <= 5'd0;
             end else if (tracking) begin
                 last_decision <= decision_up;
@@ -368,11 +381,10 @@ module keesh_logic (
             if (update) begin
                 last_up        <= step_up;
                 have_direction <= 1'b1;
-                // Forget a turn at a rail, because the rail and not the loop turned the code
                 if (reversal) begin
-                    have_reversal  <= !at_rail;
+                    have_reversal  <= 1'b1;
                     since_reversal <= 8'd0;
-                    turn_code      <= code;
+                    turn_code      <= delay_code;
                 end else if (since_reversal != 8'hff) begin
                     since_reversal <= since_reversal + 8'd1;
                 end

@@ -243,7 +243,7 @@ module keesh_logic_tb;
                                     && previous_code != 0 && previous_code != 511),
                                   $sformatf("no lock at a turn at %0d, %0d updates after the last",
                                             previous_code, distance));
-                            have_reversal  = previous_code != 0 && previous_code != 511;
+                            have_reversal  = 1;
                             since_reversal = 0;
                             turn_code      = previous_code;
                         end else begin
@@ -381,11 +381,12 @@ module keesh_logic_tb;
     // Track from a written code and watch the lock
     // The code is written under override and held until the decisions reflect it, so every
     // run starts from the same decisions.
-    task automatic track_from(input int start, input int loop_latency, input int edges,
-                              output int lock_edge, output int low, output int high);
+    task automatic track_from(input int start, input int lock_at, input int loop_latency,
+                              input int edges, output int lock_edge, output int low,
+                              output int high);
         int written;
         plant     = PLANT_THRESHOLD;
-        lock_code = 200;
+        lock_code = lock_at;
         latency   = loop_latency;
         write_register(ADDR_CONTROL, 8'h05);
         write_code(start);
@@ -564,7 +565,7 @@ module keesh_logic_tb;
         // where the gear shift sets the midpoint 200 of 203 and 198.
         start_case("acquisition and gear shift, latency 3");
         hard_reset(reset_edge);
-        track_from(194, 3, 400, lock_edge, low, high);
+        track_from(194, 200, 3, 400, lock_edge, low, high);
         check(lock_edge == 15, $sformatf("lock at update %0d, expected 15", lock_edge));
         check(lock === 1'b1, "lock held for 400 updates");
         check(low >= 199 && high <= 202 && high - low <= 2,
@@ -576,7 +577,7 @@ module keesh_logic_tb;
         for (int loop_latency = 4; loop_latency <= 5; loop_latency++) begin
             hard_reset(reset_edge);
             if (loop_latency == 5) write_register(ADDR_WINDOW, 8'd10);
-            track_from(194, loop_latency, 400, lock_edge, low, high);
+            track_from(194, 200, loop_latency, 400, lock_edge, low, high);
             check(lock_edge != 0 && lock === 1'b1,
                   $sformatf("latency %0d: lock at update %0d and held for 400 updates",
                             loop_latency, lock_edge));
@@ -587,7 +588,7 @@ module keesh_logic_tb;
         end
         hard_reset(reset_edge);
         write_register(ADDR_WINDOW, 8'd9);
-        track_from(194, 5, 100, lock_edge, low, high);
+        track_from(194, 200, 5, 100, lock_edge, low, high);
         check(lock_edge == 0, $sformatf("latency 5: lock at update %0d with a window of 9",
                                         lock_edge));
 
@@ -619,18 +620,18 @@ module keesh_logic_tb;
         start_case("reversal gap 5 and 6, lock window 5 and 6");
         hard_reset(reset_edge);
         write_register(ADDR_GAP, 8'd6);
-        track_from(194, 3, 60, lock_edge, low, high);
+        track_from(194, 200, 3, 60, lock_edge, low, high);
         check(lock_edge == 0, $sformatf("lock at update %0d with a gap of 6", lock_edge));
         write_register(ADDR_GAP, 8'd5);
-        track_from(194, 3, 60, lock_edge, low, high);
+        track_from(194, 200, 3, 60, lock_edge, low, high);
         check(lock_edge == 15, $sformatf("lock at update %0d with a gap of 5, expected 15",
                                          lock_edge));
         write_register(ADDR_GAP, 8'd3);
         write_register(ADDR_WINDOW, 8'd5);
-        track_from(194, 3, 60, lock_edge, low, high);
+        track_from(194, 200, 3, 60, lock_edge, low, high);
         check(lock_edge == 0, $sformatf("lock at update %0d with a window of 5", lock_edge));
         write_register(ADDR_WINDOW, 8'd6);
-        track_from(194, 3, 60, lock_edge, low, high);
+        track_from(194, 200, 3, 60, lock_edge, low, high);
         check(lock_edge == 15, $sformatf("lock at update %0d with a window of 6, expected 15",
                                          lock_edge));
 
@@ -654,19 +655,44 @@ module keesh_logic_tb;
         // the rail do not count.
         start_case("noisy rail at 511 and 0 in tracking");
         for (int length = 6; length <= 9; length += 3) begin
-            hard_reset(reset_edge);
-            noise_length = length;
-            plant        = PLANT_RAIL_TOP;
-            write_code(509);
-            watch_lock(300, reached);
-            check(reached == 0 && code >= 9'd509 && state_now() == TRACK,
-                  $sformatf("one late in %0d: code %0d, state %0d", length, code, state_now()));
-            plant = PLANT_RAIL_ZERO;
-            write_code(2);
-            watch_lock(300, reached);
-            check(reached == 0 && code <= 9'd2 && state_now() == TRACK,
-                  $sformatf("one early in %0d: code %0d, state %0d", length, code, state_now()));
+            for (int offset = 2; offset <= 6; offset += 4) begin
+                hard_reset(reset_edge);
+                noise_length = length;
+                plant        = PLANT_RAIL_TOP;
+                write_code(511 - offset);
+                watch_lock(300, reached);
+                check(reached == 0 && code >= 9'd509 && state_now() == TRACK,
+                      $sformatf("from %0d, one late in %0d: lock for %0d edges, code %0d",
+                                511 - offset, length, reached, code));
+                plant = PLANT_RAIL_ZERO;
+                write_code(offset);
+                watch_lock(300, reached);
+                check(reached == 0 && code <= 9'd2 && state_now() == TRACK,
+                      $sformatf("from %0d, one early in %0d: lock for %0d edges, code %0d",
+                                offset, length, reached, code));
+            end
         end
+
+        // Lock beside a rail
+        // With the lock point between 509 and 510 the cycle is clipped at 511 and lock comes at
+        // the turn at 507. With the lock point between 2 and 3 the turn at 0 cannot assert lock,
+        // and the turn at 5 does.
+        start_case("lock point beside the rails");
+        hard_reset(reset_edge);
+        track_from(509, 509, 3, 0, lock_edge, low, high);
+        wait_lock(40, reached);
+        check(code === 9'd509, $sformatf("gear shift beside 511 to %0d, expected 509", code));
+        watch_lock(200, reached);
+        check(reached == 200 && code >= 9'd509 && code <= 9'd510,
+              $sformatf("locked beside 511 for %0d of 200 edges, code %0d", reached, code));
+        hard_reset(reset_edge);
+        track_from(5, 2, 3, 0, lock_edge, low, high);
+        wait_lock(40, reached);
+        check(code === 9'd2, $sformatf("gear shift beside 0 to %0d, expected 2", code));
+        watch_lock(200, reached);
+        check(reached == 200 && code <= 9'd3,
+              $sformatf("locked beside 0 for %0d of 200 edges, code %0d", reached, code));
+        lock_code = 200;
 
         start_case("noisy rail at 511 and 0 from reset");
         for (int length = 6; length <= 9; length += 3) begin
