@@ -44,7 +44,8 @@ module keesh_logic (
     assign reset_n = reset_sync[1];
 
     // Synchronise early
-    // These two flops have no reset, so they hold real samples by the time the reset is released.
+    // These two flops have no reset. They fill with real samples on the two edges that the reset
+    // synchroniser needs.
     logic [1:0] early_sync;
     logic       decision_up;
 
@@ -105,8 +106,9 @@ module keesh_logic (
         end
 
     // Name the sequencer states
-    // WAIT must stay at 0, because Verilator starts every flop at 0 and the outputs must then
-    // show their reset values.
+    // WAIT must stay at 0, because Verilator starts every flop at 0 and its first clk_div edge
+    // can come after rst_n has risen. The outputs then show their reset values until the
+    // reset synchroniser, also at 0, applies the reset.
     typedef enum logic [2:0] {
         STATE_WAIT   = 3'd0,
         STATE_CLIMB  = 3'd1,
@@ -194,7 +196,7 @@ module keesh_logic (
     assign fine_kept  = decision_up ? delay_code[4:0] : delay_code[4:0] & ~fine_bit;
 
     assign search_failed = trial_read && state == STATE_CLIMB
-                    && (decision_up ? delay_code == CODE_MAX : delay_code == 9'd0);
+                           && (decision_up ? delay_code == CODE_MAX : delay_code == 9'd0);
 
     // Filter the decisions
     logic signed [8:0] accumulator;

@@ -1,10 +1,11 @@
 # Keesh loop logic
 
-The logic closes the delay loop in the clk_div domain (50 to 100 MHz). It takes the detector's
-early, passes it through a two-flop synchroniser, filters the decisions in an up/down accumulator and
-steps the 9-bit delay code that all three segments share. It also flags lock. The start-up
-sequencer, the coarse search and calibration failure are not built yet. The state machine has a
-reset state and a tracking state, and the sequencer's states will go between them.
+The logic closes the delay loop in the clk_div domain (50 to 100 MHz). After reset it waits for the
+bias to start, searches the 9-bit delay code for the master's lock point, then tracks it with a
+bang-bang loop filter and flags lock. The code is shared by all three segments, with the coarse tap
+in c[8:5] and the fine code in c[4:0]. There is one clock domain. The detector's early passes a
+two-flop synchroniser, and rst_n is asserted asynchronously and released through a two-flop
+synchroniser.
 
 keesh_logic (keesh_logic.sv) is the synthesisable design. keesh_cosim (keesh_cosim.sv) wraps it for
 ngspice's d_cosim.
@@ -14,75 +15,149 @@ ngspice's d_cosim.
 | Port | Dir | Meaning |
 |---|---|---|
 | clk_div | in | divided reference clock |
-| rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| rst_n | in | asynchronous reset, active low |
 | early | in | detector's qb, 1 when the master is early and more delay is wanted, asynchronous to clk_div |
 | code[8:0] | out | delay code, coarse tap c[8:5], fine c[4:0] |
 | vctrl_preset | out | holds vctrl at vstart while asserted |
 | lock | out | lock flag |
-| cal_fail | out | calibration failure, tied to 0 until the search exists |
-| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write port, sampled on clk_div |
+| cal_fail | out | calibration failure |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write port, sampled on the rising edge of clk_div |
 | reg_rdata[7:0] | out | register read data, combinational from reg_addr |
 
 ## Operation
 
-Reset is asserted at once when rst_n falls. The internal reset is released on the second clk_div
-edge after rst_n rises. vctrl_preset is asserted during reset and falls on the next edge, and the
-first decision is taken on the edge after that. The code is 0 after reset.
+Every rising clk_div edge is an update. Each update takes one decision, up when early was 1 and
+down when it was 0. A decision uses early as it was two edges earlier, so a code step shows in the
+decisions L edges later, where L is the loop latency. L is 3 when the detector answers within the
+same clk_div cycle (as in the behavioural loop), and it was about 4 in the first transistor loop.
 
-Every clk_div cycle gives one decision: up when the synchronised early is 1, down when it is 0. The
-decision is added to the accumulator. When the accumulator's magnitude reaches the threshold register,
-the code steps by one in its direction and the accumulator is cleared. The code is one binary number,
-so the fine bits carry into the coarse bits, and it saturates at 0 and 511. A decision uses early as
-it was two edges earlier, so in the loop a code change shows in the decisions three updates later and
-the code settles into a cycle of about six codes with a period of ten updates.
+### Start-up
 
-An update is a step of the filter, and a reversal is an update in the opposite direction to the one
-before. Lock is asserted at a reversal that comes fewer updates after the previous reversal than the
-lock window holds (8 by default), so the two reversals lie within one window. Lock is deasserted
-after sixteen decisions in a row in one direction, and the reversal history is cleared with it.
+Reset holds the code at 0, which puts the master under half a period at every corner and frequency,
+and asserts vctrl_preset. The internal reset ends on the second clk_div edge after rst_n rises. The
+sequencer then counts the bias wait, and releases vctrl_preset on the last edge of it. With the
+default of 32 cycles, vctrl_preset falls on the 34th clk_div edge after rst_n rises. The default
+comes from the slowest bias start-up (0.3 us at ss) at the fastest clk_div (100 MHz), because a
+search on slow cells can settle with the master at 3T/2.
 
-A write to address 6 loads the code at once from the stored code[8] bit and reg_wdata. It clears
-the accumulator, the lock flag and the reversal history. To preset a code of 256 or more, write
-address 7 first. With enable low the code, the accumulator and the lock detector hold their state.
+### Search
+
+The search starts at code 0 on the edge that releases vctrl_preset. Each trial holds its code for
+the search wait (5 cycles) and then reads one decision, so a trial lasts exactly the search wait and
+the search wait must be at least L. The trials run in three steps:
+
+1. The climb reads code 0, then steps up by the search stride (3 taps, 96 codes) until a trial reads
+   late. After code 480 the next trial is code 511.
+2. The bisection halves the taps between the last early trial and the late one, at fine code 0,
+   until they are one tap apart.
+3. The fine search sets the fine bits from c[4] down to c[0] in that tap, keeping each bit that
+   reads early. The first fine decision is not read before the fine settling count (8 cycles,
+   counted from the release of vctrl_preset) has passed and the trial has then been held for the
+   search wait.
+
+Tracking starts from the last code that read early, within one code of the lock point when the
+decisions are clean. With the lock point between codes 200 (early) and 201 (late) the trials are
+0, 96, 192, 288, 224, 208, 200, 204, 202 and 201, and tracking starts at 200 on the 50th edge
+after the release.
+
+A search fails when code 0 reads late or code 511 reads early. The first failure asserts cal_fail,
+sets the code to 0, asserts vctrl_preset for another bias wait and searches again. A failure while
+cal_fail is asserted stops the sequencer in the failed state with the code at that rail, cal_fail
+asserted and vctrl_preset released. A search that ends in tracking deasserts cal_fail.
+
+### Tracking and lock
+
+Tracking adds each decision to an up/down accumulator. When the accumulator's magnitude reaches the
+threshold, the code steps by one in its direction and the accumulator is cleared. The code is one
+binary number, so the fine code carries into the coarse code. Before lock the acquisition threshold
+(1) applies and after lock the tracking threshold (5).
+
+An update is a step that moves the code, so a step at 0 or 511 that cannot move it is no update. A
+reversal is an update in the opposite direction to the update before, and its turn code is the code
+it leaves. Lock is asserted at a reversal whose distance from the previous reversal, in updates, is
+at least the reversal gap (3) and less than the lock window (8). A turn at code 0 or 511 never
+asserts lock, because the rail and not the loop turned the code there.
+
+With the acquisition threshold of 1 the code cycles over 2L codes and the reversals lie 2L - 1
+updates apart (5 at L = 3, 7 at L = 4, 9 at L = 5). The default window therefore locks for L up to
+4. At L = 5 you must set the lock window to 10.
+
+At lock the gear shift sets the code to the midpoint of the last two turn codes (rounded down),
+clears the accumulator and the count of decisions in one direction, and applies the tracking
+threshold. After a step, L - 1 more decisions in the same direction are already on their way, so
+the tracking threshold must be at least L. The code then dithers over two codes. A write to either
+threshold register clears the accumulator.
+
+### Loss of lock
+
+Sixteen decisions in one direction in tracking deassert lock and restart the search at code 0 on
+that edge, without a bias wait. This also applies before lock, so a code write more than about
+16 - L codes from the lock point ends in a new search.
+
+### Register control
+
+A write to code low (address 10) loads the code from the code high register's bit 0 and reg_wdata,
+releases vctrl_preset and starts tracking from that code with the acquisition threshold, skipping
+any bias wait or search in progress. It clears the accumulator, lock and the reversal history. To
+load a code of 256 or more, write code high first. The first decision after the write is taken on
+the next edge, and the two decisions after the write still carry early from before it.
+
+Writing 1 to the restart bit clears lock and cal_fail, sets the code to 0, asserts vctrl_preset and
+starts the whole sequence again. The bit clears itself.
+
+While the override bit is set, the search and tracking stand still: trials are not read, no
+decision is taken and lock cannot be lost. A code write still loads the code. The bias wait still
+runs and releases vctrl_preset. To start the loop at a given code with settled regulation, set
+override, write the code, wait, and clear override. Tracking then starts on the edge that clears
+it.
+
+While enable is low, the sequencer, the search and tracking all stand still, the bias wait
+included. Register writes, code writes and restart still act.
 
 ## Registers
 
 | Address | Name | Reset | Access | Contents |
 |---|---|---|---|---|
-| 0 | control | 0x01 | read/write | bit 0 enable (tracking runs), bit 1 restart and bit 2 code override (stored, for the sequencer) |
-| 1 | bias wait | 32 | read/write | clk_div cycles, stored for the sequencer |
-| 2 | search stride | 3 | read/write | coarse taps, stored for the search |
-| 3 | threshold | 1 | read/write | accumulator magnitude that steps the code |
-| 4 | lock window | 8 | read/write | updates that must hold two reversals |
-| 5 | status | 0 | read only | bit 0 lock, bit 1 cal_fail |
-| 6 | code low | 0 | read/write | reads code[7:0], a write loads the code |
-| 7 | code high | 0 | read/write | reads code[8] in bit 0, a write stores bit 0 for the next write to address 6 |
+| 0 | control | 0x01 | read/write | bit 0 enable, bit 1 restart (write 1, reads 0), bit 2 code override |
+| 1 | bias wait | 32 | read/write | clk_div cycles that vctrl_preset is held after reset, restart or a failed search |
+| 2 | search stride | 3 | read/write | taps between climb trials (0 acts as 1) |
+| 3 | search wait | 5 | read/write | clk_div cycles a trial is held before its decision is read (0 acts as 1) |
+| 4 | fine settling | 8 | read/write | clk_div cycles from the release of vctrl_preset before a fine trial's wait starts |
+| 5 | acquisition threshold | 1 | read/write | accumulator magnitude that steps the code before lock |
+| 6 | tracking threshold | 5 | read/write | accumulator magnitude that steps the code after lock |
+| 7 | lock window | 8 | read/write | two reversals lock when less than this many updates apart |
+| 8 | reversal gap | 3 | read/write | two reversals lock when at least this many updates apart |
+| 9 | status | 0 | read only | bit 0 lock, bit 1 cal_fail, bits 4:2 sequencer state |
+| 10 | code low | 0 | read/write | reads code[7:0], a write loads the code and starts tracking |
+| 11 | code high | 0 | read/write | reads code[8] in bit 0, a write stores bit 0 for the next write to code low |
+| 12 to 15 | | 0 | read only | unused |
 
-## Rules for the sequencer still to be built
+| Sequencer state | Value | vctrl_preset |
+|---|---|---|
+| bias wait | 0 | asserted |
+| climb | 1 | released |
+| bisection | 2 | released |
+| fine search | 3 | released |
+| tracking | 4 | released |
+| failed | 5 | released |
 
-- Bias wait. The sequencer holds the search back for the bias wait register's count of clk_div
-  cycles after reset, so the cells have their full current before the first coarse decision. The
-  default, 32 cycles, comes from the slowest bias start-up (0.3 us at ss) at the fastest clk_div
-  (100 MHz at 800 MHz ref): 32 cycles are 0.32 us there, and 0.64 us at 400 MHz, which keeps the
-  400 MHz lock near 1.7 us. A default of 16 lasts only 0.16 us at 800 MHz; a search started on slow
-  cells can then settle on a master delay of 3T/2 (the slave at 3T/4), which reads as lock and is
-  never left. The logic's bench must run an 800 MHz cold start at ss for this reason. That case is
-  not built yet and is listed in signoff/pending.
+reg_rdata reads 0 while rst_n is low. The outputs take their reset values from rst_n directly as
+well as from the flops. A simulator that sees no falling edge on an rst_n held low from time 0
+therefore still shows known outputs before the first clk_div edge.
 
 ## d_cosim form
 
 ngspice's `vlnggen` reorders the ports of a Verilated module, so keesh_cosim has exactly one input
 vector and one output vector. In a d_cosim node list the first node is the most significant bit.
-This order was checked with a 4-bit counter built the same way.
 
 | Input node | Bit | Signal |
 |---|---|---|
-| 1 | inputs[14] | clk_div |
-| 2 | inputs[13] | rst_n |
-| 3 | inputs[12] | early |
-| 4 | inputs[11] | reg_we |
-| 5 to 7 | inputs[10:8] | reg_addr[2:0], reg_addr[2] first |
-| 8 to 15 | inputs[7:0] | reg_wdata[7:0], reg_wdata[7] first |
+| 1 | inputs[15] | clk_div |
+| 2 | inputs[14] | rst_n |
+| 3 | inputs[13] | early |
+| 4 | inputs[12] | reg_we |
+| 5 to 8 | inputs[11:8] | reg_addr[3:0], reg_addr[3] first |
+| 9 to 16 | inputs[7:0] | reg_wdata[7:0], reg_wdata[7] first |
 
 | Output node | Bit | Signal |
 |---|---|---|
@@ -99,8 +174,9 @@ build/logic and leaves build/logic/keesh_cosim.so. A deck run from the project r
 .model keesh_logic_cosim d_cosim(simulation="build/logic/keesh_cosim.so" delay=10p)
 ```
 
-and an instance that lists 15 digital input nodes and 20 digital output nodes in the order of the
-tables above. The behavioural loop deck (behavioural/loop_beh.sp) has a complete instance.
+and an instance that lists 16 digital input nodes and 20 digital output nodes in the order of the
+tables above. behavioural/loop_core_beh.spice has a complete instance. Hold reg_addr at 9 and
+bridge reg_rdata[4:2] out to watch the sequencer state.
 
 XSPICE bridges and d_cosim default to 1 ns delays, so set them. The behavioural loop uses these:
 
@@ -113,29 +189,88 @@ XSPICE bridges and d_cosim default to 1 ns delays, so set them. The behavioural 
 In a transistor bench the code bits must reach the code register through transistor inverters, not
 straight from a dac_bridge. The reg_rdata nodes can be left unconnected.
 
-Note that Verilator starts every flop at 0 and sees no falling edge on an rst_n that is low from time
-0. The registers take their reset values on the first clk_div edge, which always comes while the
-internal reset is still held. Until that edge the register read data shows 0, while code, lock and
-vctrl_preset already show their reset values.
+Verilator starts every flop at 0 and sees no falling edge on an rst_n that is low from time 0. The
+reset synchroniser, at 0, then holds the internal reset until its second clk_div edge after rst_n
+rises, and the state at 0 is the bias wait with vctrl_preset asserted. The registers read 0 until
+the first clk_div edge loads their reset values.
 
 ## Tests
 
-Run the Icarus testbench (tests/rtl/keesh_logic_tb.sv) with `make logic-test`. It prints each case
-as it runs, then the counts, with the failure count on the last line. It exits with status 1 on any
-failure, so keep the `-N` option of vvp.
+`make logic-test` builds and runs the Icarus testbench (tests/rtl/keesh_logic_tb.sv), then the reset
+test. The testbench closes the loop through a plant whose early changes 3 ns after an edge from the
+code it sees, delayed by 0, 1 or 2 further clk_div cycles for L = 3, 4 or 5. Beside the cases, a
+checker follows every edge in tracking and fails on any code change, lock change or loss that the
+rules above do not give: each step at least the threshold's count of decisions after the last,
+lock exactly at a reversal that meets the gap, window and rail rules, the gear shift to the
+midpoint, and the restart of the search at the sixteenth decision in one direction. It prints each
+case as it runs and the counts at the end, and exits with status 1 on any failure.
 
 | Case | What is checked |
 |---|---|
-| reset | no x or z on any output bit (checked with ===) before the first clock, in reset and after release, then code 0, vctrl_preset timing and the start of tracking |
-| registers | defaults, storage of addresses 0 to 2, status read only |
-| tracking, threshold 1 and 3 | code steps up on early = 1 and down on early = 0, once every threshold decisions |
-| accumulator | alternating decisions with threshold 2 never step the code |
-| enable | enable low holds the code |
-| carry | 30 to 34 and back to 31 across the carry into c[5], and 254 to 256 across the carry into c[8] |
-| saturation | code stops at 511 and at 0 |
-| preset | a write to address 6 loads {code[8] register, data} and clears the accumulator |
-| lock | a bench loop with three updates of latency around code 200 makes a cycle from 198 to 203, and lock rises at update 15, the second reversal, and holds |
-| loss of lock | lock falls exactly at the sixteenth decision in one direction |
-| lock window 5 and 6 | reversals five updates apart never lock with a window of 5 and lock at update 15 with 6 |
+| reset and bias wait | no unknown output bit before the first clock, reset values, vctrl_preset released on the 32nd edge of the bias wait |
+| registers | reset value of all 16 addresses, storage of addresses 1 to 8, control bits, restart reads 0, status and unused addresses read only, code low and high |
+| search, defaults | every trial code and its hold of 5 edges from the release to tracking at 200 |
+| search, latency and wait | the same trials at L = 4 and 5, and with search waits of 3 and 8 |
+| search, stride 5, 2 and 40 | climb and bisection over several taps, and a climb straight to 511 |
+| search beside a stride boundary | lock points 97, 95 and 500 (the last through the trial at 511) |
+| fine settling | a fine settling of 100 holds the first fine decision to 105 edges after the release |
+| acquisition and gear shift | lock at update 15 at L = 3 from code 194, gear shift to 200, lock held 400 updates within 199 to 202; the same at L = 4 and at L = 5 with a window of 10, no lock at L = 5 with a window of 9 |
+| search to lock | lock held 200 updates within two codes at L = 3, 4 and 5 |
+| reversal gap and lock window | reversals 5 apart never lock with a gap of 6 or a window of 5, and lock at update 15 with a gap of 5 or a window of 6 |
+| toggling early | no lock in 200 updates |
+| noisy rail | a lock point just past 511 or 0 with one wrong decision in six or nine near the rail: no lock in tracking from 2 or 6 codes off the rail, and from reset cal_fail and the failed state at the rail |
+| lock point beside the rails | lock points 509 and 2 lock with the gear shift to 509 and 2, and hold |
+| threshold write | a write clears the accumulator (threshold 3) |
+| carry and saturation | 30 to 33 and 254 to 257 across the carries, saturation at 511 and 0 |
+| accumulator | alternating decisions with threshold 2 never step |
+| loss of lock | lock held 15 decisions up after the gear shift, lost at the 16th, search from code 0 with vctrl_preset low, lock again |
+| loss in acquisition | a start 50 codes below lock restarts the search at the 16th decision |
+| cal_fail at 0 and 511 | failure timing, vctrl_preset for the bias wait, the retry and the failed state |
+| late bias | cells three times slow at reset, nominal 500 ns later: the first search fails, the retry locks and clears cal_fail |
+| cold start at 800 MHz | segment of 230 ps plus 82 ps a tap, cells twice slow at reset: locks at the T/2 point (code 32), not at 3T/2 |
+| 520 MHz | the same segment with the lock point at code 97.9, just above the stride boundary |
+| restart | from lock and from the failed state, with a bias wait of 10 |
+| code write and override | a write in the bias wait releases vctrl_preset, override holds the code against 60 decisions, a write under override loads it |
+| override and enable in the sequence | override holds the first trial, the search then runs as from the release, enable low holds the bias wait and the code |
 
-With Icarus 13.0 the bench runs 12 cases and 210 checks with 0 failures and 0 unknown output bits.
+The reset test (tests/rtl/keesh_logic_reset_tb.sv) holds rst_n low from time 0 without an event,
+then locks, applies a 2 ns reset pulse in tracking, and a reset during a code write released
+0.1 ns before an edge. It samples all 20 output bits every 0.5 ns and prints
+`reset_unknown_outputs`, the number of output bits that were x or z at any sample. Run it alone with
+`python3 benches/logic_reset.py`. The script exits with status 1 when Icarus is missing, the build
+fails, the simulation fails, or it prints no single count. tests/test_logic_reset.py tests it with
+the design (0), a stand-in with six unknown bits (tests/cases/keesh_logic_unknown.sv) and failing
+runs.
+
+| Result (Icarus 13.0) | Value |
+|---|---|
+| Testbench | 28 cases, 26,406 checks, 0 failures; the checker followed 7,457 edges of tracking, 28 locks and 2 losses |
+| Reset test | reset_unknown_outputs = 0 over 4,962 samples, 6 value checks passed |
+
+### Behavioural loop
+
+`make logic-loop` closes the behavioural loop (behavioural/loop_beh.sp) around the Verilated logic at
+800 MHz, starting six codes below lock with a code write. `make logic-start` runs the same loop from
+reset (behavioural/loop_start_beh.sp). It fails unless vctrl_preset is released on edge 34, tracking
+starts within two codes of the lock point, and lock rises, holds and comes without cal_fail.
+
+| Result (behavioural models, ngspice 45, 800 MHz, lock point 92.41) | Preset run | Cold start |
+|---|---|---|
+| vctrl_preset released | at the code write | edge 34 |
+| Trials | | 0, 96, 32, 64, 80, 88, 92, 94, 93 |
+| Tracking starts | code 86 | edge 79, code 92 |
+| Lock asserted | update 15, gear shift to 92 | edge 87, gear shift to 92 |
+| Code after lock | 92 and 93 | 92 and 93 |
+| CPU time (ngspice analysis, one thread) | 28 s | 94 s |
+
+These runs say nothing about the transistor loop. At 400 MHz the same sequence needs 11 trials
+(lock point near code 265), so tracking starts about 89 edges (1.78 us) after rst_n rises, and lock
+follows about 10 edges later. That is close to the specification's lock time, so the model must
+take the search wait from the measured loop latency.
+
+### Synthesis
+
+`make logic-synth` runs `yosys -p "read_slang rtl/keesh_logic.sv; synth -top keesh_logic; stat"`.
+Yosys 0.69 synthesises the design to 1,158 generic cells with 151 flops. Mapped to the sky130hd
+typical library with `dfflibmap` and `abc -D 10000` it is 980 cells and about 9,050 um2. The stock
+OpenROAD flow has not been run on it.
