@@ -26,37 +26,48 @@ The bridge and gate delays inside the models are 1 ps for adc_bridge and the d_l
 clock to output in the detector, 30 ps in the code register and 50 ps in the divider. The
 dac_bridge outputs have 20 to 30 ps edges.
 
-## Loop run
+## Loop runs
 
-behavioural/loop_beh.sp closes the loop at 800 MHz. Segments A and B in series form the master and
-segment S is the slave, all three on the code register's outputs. The detector samples refb on the
-rising edge of mout, and its qb is early. The divider and the code register run from ref, and the
-logic runs in d_cosim. Reference edges are 60 ps. With d0 = 145 ps and s = 58 ps, the lock code,
-where 2 d(c) = 625 ps, is 92.41.
-
-Reset is released at 1 ns. One write to address 6 on the third clk_div edge presets the code to 86,
-six codes below lock, and the run lasts 200 ns (160 reference cycles). Run it from the project root:
+behavioural/loop_core_beh.spice holds the loop at 800 MHz, and the two decks below include it.
+Segments A and B in series form the master and segment S is the slave, all three on the code
+register's outputs. The detector samples refb on the rising edge of mout, and its qb is early. The
+divider and the code register run from ref, and the logic runs in d_cosim. Reference edges are
+60 ps. With d0 = 145 ps and s = 58 ps, the lock code, where 2 d(c) = 625 ps, is 92.41. Reset is
+released at 1 ns. Run the decks from the project root:
 
 ```
 make logic-loop
+make logic-start
 ```
 
-The deck prints the code and lock flag after every update, then the summary below. It writes the
-code, lock, early, clk_div, load and vctrl_preset on a 50 ps grid to build/logic/loop_beh.txt. It
-exits with status 1 when lock never rises or drops after rising.
+behavioural/loop_beh.sp writes code low (address 10) on the third clk_div edge, which presets the
+code to 86, six codes below lock, and starts tracking at once. It runs for 320 ns (256 reference
+cycles), prints the code and lock flag after every update and writes the code, lock, early,
+clk_div, load and vctrl_preset on a 50 ps grid to build/logic/loop_beh.txt. It exits with status 1
+when lock never rises or drops after rising.
 
 The code climbs one code an update to 95 at update 9, three codes past lock, because a decision acts
-three updates after the code that caused it. It then falls to 90 and turns up again at update 15.
+three updates after the code that caused it. It then falls to 90 and turns up at update 15, where
+lock is asserted and the code goes to 92, the midpoint of 95 and 90. The tracking threshold of 5
+then holds it at 92 and 93.
 
-| Result (behavioural run of loop_beh.sp, ngspice 45) | Value |
-|---|---|
-| Lock code | 92.41 |
-| Preset code | 86 |
-| First reversal | update 10, code 94 |
-| Lock asserted | update 15 (178.9 ns), code 91 |
-| Lock after it rose | held to the end of the run |
-| Code over the last eight updates | 90 to 95, mean 92.25 |
-| CPU time (ngspice analysis time, one thread) | 20 to 27 s over five runs on a shared machine |
+behavioural/loop_start_beh.sp starts from reset with no register write and the read port on the
+status register, so the sequencer state can be watched. It runs for 1.1 us, prints the code and
+state at each change and writes them with lock, early, clk_div, vctrl_preset and cal_fail to
+build/logic/loop_start_beh.txt. It exits with status 1 unless vctrl_preset is released on edge 34,
+tracking starts within two codes of the lock code, lock rises and holds, and cal_fail stays low.
+
+| Result (behavioural runs, ngspice 45) | loop_beh.sp | loop_start_beh.sp |
+|---|---|---|
+| Lock code | 92.41 | 92.41 |
+| vctrl_preset released | edge 3, at the code write | edge 34 |
+| Search trials | | 0, 96, 32, 64, 80, 88, 92, 94, 93 |
+| Tracking starts | edge 3, code 86 | edge 79, code 92 |
+| First reversal | update 10, code 94 | edge 82, code 91 |
+| Lock asserted | update 15 (178.9 ns), gear shift to 92 | edge 87 (868.8 ns), gear shift to 92 |
+| Lock after it rose | held to the end of the run | held to the end of the run |
+| Code after lock | 92 and 93 | 92 and 93 |
+| CPU time (ngspice analysis time, one thread) | 28 s | 94 s |
 
 These figures come from behavioural models and the logic alone. They say nothing about the
 transistor loop.
