@@ -415,7 +415,6 @@ module keesh_logic_tb;
         int         lock_edge;
         int         low;
         int         high;
-        int         start;
         int         edge_mark;
         int         held;
 
@@ -717,7 +716,6 @@ module keesh_logic_tb;
         early_drive = 1'b1;
         write_register(ADDR_ACQUIRE, 8'd3);
         write_code(100);
-        start = edge_count;
         cycles(3);
         check(code === 9'd101, $sformatf("threshold 3: code %0d after 3 decisions", code));
         cycles(1);
