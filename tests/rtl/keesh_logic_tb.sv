@@ -358,6 +358,18 @@ module keesh_logic_tb;
         end
     endtask
 
+    // Reset, write one register and search until tracking starts
+    task automatic search_with(input logic [3:0] address, input logic [7:0] value,
+                               output int release_edge);
+        int reset_edge;
+        int reached;
+        hard_reset(reset_edge);
+        write_register(address, value);
+        clear_trace();
+        release_edge = reset_edge + 32;
+        wait_state(TRACK, 400, reached);
+    endtask
+
     // Run the sequence from reset to lock with a threshold plant
     task automatic search_to_lock(input string label, input int lock_at, input int loop_latency,
                                   input int hold, input int window, output int release_edge);
@@ -503,28 +515,19 @@ module keesh_logic_tb;
         expect_trials("wait 8", release_edge, 8);
 
         // Bisect across several taps
-        start_case("search, stride 5, 2 and 16");
+        start_case("search, stride 5, 2 and 40");
         plant     = PLANT_THRESHOLD;
         latency   = 3;
         lock_code = 200;
-        hard_reset(reset_edge);
-        write_register(ADDR_STRIDE, 8'd5);
-        clear_trace();
-        wait_state(TRACK, 400, reached);
+        search_with(ADDR_STRIDE, 8'd5, release_edge);
         expected = '{0, 160, 320, 224, 192, 208, 200, 204, 202, 201, 200};
-        expect_trials("stride 5", reset_edge + 32, 5);
-        hard_reset(reset_edge);
-        write_register(ADDR_STRIDE, 8'd2);
-        clear_trace();
-        wait_state(TRACK, 400, reached);
+        expect_trials("stride 5", release_edge, 5);
+        search_with(ADDR_STRIDE, 8'd2, release_edge);
         expected = '{0, 64, 128, 192, 256, 224, 208, 200, 204, 202, 201, 200};
-        expect_trials("stride 2", reset_edge + 32, 5);
-        hard_reset(reset_edge);
-        write_register(ADDR_STRIDE, 8'd40);
-        clear_trace();
-        wait_state(TRACK, 400, reached);
+        expect_trials("stride 2", release_edge, 5);
+        search_with(ADDR_STRIDE, 8'd40, release_edge);
         expected = '{0, 511, 256, 128, 192, 224, 208, 200, 204, 202, 201, 200};
-        expect_trials("stride 40", reset_edge + 32, 5);
+        expect_trials("stride 40", release_edge, 5);
 
         // Lock on each side of a stride boundary
         start_case("search, lock just above and below code 96");
@@ -543,21 +546,15 @@ module keesh_logic_tb;
         plant     = PLANT_THRESHOLD;
         latency   = 3;
         lock_code = 40;
-        hard_reset(reset_edge);
-        write_register(ADDR_FINE_SETTLING, 8'd100);
-        clear_trace();
-        wait_state(TRACK, 400, reached);
-        release_edge = reset_edge + 32;
+        search_with(ADDR_FINE_SETTLING, 8'd100, release_edge);
         check(trace_code.size() >= 5 && trace_code[3] == 48 && trace_edge[3] == release_edge + 20,
               "first fine trial 48 set 20 edges after the release");
         check(trace_code.size() >= 5 && trace_code[4] == 40 && trace_edge[4] == release_edge + 105,
               $sformatf("first fine decision read %0d edges after the release, expected 105",
                         trace_code.size() >= 5 ? trace_edge[4] - release_edge : -1));
-        hard_reset(reset_edge);
-        clear_trace();
-        wait_state(TRACK, 400, reached);
+        search_with(ADDR_FINE_SETTLING, 8'd8, release_edge);
         expected = '{0, 96, 32, 64, 48, 40, 44, 42, 41, 40};
-        expect_trials("fine settling 8", reset_edge + 32, 5);
+        expect_trials("fine settling 8", release_edge, 5);
 
         // Lock from a written code at each latency
         // With latency 3 the code climbs from 194 to 203, falls to 198 and turns at update 15,
