@@ -67,7 +67,7 @@ tracking starts within two codes of the lock code, lock rises and holds, and cal
 | Lock asserted | update 15 (178.9 ns), gear shift to 92 | edge 87 (868.8 ns), gear shift to 92 |
 | Lock after it rose | held to the end of the run | held to the end of the run |
 | Code after lock | 92 and 93 | 92 and 93 |
-| CPU time (ngspice analysis time, one thread) | 28 s | 94 s |
+| CPU time (ngspice analysis time, one thread, two runs each) | 28 and 31 s | 94 and 114 s |
 
 These figures come from behavioural models and the logic alone. They say nothing about the
 transistor loop.

@@ -261,7 +261,7 @@ starts within two codes of the lock point, and lock rises, holds and comes witho
 | Tracking starts | code 86 | edge 79, code 92 |
 | Lock asserted | update 15, gear shift to 92 | edge 87, gear shift to 92 |
 | Code after lock | 92 and 93 | 92 and 93 |
-| CPU time (ngspice analysis, one thread) | 28 s | 94 s |
+| CPU time (ngspice analysis, one thread, two runs each) | 28 and 31 s | 94 and 114 s |
 
 These runs say nothing about the transistor loop. At 400 MHz the same sequence needs 11 trials
 (lock point near code 265), so tracking starts about 89 edges (1.78 us) after rst_n rises, and lock
