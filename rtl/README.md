@@ -26,8 +26,8 @@ ngspice's d_cosim.
 
 ## Operation
 
-Every rising clk_div edge is an update. Each update takes one decision, up when early was 1 and
-down when it was 0. A decision uses early as it was two edges earlier, so a code step shows in the
+The logic takes one decision at every rising clk_div edge, up when early was 1 and down when it
+was 0. A decision uses early as it was sampled two edges earlier, so a code step shows in the
 decisions L edges later, where L is the loop latency. L is 3 when the detector answers within the
 same clk_div cycle (as in the behavioural loop), and it was about 4 in the first transistor loop.
 
@@ -214,10 +214,10 @@ case as it runs and the counts at the end, and exits with status 1 on any failur
 | search, stride 5, 2 and 40 | climb and bisection over several taps, and a climb straight to 511 |
 | search beside a stride boundary | lock points 97, 95 and 500 (the last through the trial at 511) |
 | fine settling | a fine settling of 100 holds the first fine decision to 105 edges after the release |
-| acquisition and gear shift | lock at update 15 at L = 3 from code 194, gear shift to 200, lock held 400 updates within 199 to 202; the same at L = 4 and at L = 5 with a window of 10, no lock at L = 5 with a window of 9 |
-| search to lock | lock held 200 updates within two codes at L = 3, 4 and 5 |
-| reversal gap and lock window | reversals 5 apart never lock with a gap of 6 or a window of 5, and lock at update 15 with a gap of 5 or a window of 6 |
-| toggling early | no lock in 200 updates |
+| acquisition and gear shift | lock on the 15th edge at L = 3 from code 194, gear shift to 200, lock held 400 edges within 199 to 202; the same at L = 4 and at L = 5 with a window of 10, no lock at L = 5 with a window of 9 |
+| search to lock | lock held 200 edges within two codes at L = 3, 4 and 5 |
+| reversal gap and lock window | reversals 5 apart never lock with a gap of 6 or a window of 5, and lock on the 15th edge with a gap of 5 or a window of 6 |
+| toggling early | no lock in 200 edges |
 | noisy rail | a lock point just past 511 or 0 with one wrong decision in six or nine near the rail: no lock in tracking from 2 or 6 codes off the rail, and from reset cal_fail and the failed state at the rail |
 | lock point beside the rails | lock points 509 and 2 lock with the gear shift to 509 and 2, and hold |
 | threshold write | a write clears the accumulator (threshold 3) |
