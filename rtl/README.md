@@ -105,7 +105,7 @@ the next edge, and the two decisions after the write still carry early from befo
 Writing 1 to the restart bit clears lock and cal_fail, sets the code to 0, asserts vctrl_preset and
 starts the whole sequence again. The bit clears itself.
 
-While the override bit is set, the search and tracking stand still: trials are not read, no
+While the override bit is set, the search and tracking stand still. Trials are not read, no
 decision is taken and lock cannot be lost. A code write still loads the code. The bias wait still
 runs and releases vctrl_preset. To start the loop at a given code with settled regulation, set
 override, write the code, wait, and clear override. Tracking then starts on the edge that clears
