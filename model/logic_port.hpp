@@ -21,12 +21,16 @@ class LogicPort {
     static constexpr int ADDR_CONTROL = 0;
     static constexpr int ADDR_BIAS_WAIT = 1;
     static constexpr int ADDR_STRIDE = 2;
-    static constexpr int ADDR_THRESHOLD = 3;
-    static constexpr int ADDR_WINDOW = 4;
-    static constexpr int ADDR_STATUS = 5;
-    static constexpr int ADDR_CODE_LOW = 6;
-    static constexpr int ADDR_CODE_HIGH = 7;
-    static constexpr int ADDRESS_BITS = 3;
+    static constexpr int ADDR_SEARCH_WAIT = 3;
+    static constexpr int ADDR_FINE_SETTLING = 4;
+    static constexpr int ADDR_ACQUIRE = 5;
+    static constexpr int ADDR_TRACK = 6;
+    static constexpr int ADDR_WINDOW = 7;
+    static constexpr int ADDR_GAP = 8;
+    static constexpr int ADDR_STATUS = 9;
+    static constexpr int ADDR_CODE_LOW = 10;
+    static constexpr int ADDR_CODE_HIGH = 11;
+    static constexpr int ADDRESS_BITS = 4;
 
     // The first clk_div rise after rst_n rises at which a register write is taken
     static constexpr int WRITE_READY_EDGE = 3;

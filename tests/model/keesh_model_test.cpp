@@ -305,7 +305,7 @@ void test_logic_port() {
     LogicPort other(2);
     bool differs = false;
     for (int address : {LogicPort::ADDR_CONTROL, LogicPort::ADDR_BIAS_WAIT,
-                        LogicPort::ADDR_STRIDE, LogicPort::ADDR_THRESHOLD})
+                        LogicPort::ADDR_STRIDE, LogicPort::ADDR_ACQUIRE})
         differs = differs || logic.read(address) != other.read(address);
     check(differs, "two random starts differ before reset");
 
@@ -445,12 +445,13 @@ void test_closed_loop_latency() {
 
 void test_closed_loop_sign() {
     // With early taken from q the loop settles with the master at T
+    // The start lies within sixteen updates of that point, so the run-length rule keeps tracking.
     Figures figures = corner("linear");
     figures.detector_early_below_lock = 0;
     RunOptions options;
     options.fref_hz = 800e6;
     options.stop_ns = 3000;
-    options.start_code = 200;
+    options.start_code = 255;
     RunRecord record = run_loop(figures, options);
     LockFigures lock = lock_figures(record, record.start_update);
     near(lock.tail_mean_code, code_for_master_delay(figures, 1250), 1.0,
