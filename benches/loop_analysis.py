@@ -13,8 +13,7 @@ from measure import MeasureError, crossings, decode_bus, read_table, window_mean
 
 CODE_BITS = [f"v(code{i})" for i in range(9)]
 SAMPLE_DELAY = 2e-9
-TAIL_UPDATES = 8
-HOLD_CODES = 4
+DIVIDE_RATIO = 8
 
 
 @dataclass
@@ -48,64 +47,88 @@ def build_record(table, supply="v(vdd_sense)"):
     return Record(str(table.path), edges, code, lock)
 
 
-def lock_update(record):
-    """First update from which lock stays 1 to the end, or None."""
-    if len(record) == 0 or record.lock[-1] != 1:
-        return None
-    unlocked = np.flatnonzero(record.lock != 1)
-    return int(unlocked[-1]) + 1 if len(unlocked) else 0
+def divider_counts(table, reference="v(ref)", supply="v(vdd_sense)"):
+    """Rising reference edges in each complete clk_div period."""
+    vdd = float(np.median(table.column(supply)))
+    divided = crossings(table.time, table.column("v(clk_div)"), vdd / 2, "rise", 0.05 * vdd)
+    ref = crossings(table.time, table.column(reference), vdd / 2, "rise", 0.05 * vdd)
+    if len(divided) < 2:
+        raise MeasureError(f"{table.path}: fewer than two clk_div edges, so no divider count")
+    return np.diff(np.searchsorted(ref, divided))
 
 
-def _tail(record):
-    if len(record) < TAIL_UPDATES:
-        raise MeasureError(f"{record.source}: {len(record)} updates, "
-                           f"at least {TAIL_UPDATES} are needed")
-    return record.code[-TAIL_UPDATES:]
-
-
-def lock_held(record):
-    tail = _tail(record)
-    if lock_update(record) is None:
-        return 0
-    return int(np.max(np.abs(tail - np.mean(tail))) <= HOLD_CODES)
-
-
-def final_mean_code(record):
-    return float(np.mean(_tail(record)))
-
-
-def first_step(record, preset_update):
-    if not 0 <= preset_update < len(record):
-        raise MeasureError(f"{record.source}: preset update {preset_update} is outside "
+def first_step(record, start_update):
+    """Sign of the first code change after the start; a start that never moves fails."""
+    if not 0 <= start_update < len(record):
+        raise MeasureError(f"{record.source}: start update {start_update} is outside "
                            f"the {len(record)} updates")
-    preset = record.code[preset_update]
-    changed = np.flatnonzero(record.code[preset_update + 1:] != preset)
+    start = record.code[start_update]
+    changed = np.flatnonzero(record.code[start_update + 1:] != start)
     if len(changed) == 0:
-        raise MeasureError(f"{record.source}: code never leaves its preset value {preset}")
-    return int(np.sign(record.code[preset_update + 1 + changed[0]] - preset))
+        raise MeasureError(f"{record.source}: code never leaves its start value {start}")
+    return int(np.sign(record.code[start_update + 1 + changed[0]] - start))
 
 
-def update_at(record, time):
-    """First update at or after time, for a preset given as a time."""
-    later = np.flatnonzero(record.time >= time)
-    if len(later) == 0:
-        raise MeasureError(f"{record.source}: no update after {time:.6g} s")
-    return int(later[0])
+def first_reversal(record, start_update):
+    """First update whose code step runs against the step before it."""
+    direction = 0
+    previous = record.code[start_update]
+    for update in range(start_update + 1, len(record)):
+        code = record.code[update]
+        if code == previous:
+            continue
+        step = 1 if code > previous else -1
+        if direction and step != direction:
+            return update
+        direction, previous = step, code
+    raise MeasureError(f"{record.source}: no reversal after update {start_update}")
 
 
-def power_mw(table, record, update, supply="v(vdd_sense)", current="i(vdd)"):
-    """Mean supply power from the given update's time to the end of the run."""
-    power = table.column(supply) * table.column(current)
+def mean_code_after(record, update):
+    """Mean code from the given update to the end of the run."""
+    if not 0 <= update < len(record):
+        raise MeasureError(f"{record.source}: update {update} is outside the run")
+    return float(np.mean(record.code[update:]))
 
-    # report a magnitude because ngspice gives a source's load current as negative
-    return abs(window_mean(table.time, power, record.time[update], table.time[-1])) * 1e3
+
+def power_mw(table, start, stop, supply="v(vdd_sense)", current="i(vdd)"):
+    """Mean power that the supply delivers over [start, stop].
+
+    ngspice gives a source's delivered current as negative. A supply that takes in power over
+    the window is a wiring or sign fault, so it fails instead of printing a magnitude.
+    """
+    delivered = -table.column(supply) * table.column(current)
+    power = window_mean(table.time, delivered, start, stop)
+    if power <= 0:
+        raise MeasureError(f"{table.path}: the supply takes in {-power * 1e3:.3f} mW between "
+                           f"{start:.6g} and {stop:.6g} s instead of delivering it")
+    return power * 1e3
 
 
-def time_to_lock_ns(record, update, start):
-    if record.time[update] < start:
-        raise MeasureError(f"{record.source}: lock update at {record.time[update]:.6g} s "
-                           f"is before the start {start:.6g} s")
-    return (record.time[update] - start) * 1e9
+def agreement_pct(model_ns, core_ns):
+    """Model against transistors on the time to the first reversal, in percent of the latter."""
+    if not core_ns > 0 or not model_ns > 0:
+        raise MeasureError(f"times to the first reversal must be positive (model {model_ns}, "
+                           f"transistors {core_ns} ns)")
+    return 100 * abs(model_ns - core_ns) / core_ns
+
+
+def core_figures(table, start_update, lock_point, power_window=None):
+    """Figures of the whole-core run: its record and the figures the two-run form needs."""
+    record = build_record(table)
+    counts = divider_counts(table)
+    reversal = first_reversal(record, start_update)
+    figures = {
+        "core_divider_count_ok": int(len(counts) > 0 and bool(np.all(counts == DIVIDE_RATIO))),
+        "core_first_step": first_step(record, start_update),
+        "core_first_reversal_updates": reversal - start_update,
+        "core_first_reversal_ns": (record.time[reversal] - record.time[start_update]) * 1e9,
+        "core_mean_code": mean_code_after(record, reversal),
+    }
+    figures["code_error"] = figures["core_mean_code"] - lock_point
+    if power_window is not None:
+        figures["power_mw"] = power_mw(table, *power_window)
+    return record, figures
 
 
 def write_record(record, path):
@@ -117,55 +140,31 @@ def write_record(record, path):
                              int(record.lock[n])])
 
 
-def analyse(table, preset_update=0, start=0.0, supply="v(vdd_sense)", current="i(vdd)"):
-    """Figures of one loop run. Figures that need lock are left out without it."""
-    record = build_record(table, supply)
-    update = lock_update(record)
-    results = {
-        "lock_held": lock_held(record),
-        "first_step": first_step(record, preset_update),
-        "final_mean_code": final_mean_code(record),
-    }
-    if update is not None:
-        results["lock_update"] = update
-        results["time_to_lock_ns"] = time_to_lock_ns(record, update, start)
-        results["power_mw"] = power_mw(table, record, update, supply, current)
-    return record, results
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of a transistor loop run.")
+    parser = argparse.ArgumentParser(description="Figures of a whole-core transistor run.")
     parser.add_argument("table", help="wrdata table of the run")
-    parser.add_argument("--preset-update", type=int, default=0,
-                        help="update at which the code preset is in place")
-    parser.add_argument("--start-ns", type=float, default=0.0,
-                        help="time from which time_to_lock_ns is counted")
-    parser.add_argument("--supply", default="v(vdd_sense)", help="supply voltage column")
-    parser.add_argument("--current", default="i(vdd)", help="supply current column")
+    parser.add_argument("--start-update", type=int, required=True,
+                        help="update at which tracking starts from the written code")
+    parser.add_argument("--lock-point", type=float, required=True,
+                        help="code at which early flips, from the lock point run")
     parser.add_argument("--csv", help="record of updates (default: loop_updates.csv "
                                       "beside the table)")
     args = parser.parse_args(argv)
 
     # read the run and form its figures
     try:
-        table = read_table(args.table, ["v(clk_div)", "v(lock)", args.supply, args.current]
-                           + CODE_BITS)
-        record, results = analyse(table, args.preset_update, args.start_ns * 1e-9,
-                                  args.supply, args.current)
+        table = read_table(args.table, ["v(clk_div)", "v(ref)", "v(lock)", "v(vdd_sense)",
+                                        "i(vdd)"] + CODE_BITS)
+        record, figures = core_figures(table, args.start_update, args.lock_point,
+                                       (0.0, float(table.time[-1])))
     except MeasureError as error:
         print(f"loop_analysis: {error}", file=sys.stderr)
         return 1
 
-    # write the record for the plot
     path = Path(args.csv) if args.csv else Path(args.table).with_name("loop_updates.csv")
     write_record(record, path)
-
-    for name, value in results.items():
+    for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    if "lock_update" not in results:
-        print("loop_analysis: lock is not asserted at the end of the run, so time_to_lock_ns "
-              "and power_mw can't be formed", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -15,42 +15,36 @@ import numpy as np
 from test_measure import ROOT, clock_wave, logic_wave, write_wrdata
 
 import loop_analysis  # noqa: E402  (benches is on the path through test_measure)
-from loop_analysis import Record, build_record, first_step, final_mean_code, lock_held
-from loop_analysis import lock_update
-from measure import MeasureError, read_table
+from loop_analysis import (Record, agreement_pct, build_record, divider_counts,  # noqa: E402
+                           first_reversal, first_step, mean_code_after)
+from measure import MeasureError, read_table  # noqa: E402
 
-CLOCK = 10e-9
+REF = 1.25e-9
+CLOCK = 8 * REF
 FIRST_EDGE = 5e-9
 CLOCK_TO_Q = 0.5e-9
 SUPPLY = 1.75
-LIMIT_CYCLE = [206, 207, 208, 209, 208, 207, 206, 205, 204, 205]
-LOCK_UPDATE = 21
+START = 2
+LOCK_POINT = 104.5
 
 
-def rising(preset=200):
-    return [preset] * 5 + [preset + 1 + n for n in range(5)] + LIMIT_CYCLE * 3
+def acquisition(start=101):
+    """Three codes below the lock point, a climb of one code an update, then a limit cycle."""
+    return [start] * 3 + [start + 1 + n for n in range(6)] + [105, 104, 103, 104, 105, 103]
 
 
-def falling(preset=212):
-    return [preset] * 5 + [preset - 1 - n for n in range(5)] + LIMIT_CYCLE * 3
+def build(path, codes, locks=None, ratio=8, current=-4e-3, drop_column=None, truncate=False):
+    """Write a core run whose logic changes its outputs 0.5 ns after each clk_div rise.
 
-
-def locked(length=40, update=LOCK_UPDATE, drop=None):
-    flags = [0] * update + [1] * (length - update)
-    if drop is not None:
-        flags[drop:] = [0] * (length - drop)
-    return flags
-
-
-def build(path, codes, locks, drop_column=None):
-    """Write a loop run whose logic changes its outputs 0.5 ns after each clk_div rise.
-
-    The supply current steps from -2 mA to -4 mA at the lock update, so power over
-    the locked part is 1.75 V times 4 mA.
+    ref runs at 800 MHz and clk_div rises on every ratio-th ref rise. The supply delivers
+    1.75 V at 4 mA (7 mW) when current is -4 mA.
     """
-    edges = FIRST_EDGE + CLOCK * np.arange(len(codes))
-    stop = edges[-1] + CLOCK
-    waves = {"v(clk_div)": clock_wave(edges, edges + CLOCK / 2, SUPPLY)}
+    locks = locks or [0] * len(codes)
+    edges = FIRST_EDGE + ratio * REF * np.arange(len(codes))
+    stop = edges[-1] + ratio * REF
+    ref_rises = np.arange(FIRST_EDGE - 2 * REF, stop, REF)
+    waves = {"v(clk_div)": clock_wave(edges, edges + ratio * REF / 2, SUPPLY),
+             "v(ref)": clock_wave(ref_rises, ref_rises + REF / 2, SUPPLY)}
 
     # logic outputs
     for bit in range(9):
@@ -62,13 +56,16 @@ def build(path, codes, locks, drop_column=None):
                                              for t, flag in zip(edges[1:], locks[1:])], SUPPLY)
 
     # supply
-    step = edges[LOCK_UPDATE]
     waves["v(vdd_sense)"] = (np.array([0.0, stop]), np.array([SUPPLY, SUPPLY]))
-    waves["i(vdd)"] = (np.array([0.0, step - 30e-12, step + 30e-12, stop]),
-                       np.array([-2e-3, -2e-3, -4e-3, -4e-3]))
+    waves["i(vdd)"] = (np.array([0.0, stop]), np.array([current, current]))
     if drop_column:
         del waves[drop_column]
-    write_wrdata(path, waves, stop, 0.5e-9)
+    write_wrdata(path, waves, stop, 0.25e-9)
+
+    # cut the last row in half, as a run that was killed while writing leaves it
+    if truncate:
+        text = path.read_text()
+        path.write_text(text[:len(text) - len(text.splitlines()[-1]) // 2 - 1])
     return edges
 
 
@@ -83,16 +80,21 @@ def run_main(arguments):
     return status, figures, errors.getvalue()
 
 
-class RecordTest(unittest.TestCase):
+class CoreRunTest(unittest.TestCase):
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         self.folder = Path(folder.name)
-        self.path = self.folder / "loop.dat"
+        self.path = self.folder / "core.dat"
+
+    def run_core(self, codes, **options):
+        build(self.path, codes, **options)
+        return run_main([self.path, "--start-update", START, "--lock-point", LOCK_POINT])
 
     def test_record(self):
         """samples every update's code and lock 2 ns after the clk_div rise"""
-        codes, locks = rising(), locked()
+        codes = acquisition()
+        locks = [0] * 12 + [1] * (len(codes) - 12)
         edges = build(self.path, codes, locks)
         record = build_record(read_table(self.path))
         np.testing.assert_allclose(record.time, edges, rtol=0, atol=1e-15)
@@ -100,138 +102,135 @@ class RecordTest(unittest.TestCase):
         np.testing.assert_equal(record.lock, locks)
         print(f"\n    {len(record)} updates, codes {codes[0]} to {codes[-1]} ", end="")
 
-    def test_locked_run(self):
-        """gives lock at update 21, held, +1 step, mean 206.5, 7.0 mW and 210 ns"""
-        build(self.path, rising(), locked())
-        status, figures, errors = run_main([self.path, "--preset-update", 2, "--start-ns", 5])
+    def test_acquisition_from_below(self):
+        """gives +1, a reversal 7 updates after the start, code error -0.5 and 7.0 mW"""
+        status, figures, errors = self.run_core(acquisition())
         print(f"\n    {figures} ", end="")
         self.assertEqual(status, 0, errors)
-        self.assertEqual(figures["lock_update"], LOCK_UPDATE)
-        self.assertEqual(figures["lock_held"], 1)
-        self.assertEqual(figures["first_step"], 1)
-        self.assertAlmostEqual(figures["final_mean_code"], 206.5, delta=1e-9)
-        self.assertAlmostEqual(figures["power_mw"], 7.0, delta=0.002)
-        self.assertAlmostEqual(figures["time_to_lock_ns"], 210.0, delta=0.001)
+        self.assertEqual(figures["core_first_step"], 1)
+        self.assertEqual(figures["core_first_reversal_updates"], 7)
+        self.assertAlmostEqual(figures["core_first_reversal_ns"], 70.0, delta=1e-6)
+        self.assertAlmostEqual(figures["core_mean_code"], 104.0, delta=1e-9)
+        self.assertAlmostEqual(figures["code_error"], -0.5, delta=1e-9)
+        self.assertEqual(figures["core_divider_count_ok"], 1)
+        self.assertAlmostEqual(figures["power_mw"], 7.0, delta=0.001)
 
         # read back the record for the plot
         with open(self.folder / "loop_updates.csv", newline="") as handle:
             rows = list(csv.reader(handle))
         self.assertEqual(rows[0], ["update", "time_ns", "code", "lock"])
-        self.assertEqual(len(rows), 41)
-        self.assertEqual(rows[LOCK_UPDATE + 1], [str(LOCK_UPDATE), "215.0000", "207", "1"])
+        self.assertEqual(rows[10], ["9", "95.0000", "105", "0"])
+        self.assertEqual(len(rows), 16)
 
-    def test_falling_first_step(self):
-        """gives first_step -1 when the code first moves down from its preset"""
-        build(self.path, falling(), locked())
-        status, figures, errors = run_main([self.path, "--preset-update", 4])
+    def test_acquisition_from_above(self):
+        """gives -1 and a positive code error for a start above the lock point"""
+        codes = [108] * 3 + [107, 106, 105, 104, 103, 102, 103, 104, 105, 106, 107]
+        status, figures, errors = self.run_core(codes)
         self.assertEqual(status, 0, errors)
-        self.assertEqual(figures["first_step"], -1)
+        self.assertEqual(figures["core_first_step"], -1)
+        self.assertEqual(figures["core_first_reversal_updates"], 7)
+        self.assertAlmostEqual(figures["code_error"], 0.5, delta=1e-9)
 
-    def test_lock_drops(self):
-        """gives lock_held 0 and fails the locked figures when lock drops before the end"""
-        build(self.path, rising(), locked(drop=36))
-        status, figures, errors = run_main([self.path])
-        print(f"\n    stderr: {errors.strip()} ", end="")
-        self.assertEqual(figures["lock_held"], 0)
-        self.assertNotIn("power_mw", figures)
-        self.assertNotEqual(status, 0)
-        self.assertIn("lock", errors)
-
-    def test_wandering_code(self):
-        """gives lock_held 0 when the code drifts 14 codes over the last eight updates"""
-        codes = rising()
-        codes[-8:] = [200 + 2 * n for n in range(8)]
-        build(self.path, codes, locked())
-        status, figures, errors = run_main([self.path])
-        self.assertEqual(status, 0, errors)
-        self.assertEqual(figures["lock_update"], LOCK_UPDATE)
-        self.assertEqual(figures["lock_held"], 0)
-
-    def test_missing_column(self):
-        """fails when the supply current column is missing"""
-        build(self.path, rising(), locked(), drop_column="i(vdd)")
-        status, figures, errors = run_main([self.path])
+    def test_stalled_start(self):
+        """fails when the code never leaves its start value"""
+        status, figures, errors = self.run_core([101] * 16)
         print(f"\n    stderr: {errors.strip()} ", end="")
         self.assertNotEqual(status, 0)
         self.assertEqual(figures, {})
+
+    def test_ramp_has_no_reversal(self):
+        """fails when the code climbs to the end of the run without turning"""
+        status, figures, errors = self.run_core([101] * 3 + list(range(102, 115)))
+        self.assertNotEqual(status, 0)
+        self.assertIn("no reversal", errors)
+
+    def test_divider_count(self):
+        """finds eight ref edges an update, and flags a divide by seven"""
+        build(self.path, acquisition())
+        counts = divider_counts(read_table(self.path))
+        self.assertTrue(np.all(counts == 8), counts)
+        status, figures, errors = self.run_core(acquisition(), ratio=7)
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures["core_divider_count_ok"], 0)
+
+    def test_power_sign(self):
+        """gives 7 mW for a delivering supply and fails for one that takes in power"""
+        status, figures, errors = self.run_core(acquisition(), current=-4e-3)
+        self.assertAlmostEqual(figures["power_mw"], 7.0, delta=0.001)
+        status, figures, errors = self.run_core(acquisition(), current=4e-3)
+        print(f"\n    stderr: {errors.strip()} ", end="")
+        self.assertNotEqual(status, 0)
+        self.assertIn("takes in", errors)
+
+    def test_truncated_output(self):
+        """fails on a table whose last row was cut short"""
+        status, figures, errors = self.run_core(acquisition(), truncate=True)
+        print(f"\n    stderr: {errors.strip()} ", end="")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("fields", errors)
+
+    def test_missing_column(self):
+        """fails when the supply current column is missing"""
+        status, figures, errors = self.run_core(acquisition(), drop_column="i(vdd)")
+        self.assertNotEqual(status, 0)
         self.assertIn("missing column i(vdd)", errors)
         self.assertIn(str(self.path), errors)
 
     def test_missing_and_empty_file(self):
         """fails on a missing and on an empty table"""
-        status, _, errors = run_main([self.path])
+        status, _, errors = run_main([self.path, "--start-update", 2, "--lock-point", 1])
         self.assertNotEqual(status, 0)
         self.assertIn("no such file", errors)
         self.path.write_text("")
-        status, _, errors = run_main([self.path])
+        status, _, errors = run_main([self.path, "--start-update", 2, "--lock-point", 1])
         self.assertNotEqual(status, 0)
         self.assertIn("empty file", errors)
 
     def test_plot(self):
         """draws an 800 x 450 px PNG from the record"""
-        build(self.path, rising(), locked())
-        run_main([self.path, "--csv", self.folder / "updates.csv"])
+        self.run_core(acquisition())
         picture = self.folder / "lock.png"
         result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"),
-                                 str(self.folder / "updates.csv"), "--run", "synthetic record",
-                                 "--out", str(picture)], capture_output=True, text=True)
+                                 str(self.folder / "loop_updates.csv"), "--run",
+                                 "synthetic record", "--out", str(picture)],
+                                capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         header = picture.read_bytes()[:24]
         self.assertEqual(header[:8], b"\x89PNG\r\n\x1a\n")
         self.assertEqual(struct.unpack(">II", header[16:24]), (800, 450))
 
 
-class HoldTest(unittest.TestCase):
-    def record(self, tail, flags=None):
-        codes = np.array([200] * 12 + tail)
-        flags = np.array(flags if flags is not None else [0] * 12 + [1] * len(tail))
-        return Record("synthetic", 1e-8 * np.arange(len(codes)), codes, flags)
-
-    def test_limit_cycle_held(self):
-        """holds a +-2.5-code limit cycle and a spread of exactly +-4 codes"""
-        self.assertEqual(lock_held(self.record(LIMIT_CYCLE[2:])), 1)
-        self.assertEqual(lock_held(self.record([203, 211, 207, 207, 207, 207, 207, 207])), 1)
-        self.assertEqual(lock_update(self.record(LIMIT_CYCLE[2:])), 12)
-
-    def test_outlier_in_both_orders(self):
-        """rejects one code 5.5 above or below the mean, first or last"""
-        high = [205, 209, 205, 209, 205, 209, 205, 213]
-        low = [209, 205, 209, 205, 209, 205, 209, 201]
-        for tail in (high, high[::-1], low, low[::-1]):
-            self.assertEqual(lock_held(self.record(tail)), 0, tail)
-            self.assertAlmostEqual(final_mean_code(self.record(tail)), np.mean(tail))
-
-    def test_lock_from_the_start(self):
-        """finds lock at update 0 when the flag is never low"""
-        record = self.record(LIMIT_CYCLE[2:], [1] * 20)
-        self.assertEqual(lock_update(record), 0)
-        self.assertEqual(lock_held(record), 1)
-
-    def test_lock_that_returns(self):
-        """takes the last rise of a lock flag that dropped and came back"""
-        flags = [0] * 12 + [1] * 3 + [0] * 2 + [1] * 3
-        record = self.record(LIMIT_CYCLE[2:], flags)
-        self.assertEqual(lock_update(record), 17)
-        self.assertEqual(lock_held(record), 1)
+class RecordFiguresTest(unittest.TestCase):
+    def record(self, codes):
+        return Record("synthetic", 1e-8 * np.arange(len(codes)), np.array(codes),
+                      np.zeros(len(codes), dtype=int))
 
     def test_first_step_sign(self):
         """takes the sign of the first change, not of the net change, in both orders"""
-        for codes, sign in (([200, 200, 200, 199, 204, 210], -1),
-                            ([200, 200, 200, 201, 196, 190], 1)):
-            record = Record("steps", 1e-8 * np.arange(6), np.array(codes), np.zeros(6, dtype=int))
-            self.assertEqual(first_step(record, 1), sign)
+        self.assertEqual(first_step(self.record([200, 200, 200, 199, 204, 210]), 1), -1)
+        self.assertEqual(first_step(self.record([200, 200, 200, 201, 196, 190]), 1), 1)
 
-    def test_too_few_updates(self):
-        """fails with fewer than eight updates"""
-        record = Record("short", 1e-8 * np.arange(5), np.full(5, 200), np.ones(5, dtype=int))
+    def test_first_reversal_both_ways(self):
+        """finds the turn after a climb and after a fall, ignoring held codes"""
+        self.assertEqual(first_reversal(self.record([10, 10, 11, 12, 12, 11, 10]), 0), 5)
+        self.assertEqual(first_reversal(self.record([10, 10, 9, 8, 8, 9, 10]), 0), 5)
         with self.assertRaises(MeasureError):
-            lock_held(record)
+            first_reversal(self.record([10, 11, 12, 13, 14]), 0)
 
-    def test_first_step_needs_a_change(self):
-        """fails when the code never leaves its preset"""
-        record = Record("flat", 1e-8 * np.arange(10), np.full(10, 200), np.zeros(10, dtype=int))
+    def test_mean_after(self):
+        """averages from the given update on, whatever the order of the values"""
+        self.assertAlmostEqual(mean_code_after(self.record([1, 2, 100, 104, 106]), 2), 310 / 3)
+        self.assertAlmostEqual(mean_code_after(self.record([1, 2, 106, 104, 100]), 2), 310 / 3)
         with self.assertRaises(MeasureError):
-            first_step(record, 2)
+            mean_code_after(self.record([1, 2]), 5)
+
+    def test_agreement(self):
+        """gives 25 % for 100 against 80 ns and 20 % for 80 against 100 ns"""
+        self.assertAlmostEqual(agreement_pct(100, 80), 25.0)
+        self.assertAlmostEqual(agreement_pct(80, 100), 20.0)
+        with self.assertRaises(MeasureError):
+            agreement_pct(80, 0)
 
 
 if __name__ == "__main__":
