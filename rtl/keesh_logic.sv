@@ -29,9 +29,12 @@ module keesh_logic (
     localparam logic [3:0] ADDR_CODE_LOW      = 4'd10;
     localparam logic [3:0] ADDR_CODE_HIGH     = 4'd11;
 
-    localparam logic [8:0] CODE_MAX = 9'd511;
-    localparam logic [4:0] TAP_TOP  = 5'd16;
-    localparam logic [4:0] LOSS_RUN = 5'd16;
+    localparam logic [8:0]        CODE_MAX   = 9'd511;
+    localparam logic [4:0]        TAP_TOP    = 5'd16;
+    localparam logic [4:0]        LOSS_RUN   = 5'd16;
+    localparam logic [4:0]        FINE_LAST  = 5'b00010;
+    localparam logic [7:0]        WAIT_LIMIT = 8'd6;
+    localparam logic signed [3:0] VOTE_LIMIT = 4'sd7;
 
     // Synchronise the reset release
     logic [1:0] reset_sync;
@@ -75,6 +78,7 @@ module keesh_logic (
     logic [7:0] window;
     logic [7:0] gap;
     logic       code_high;
+    logic       wait_short;
 
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
@@ -82,27 +86,34 @@ module keesh_logic (
             override          <= 1'b0;
             bias_wait         <= 8'd32;
             stride            <= 8'd3;
-            search_wait       <= 8'd5;
+            search_wait       <= 8'd4;
             fine_settling     <= 8'd8;
             acquire_threshold <= 8'd1;
             track_threshold   <= 8'd5;
-            window            <= 8'd8;
-            gap               <= 8'd3;
+            window            <= 8'd12;
+            gap               <= 8'd5;
             code_high         <= 1'b0;
-        end else if (reg_we) begin
-            case (reg_addr)
-                ADDR_CONTROL:       {override, enable} <= {reg_wdata[2], reg_wdata[0]};
-                ADDR_BIAS_WAIT:     bias_wait          <= reg_wdata;
-                ADDR_STRIDE:        stride             <= reg_wdata;
-                ADDR_SEARCH_WAIT:   search_wait        <= reg_wdata;
-                ADDR_FINE_SETTLING: fine_settling      <= reg_wdata;
-                ADDR_ACQUIRE:       acquire_threshold  <= reg_wdata;
-                ADDR_TRACK:         track_threshold    <= reg_wdata;
-                ADDR_WINDOW:        window             <= reg_wdata;
-                ADDR_GAP:           gap                <= reg_wdata;
-                ADDR_CODE_HIGH:     code_high          <= reg_wdata[0];
-                default: ;
-            endcase
+        end else begin
+            // Lengthen the search wait when it looks shorter than the loop latency
+            // Such a search reads each trial's decision from the trial before, and would land
+            // in the same wrong place at every restart. A write on the same edge wins.
+            if (wait_short && search_wait < WAIT_LIMIT)
+                search_wait <= search_wait + 8'd1;
+
+            if (reg_we)
+                case (reg_addr)
+                    ADDR_CONTROL:       {override, enable} <= {reg_wdata[2], reg_wdata[0]};
+                    ADDR_BIAS_WAIT:     bias_wait          <= reg_wdata;
+                    ADDR_STRIDE:        stride             <= reg_wdata;
+                    ADDR_SEARCH_WAIT:   search_wait        <= reg_wdata;
+                    ADDR_FINE_SETTLING: fine_settling      <= reg_wdata;
+                    ADDR_ACQUIRE:       acquire_threshold  <= reg_wdata;
+                    ADDR_TRACK:         track_threshold    <= reg_wdata;
+                    ADDR_WINDOW:        window             <= reg_wdata;
+                    ADDR_GAP:           gap                <= reg_wdata;
+                    ADDR_CODE_HIGH:     code_high          <= reg_wdata[0];
+                    default: ;
+                endcase
         end
 
     // Name the sequencer states
@@ -168,6 +179,27 @@ module keesh_logic (
                         && (state == STATE_CLIMB || state == STATE_BISECT
                             || (state == STATE_FINE && settled));
 
+    // Judge the trials
+    // The code is 0 throughout a bias wait, so the trial at code 0 that follows one is judged
+    // by a saturating vote of the decisions in the wait. Any other late read in the climb is
+    // read again on the next edge. Both keep one wrong decision from starting the climb on a
+    // line that is already past half a period, or from ending it early. A second read of early
+    // restarts the search, because with a search wait shorter than the loop latency it means
+    // that the climb has passed a full period.
+    logic signed [3:0] zero_vote;
+    logic              zero_voted;
+    logic              voted;
+    logic              confirming;
+    logic              confirm;
+    logic              contradicted;
+    logic              trial_up;
+
+    assign voted        = state == STATE_CLIMB && delay_code == 9'd0 && zero_voted;
+    assign trial_up     = voted ? zero_vote > 4'sd0 : decision_up;
+    assign confirm      = trial_read && state == STATE_CLIMB && delay_code != 9'd0
+                          && !decision_up && !confirming;
+    assign contradicted = trial_read && state == STATE_CLIMB && confirming && decision_up;
+
     // Plan the next trial
     // A climb trial at tap 16 stands for code 511, the last code below the top of the line.
     logic [3:0] low_tap;
@@ -189,14 +221,14 @@ module keesh_logic (
     assign climb_sum   = {1'b0, trial_tap} + (stride_taps > 8'd16 ? 6'd16 : stride_taps[5:0]);
     assign climb_tap   = climb_sum >= {1'b0, TAP_TOP} ? TAP_TOP : climb_sum[4:0];
 
-    assign bound_low  = state == STATE_BISECT && decision_up ? trial_tap[3:0] : low_tap;
-    assign bound_high = state == STATE_CLIMB || !decision_up ? trial_tap : high_tap;
+    assign bound_low  = state == STATE_BISECT && trial_up ? trial_tap[3:0] : low_tap;
+    assign bound_high = state == STATE_CLIMB || !trial_up ? trial_tap : high_tap;
     assign middle_tap = 4'(({1'b0, bound_high} + {2'b0, bound_low}) >> 1);
     assign bracketed  = bound_high - {1'b0, bound_low} <= 5'd1;
-    assign fine_kept  = decision_up ? delay_code[4:0] : delay_code[4:0] & ~fine_bit;
+    assign fine_kept  = trial_up ? delay_code[4:0] : delay_code[4:0] & ~fine_bit;
 
-    assign search_failed = trial_read && state == STATE_CLIMB
-                           && (decision_up ? delay_code == CODE_MAX : delay_code == 9'd0);
+    assign search_failed = trial_read && !confirm && !contradicted && state == STATE_CLIMB
+                           && (trial_up ? delay_code == CODE_MAX : delay_code == 9'd0);
 
     // Filter the decisions
     logic signed [8:0] accumulator;
@@ -217,32 +249,46 @@ module keesh_logic (
     logic [4:0] run_length;
     logic [4:0] run_length_next;
     logic       lost;
+    logic       rail_lost;
+    logic       failed;
 
     assign run_length_next = decision_up == last_decision && run_length != 5'd0
                              ? (run_length == 5'd31 ? run_length : run_length + 5'd1)
                              : 5'd1;
     assign lost            = tracking && run_length_next >= LOSS_RUN;
+    assign rail_lost       = lost && (decision_up ? delay_code == CODE_MAX : delay_code == 9'd0);
     assign step            = tracking && !lost && magnitude >= threshold;
     assign update          = step && (step_up ? delay_code != CODE_MAX : delay_code != 9'd0);
 
+    // Collect the failures and the signs of a short search wait
+    // A loss pinned at a rail is a failed search, because the lock point lies beyond that rail.
+    assign failed     = search_failed || rail_lost;
+    assign wait_short = ((lost && !rail_lost && !locked) || contradicted)
+                        && !restart && !code_write;
+
     // Find reversals
-    // A turn at a rail never asserts lock, because the rail and not the loop turned the code.
+    // Lock needs two runs in a row, one each way, that fit the gap and the window. A single run
+    // is not enough, because near a rail one wrong decision makes a short run back between two
+    // long ones. The start of tracking counts as a turn. A turn at a rail never asserts lock,
+    // because the rail and not the loop turned the code, but the run it ends still counts as
+    // the first of the two.
     logic       last_up;
     logic       have_direction;
-    logic       have_reversal;
+    logic       last_run_fits;
     logic [7:0] since_reversal;
     logic [8:0] distance;
     logic [8:0] turn_code;
     logic [8:0] middle_code;
     logic       at_rail;
     logic       reversal;
+    logic       run_fits;
     logic       gained;
 
     assign distance    = {1'b0, since_reversal} + 9'd1;
     assign at_rail     = delay_code == 9'd0 || delay_code == CODE_MAX;
     assign reversal    = update && have_direction && step_up != last_up;
-    assign gained      = reversal && have_reversal && !at_rail && !locked
-                         && distance >= {1'b0, gap} && distance < {1'b0, window};
+    assign run_fits    = distance >= {1'b0, gap} && distance < {1'b0, window};
+    assign gained      = reversal && run_fits && last_run_fits && !at_rail && !locked;
     assign middle_code = 9'(({1'b0, delay_code} + {1'b0, turn_code}) >> 1);
 
     // Drive the outputs
@@ -269,6 +315,9 @@ module keesh_logic (
             low_tap            <= 4'd0;
             high_tap           <= 5'd0;
             fine_bit           <= 5'd0;
+            zero_vote          <= 4'sd0;
+            zero_voted         <= 1'b0;
+            confirming         <= 1'b0;
         end else if (restart) begin
             state              <= STATE_WAIT;
             delay_code         <= 9'd0;
@@ -276,45 +325,69 @@ module keesh_logic (
             calibration_failed <= 1'b0;
             count              <= 8'd0;
             settle_count       <= 8'd0;
+            zero_vote          <= 4'sd0;
+            confirming         <= 1'b0;
         end else if (code_write) begin
             state      <= STATE_TRACK;
             delay_code <= {code_high, reg_wdata};
             released   <= 1'b1;
+        end else if (failed && calibration_failed) begin
+            state    <= STATE_FAIL;
+            released <= 1'b1;
+        end else if (failed) begin
+            state              <= STATE_WAIT;
+            delay_code         <= 9'd0;
+            released           <= 1'b0;
+            calibration_failed <= 1'b1;
+            count              <= 8'd0;
+            settle_count       <= 8'd0;
+            zero_vote          <= 4'sd0;
+            confirming         <= 1'b0;
         end else if (enable) begin
             if (state != STATE_WAIT && settle_count != 8'hff)
                 settle_count <= settle_count + 8'd1;
 
+            // Vote on code 0 until its trial is read
+            // The vote also runs under override, which holds the code at 0.
+            if (state == STATE_WAIT || (voted && !trial_read)) begin
+                if (decision_up && zero_vote != VOTE_LIMIT)
+                    zero_vote <= zero_vote + 4'sd1;
+                else if (!decision_up && zero_vote != -VOTE_LIMIT)
+                    zero_vote <= zero_vote - 4'sd1;
+            end
+
             case (state)
-                STATE_WAIT:
+                // Count the bias wait on into the trial at code 0
+                STATE_WAIT: begin
+                    count <= count + 8'd1;
                     if ({1'b0, count} + 9'd1 >= {1'b0, bias_wait}) begin
-                        state    <= STATE_CLIMB;
-                        released <= 1'b1;
-                        count    <= 8'd0;
-                    end else begin
-                        count <= count + 8'd1;
+                        state      <= STATE_CLIMB;
+                        released   <= 1'b1;
+                        zero_voted <= 1'b1;
                     end
+                end
 
                 STATE_CLIMB, STATE_BISECT, STATE_FINE:
-                    if (search_failed && calibration_failed) begin
-                        state <= STATE_FAIL;
-                    end else if (search_failed) begin
-                        state              <= STATE_WAIT;
-                        delay_code         <= 9'd0;
-                        released           <= 1'b0;
-                        calibration_failed <= 1'b1;
-                        count              <= 8'd0;
-                        settle_count       <= 8'd0;
+                    if (confirm) begin
+                        confirming <= 1'b1;
+                    end else if (contradicted) begin
+                        delay_code <= 9'd0;
+                        count      <= 8'd0;
+                        zero_voted <= 1'b0;
+                        confirming <= 1'b0;
                     end else if (trial_read) begin
-                        count <= 8'd0;
+                        count      <= 8'd0;
+                        confirming <= 1'b0;
 
                         if (state == STATE_FINE) begin
-                            fine_bit   <= fine_bit >> 1;
-                            delay_code <= {delay_code[8:5], fine_kept | (fine_bit >> 1)};
-                            if (fine_bit[0]) begin
-                                state              <= STATE_TRACK;
-                                calibration_failed <= 1'b0;
+                            fine_bit <= fine_bit >> 1;
+                            if (fine_bit == FINE_LAST) begin
+                                state      <= STATE_TRACK;
+                                delay_code <= {delay_code[8:5], fine_kept};
+                            end else begin
+                                delay_code <= {delay_code[8:5], fine_kept | (fine_bit >> 1)};
                             end
-                        end else if (state == STATE_CLIMB && decision_up) begin
+                        end else if (state == STATE_CLIMB && trial_up) begin
                             low_tap    <= trial_tap[3:0];
                             delay_code <= climb_tap == TAP_TOP ? CODE_MAX : {climb_tap[3:0], 5'd0};
                         end else if (bracketed) begin
@@ -339,8 +412,10 @@ module keesh_logic (
                         state      <= STATE_CLIMB;
                         delay_code <= 9'd0;
                         count      <= 8'd0;
+                        zero_voted <= 1'b0;
                     end else if (gained) begin
-                        delay_code <= middle_code;
+                        delay_code         <= middle_code;
+                        calibration_failed <= 1'b0;
                     end else if (update) begin
                         delay_code <= step_up ? delay_code + 9'd1 : delay_code - 9'd1;
                     end
@@ -356,7 +431,7 @@ module keesh_logic (
             locked         <= 1'b0;
             last_up        <= 1'b0;
             have_direction <= 1'b0;
-            have_reversal  <= 1'b0;
+            last_run_fits  <= 1'b0;
             since_reversal <= 8'd0;
             turn_code      <= 9'd0;
             last_decision  <= 1'b0;
@@ -365,7 +440,7 @@ module keesh_logic (
             accumulator    <= 9'sd0;
             locked         <= 1'b0;
             have_direction <= 1'b0;
-            have_reversal  <= 1'b0;
+            last_run_fits  <= 1'b0;
             since_reversal <= 8'd0;
             run_length     <= 5'd0;
         end else begin
@@ -384,7 +459,7 @@ module keesh_logic (
                 last_up        <= step_up;
                 have_direction <= 1'b1;
                 if (reversal) begin
-                    have_reversal  <= 1'b1;
+                    last_run_fits  <= run_fits;
                     since_reversal <= 8'd0;
                     turn_code      <= delay_code;
                 end else if (since_reversal != 8'hff) begin

@@ -97,6 +97,7 @@ module keesh_logic_tb;
     int         pattern_phase = 0;
     int         noise_length = 6;
     int         noise_phase = 0;
+    int         flip_edge = -1;
 
     always @(posedge clk_div) begin
         code_pipe[0] <= code;
@@ -132,7 +133,7 @@ module keesh_logic_tb;
         end
         #1;
         noise_phase = (noise_phase + 1) % noise_length;
-        plant_early = answer(plant_code);
+        plant_early = answer(plant_code) ^ (edge_count == flip_edge);
     end
 
     assign early = plant == PLANT_DRIVE ? early_drive : plant_early;
@@ -159,6 +160,7 @@ module keesh_logic_tb;
     int   rule_checks = 0;
     int   locks_seen = 0;
     int   losses_seen = 0;
+    int   rail_failures_seen = 0;
 
     always @(posedge clk_div) begin : rules
         logic       decision;
@@ -166,6 +168,8 @@ module keesh_logic_tb;
         logic       was_running;
         logic       was_locked;
         logic       wrote;
+        logic       had_cal_fail;
+        logic       fits;
         int         previous_code;
         int         threshold;
         int         window;
@@ -175,7 +179,7 @@ module keesh_logic_tb;
         static int  last_direction = 0;
         static int  since_reversal = 0;
         static int  turn_code = 0;
-        static int  have_reversal = 0;
+        static int  last_fits = 0;
         static int  run = 0;
         static int  last_decision = 0;
         static int  since_change = 0;
@@ -187,6 +191,7 @@ module keesh_logic_tb;
         was_tracking = state_now() == TRACK;
         was_running  = dut.enable && !dut.override;
         was_locked   = lock;
+        had_cal_fail = cal_fail;
         wrote        = reg_we && (reg_addr == ADDR_CODE_LOW || (reg_addr == ADDR_CONTROL && reg_wdata[1]));
         previous_code = int'(code);
         threshold    = was_locked ? int'(dut.track_threshold) : int'(dut.acquire_threshold);
@@ -196,7 +201,7 @@ module keesh_logic_tb;
 
         if (!rules_on || wrote || !was_tracking) begin
             last_direction = 0;
-            have_reversal  = 0;
+            last_fits      = 0;
             since_reversal = 0;
             run            = 0;
             since_change   = 0;
@@ -207,24 +212,38 @@ module keesh_logic_tb;
             last_decision = int'(decision);
             since_change++;
 
-            if (run >= 16) begin
+            // A run fits when it lies within the gap and the window
+            distance = since_reversal + 1;
+            fits     = distance >= gap && distance < window;
+
+            if (run >= 16 && (decision ? previous_code == 511 : previous_code == 0)) begin
+                rail_failures_seen++;
+                check(!lock && cal_fail === 1'b1
+                      && code === (had_cal_fail ? 9'(previous_code) : 9'd0)
+                      && state_now() == (had_cal_fail ? FAIL : WAIT),
+                      $sformatf("decision %0d in one direction at %0d did not fail the search",
+                                run, previous_code));
+                last_direction = 0;
+                last_fits      = 0;
+                run            = 0;
+            end else if (run >= 16) begin
                 losses_seen++;
                 check(!lock && state_now() == CLIMB && code === 9'd0,
                       $sformatf("decision %0d in one direction did not restart the search", run));
                 last_direction = 0;
-                have_reversal  = 0;
+                last_fits      = 0;
                 run            = 0;
             end else if (!was_locked && lock) begin
-                distance = since_reversal + 1;
                 locks_seen++;
                 check(state_now() == TRACK, "lock outside tracking");
-                check(last_direction != 0 && have_reversal != 0 && distance >= gap
-                      && distance < window && previous_code != 0 && previous_code != 511,
+                check(last_direction != 0 && delta != last_direction && fits && last_fits != 0
+                      && previous_code != 0 && previous_code != 511,
                       $sformatf("lock at a turn at %0d, %0d updates after the last, gap %0d, window %0d",
                                 previous_code, distance, gap, window));
                 check(int'(code) == (previous_code + turn_code) / 2,
                       $sformatf("gear shift to %0d, midpoint of %0d and %0d is %0d", code,
                                 previous_code, turn_code, (previous_code + turn_code) / 2));
+                check(cal_fail === 1'b0, "lock clears cal_fail");
                 run          = 0;
                 since_change = 0;
             end else begin
@@ -238,12 +257,11 @@ module keesh_logic_tb;
                     since_change = 0;
                     if (!was_locked) begin
                         if (last_direction != 0 && delta != last_direction) begin
-                            distance = since_reversal + 1;
-                            check(!(have_reversal != 0 && distance >= gap && distance < window
-                                    && previous_code != 0 && previous_code != 511),
+                            check(!(fits && last_fits != 0 && previous_code != 0
+                                    && previous_code != 511),
                                   $sformatf("no lock at a turn at %0d, %0d updates after the last",
                                             previous_code, distance));
-                            have_reversal  = 1;
+                            last_fits      = fits;
                             since_reversal = 0;
                             turn_code      = previous_code;
                         end else begin
@@ -332,12 +350,16 @@ module keesh_logic_tb;
 
     // Check the trials of a search
     // The caller fills the queue expected because Icarus fails on array literals passed as
-    // arguments. The first trial is code 0, set before the release edge.
+    // arguments. The first trial is code 0, set before the release edge and read on the edge
+    // after it. The climb trial at index climb_end reads late twice, so it is held one edge
+    // longer than the others.
     int expected[$];
 
-    task automatic expect_trials(input string label, input int release_edge, input int hold);
+    task automatic expect_trials(input string label, input int release_edge, input int hold,
+                                 input int climb_end);
         int start;
         int index;
+        int held;
         start = release_edge;
         index = 0;
         while (index < trace_edge.size() && trace_edge[index] <= release_edge) index++;
@@ -350,9 +372,10 @@ module keesh_logic_tb;
             check(trace_code[index] == expected[i],
                   $sformatf("%s: trial %0d is code %0d, expected %0d", label, i,
                             trace_code[index], expected[i]));
-            check(trace_edge[index] - start == hold,
+            held = i == 1 ? 1 : i - 1 == climb_end ? hold + 1 : hold;
+            check(trace_edge[index] - start == held,
                   $sformatf("%s: code %0d held %0d edges, expected %0d", label, expected[i - 1],
-                            trace_edge[index] - start, hold));
+                            trace_edge[index] - start, held));
             start = trace_edge[index];
             index++;
         end
@@ -380,11 +403,11 @@ module keesh_logic_tb;
         latency   = loop_latency;
         hard_reset(reset_edge);
         clear_trace();
-        if (hold != 5) write_register(ADDR_SEARCH_WAIT, 8'(hold));
-        if (window != 8) write_register(ADDR_WINDOW, 8'(window));
+        if (hold != 4) write_register(ADDR_SEARCH_WAIT, 8'(hold));
+        if (window != 12) write_register(ADDR_WINDOW, 8'(window));
         release_edge = reset_edge + 32;
         wait_state(TRACK, 400, reached);
-        check(int'(code) >= lock_at - 1 && int'(code) <= lock_at + 2,
+        check(int'(code) >= lock_at - 1 && int'(code) <= lock_at + 1,
               $sformatf("%s: tracking starts at %0d, lock between %0d and %0d", label, code,
                         lock_at, lock_at + 1));
         wait_lock(100, reached);
@@ -454,11 +477,14 @@ module keesh_logic_tb;
         check(vctrl_preset === 1'b0, "vctrl_preset released on the 32nd edge");
         check(state_now() == CLIMB, "search starts at the release");
         check(code === 9'd0, "first trial is code 0");
+        cycles(1);
+        check(code === 9'd96, $sformatf("code 0 read on the edge after the release, code %0d",
+                                        code));
 
         // Read every register
         start_case("registers");
         hard_reset(reset_edge);
-        expected = '{8'h01, 32, 3, 5, 8, 1, 5, 8, 3, 8'h00, 0, 0, 0, 0, 0, 0};
+        expected = '{8'h01, 32, 3, 4, 8, 1, 5, 12, 5, 8'h00, 0, 0, 0, 0, 0, 0};
         for (int address = 0; address < 16; address++) begin
             read(4'(address), data);
             check(data === 8'(expected[address]),
@@ -498,21 +524,21 @@ module keesh_logic_tb;
 
         // Search with the defaults
         // The lock lies between 200 (early) and 201 (late), so the climb stops at 288,
-        // the bisection tries tap 7 and the fine bits settle on 200.
-        start_case("search, stride 3, wait 5, latency 3");
-        search_to_lock("defaults", 200, 3, 5, 8, release_edge);
-        expected = '{0, 96, 192, 288, 224, 208, 200, 204, 202, 201, 200};
-        expect_trials("defaults", release_edge, 5);
+        // the bisection tries tap 7 and the fine bits c[4] to c[1] settle on 200.
+        start_case("search, stride 3, wait 4, latency 3");
+        search_to_lock("defaults", 200, 3, 4, 12, release_edge);
+        expected = '{0, 96, 192, 288, 224, 208, 200, 204, 202, 200};
+        expect_trials("defaults", release_edge, 4, 3);
 
-        start_case("search, latency 4, and 5 with a window of 10, latency 3 with wait 3 and 8");
-        search_to_lock("latency 4", 200, 4, 5, 8, release_edge);
-        expect_trials("latency 4", release_edge, 5);
-        search_to_lock("latency 5", 200, 5, 5, 10, release_edge);
-        expect_trials("latency 5", release_edge, 5);
-        search_to_lock("wait 3", 200, 3, 3, 8, release_edge);
-        expect_trials("wait 3", release_edge, 3);
-        search_to_lock("wait 8", 200, 3, 8, 8, release_edge);
-        expect_trials("wait 8", release_edge, 8);
+        start_case("search, latency 4, latency 5 with wait 5, latency 3 with wait 3 and 8");
+        search_to_lock("latency 4", 200, 4, 4, 12, release_edge);
+        expect_trials("latency 4", release_edge, 4, 3);
+        search_to_lock("latency 5", 200, 5, 5, 12, release_edge);
+        expect_trials("latency 5", release_edge, 5, 3);
+        search_to_lock("wait 3", 200, 3, 3, 12, release_edge);
+        expect_trials("wait 3", release_edge, 3, 3);
+        search_to_lock("wait 8", 200, 3, 8, 12, release_edge);
+        expect_trials("wait 8", release_edge, 8, 3);
 
         // Bisect across several taps
         start_case("search, stride 5, 2 and 40");
@@ -520,26 +546,26 @@ module keesh_logic_tb;
         latency   = 3;
         lock_code = 200;
         search_with(ADDR_STRIDE, 8'd5, release_edge);
-        expected = '{0, 160, 320, 224, 192, 208, 200, 204, 202, 201, 200};
-        expect_trials("stride 5", release_edge, 5);
+        expected = '{0, 160, 320, 224, 192, 208, 200, 204, 202, 200};
+        expect_trials("stride 5", release_edge, 4, 2);
         search_with(ADDR_STRIDE, 8'd2, release_edge);
-        expected = '{0, 64, 128, 192, 256, 224, 208, 200, 204, 202, 201, 200};
-        expect_trials("stride 2", release_edge, 5);
+        expected = '{0, 64, 128, 192, 256, 224, 208, 200, 204, 202, 200};
+        expect_trials("stride 2", release_edge, 4, 4);
         search_with(ADDR_STRIDE, 8'd40, release_edge);
-        expected = '{0, 511, 256, 128, 192, 224, 208, 200, 204, 202, 201, 200};
-        expect_trials("stride 40", release_edge, 5);
+        expected = '{0, 511, 256, 128, 192, 224, 208, 200, 204, 202, 200};
+        expect_trials("stride 40", release_edge, 4, 1);
 
         // Lock on each side of a stride boundary
         start_case("search, lock just above and below code 96");
-        search_to_lock("above 96", 97, 3, 5, 8, release_edge);
-        expected = '{0, 96, 192, 128, 112, 104, 100, 98, 97};
-        expect_trials("above 96", release_edge, 5);
-        search_to_lock("below 96", 95, 3, 5, 8, release_edge);
-        expected = '{0, 96, 32, 64, 80, 88, 92, 94, 95};
-        expect_trials("below 96", release_edge, 5);
-        search_to_lock("top tap", 500, 3, 5, 8, release_edge);
-        expected = '{0, 96, 192, 288, 384, 480, 511, 496, 504, 500, 502, 501, 500};
-        expect_trials("top tap", release_edge, 5);
+        search_to_lock("above 96", 97, 3, 4, 12, release_edge);
+        expected = '{0, 96, 192, 128, 112, 104, 100, 98, 96};
+        expect_trials("above 96", release_edge, 4, 2);
+        search_to_lock("below 96", 95, 3, 4, 12, release_edge);
+        expected = '{0, 96, 32, 64, 80, 88, 92, 94};
+        expect_trials("below 96", release_edge, 4, 1);
+        search_to_lock("top tap", 500, 3, 4, 12, release_edge);
+        expected = '{0, 96, 192, 288, 384, 480, 511, 496, 504, 500, 502, 500};
+        expect_trials("top tap", release_edge, 4, 6);
 
         // Hold the fine bits until the fine settling count has passed
         start_case("fine settling");
@@ -547,14 +573,14 @@ module keesh_logic_tb;
         latency   = 3;
         lock_code = 40;
         search_with(ADDR_FINE_SETTLING, 8'd100, release_edge);
-        check(trace_code.size() >= 5 && trace_code[3] == 48 && trace_edge[3] == release_edge + 20,
-              "first fine trial 48 set 20 edges after the release");
-        check(trace_code.size() >= 5 && trace_code[4] == 40 && trace_edge[4] == release_edge + 105,
-              $sformatf("first fine decision read %0d edges after the release, expected 105",
+        check(trace_code.size() >= 5 && trace_code[3] == 48 && trace_edge[3] == release_edge + 14,
+              "first fine trial 48 set 14 edges after the release");
+        check(trace_code.size() >= 5 && trace_code[4] == 40 && trace_edge[4] == release_edge + 104,
+              $sformatf("first fine decision read %0d edges after the release, expected 104",
                         trace_code.size() >= 5 ? trace_edge[4] - release_edge : -1));
         search_with(ADDR_FINE_SETTLING, 8'd8, release_edge);
-        expected = '{0, 96, 32, 64, 48, 40, 44, 42, 41, 40};
-        expect_trials("fine settling 8", release_edge, 5);
+        expected = '{0, 96, 32, 64, 48, 40, 44, 42, 40};
+        expect_trials("fine settling 8", release_edge, 4, 1);
 
         // Lock from a written code at each latency
         // With latency 3 the code climbs from 194 to 203, falls to 198 and turns at update 15,
@@ -568,11 +594,10 @@ module keesh_logic_tb;
               $sformatf("locked code from %0d to %0d", low, high));
         $display("  lock at update %0d, locked code %0d to %0d", lock_edge, low, high);
 
-        // At latency 5 the reversals lie nine updates apart, outside the default window of 8.
-        start_case("acquisition and gear shift, latency 4, and 5 with a window of 10");
+        // At latency 5 the runs are nine updates long, inside the default window of 12.
+        start_case("acquisition and gear shift, latency 4 and 5, and 5 with a window of 9");
         for (int loop_latency = 4; loop_latency <= 5; loop_latency++) begin
             hard_reset(reset_edge);
-            if (loop_latency == 5) write_register(ADDR_WINDOW, 8'd10);
             track_from(194, 200, loop_latency, 400, lock_edge, low, high);
             check(lock_edge != 0 && lock === 1'b1,
                   $sformatf("latency %0d: lock at update %0d and held for 400 updates",
@@ -589,14 +614,19 @@ module keesh_logic_tb;
                                         lock_edge));
 
         // Lock after the search at each latency
-        start_case("search to lock, latency 3, 4, and 5 with a window of 10");
+        // At latency 5 the default search wait of 4 reads each trial's decision from the trial
+        // before, so the first search ends at 288. Tracking walks down for sixteen decisions,
+        // and the loss starts the search again with a wait of 5.
+        start_case("search to lock, latency 3, 4 and 5");
         for (int loop_latency = 3; loop_latency <= 5; loop_latency++) begin
             plant     = PLANT_THRESHOLD;
             lock_code = 200;
             latency   = loop_latency;
             hard_reset(reset_edge);
-            if (loop_latency == 5) write_register(ADDR_WINDOW, 8'd10);
-            wait_lock(150, reached);
+            wait_lock(300, reached);
+            read(ADDR_SEARCH_WAIT, data);
+            check(data === 8'(loop_latency == 5 ? 5 : 4),
+                  $sformatf("latency %0d: search wait %0d at lock", loop_latency, data));
             low  = 511;
             high = 0;
             for (int i = 0; i < 200; i++) begin
@@ -610,10 +640,12 @@ module keesh_logic_tb;
             $display("  latency %0d: lock %0d edges after the reset, code %0d to %0d",
                      loop_latency, reached - reset_edge, low, high);
         end
+        latency = 3;
 
         // Probe the reversal gap and the lock window
-        // At latency 3 the reversals lie five updates apart.
-        start_case("reversal gap 5 and 6, lock window 5 and 6");
+        // At latency 3 the runs are five updates long. From 194 the first run counts from the
+        // start and is ten long, so with a window of 6 lock waits for the next turn.
+        start_case("reversal gap 5 and 6, lock window 5 and 6, one run alone");
         hard_reset(reset_edge);
         write_register(ADDR_GAP, 8'd6);
         track_from(194, 200, 3, 60, lock_edge, low, high);
@@ -628,8 +660,19 @@ module keesh_logic_tb;
         check(lock_edge == 0, $sformatf("lock at update %0d with a window of 5", lock_edge));
         write_register(ADDR_WINDOW, 8'd6);
         track_from(194, 200, 3, 60, lock_edge, low, high);
-        check(lock_edge == 15, $sformatf("lock at update %0d with a window of 6, expected 15",
+        check(lock_edge == 20, $sformatf("lock at update %0d with a window of 6, expected 20",
                                          lock_edge));
+
+        // Runs of 6 down between runs of 2 up each fit alone, but never two in a row.
+        hard_reset(reset_edge);
+        plant          = PLANT_DRIVE;
+        pattern        = 16'b00000011;
+        pattern_length = 8;
+        write_code(300);
+        watch_lock(200, reached);
+        check(reached == 0 && state_now() == TRACK,
+              $sformatf("runs of 2 and 6: lock for %0d edges, state %0d", reached, state_now()));
+        pattern_length = 0;
 
         // Never lock on an early that toggles every decision
         start_case("toggling early");
@@ -670,17 +713,26 @@ module keesh_logic_tb;
         end
 
         // Lock beside a rail
-        // With the lock point between 509 and 510 the cycle is clipped at 511 and lock comes at
-        // the turn at 507. With the lock point between 2 and 3 the turn at 0 cannot assert lock,
-        // and the turn at 5 does.
+        // With the lock point between 508 and 509 the cycle is clipped at 511. The run up to
+        // the turn at 511 counts, and lock comes at the turn at 506. With the lock point between
+        // 509 and 510 the clipped runs are four long, so lock needs a gap of 4. With the lock
+        // point between 2 and 3 the turn at 0 cannot assert lock, and the turn at 5 does.
         start_case("lock point beside the rails");
         hard_reset(reset_edge);
-        track_from(509, 509, 3, 0, lock_edge, low, high);
+        track_from(508, 508, 3, 0, lock_edge, low, high);
         wait_lock(40, reached);
-        check(code === 9'd509, $sformatf("gear shift beside 511 to %0d, expected 509", code));
+        check(code === 9'd508, $sformatf("gear shift beside 511 to %0d, expected 508", code));
         watch_lock(200, reached);
-        check(reached == 200 && code >= 9'd509 && code <= 9'd510,
+        check(reached == 200 && code >= 9'd508 && code <= 9'd509,
               $sformatf("locked beside 511 for %0d of 200 edges, code %0d", reached, code));
+        hard_reset(reset_edge);
+        track_from(509, 509, 3, 60, lock_edge, low, high);
+        check(lock_edge == 0, $sformatf("lock point 509: lock at update %0d with a gap of 5",
+                                        lock_edge));
+        write_register(ADDR_GAP, 8'd4);
+        track_from(509, 509, 3, 60, lock_edge, low, high);
+        check(lock_edge != 0 && lock === 1'b1,
+              $sformatf("lock point 509: lock at update %0d with a gap of 4", lock_edge));
         hard_reset(reset_edge);
         track_from(5, 2, 3, 0, lock_edge, low, high);
         wait_lock(40, reached);
@@ -787,7 +839,87 @@ module keesh_logic_tb;
         check(state_now() == TRACK && code === 9'd165, $sformatf("15 steps up to %0d", code));
         cycles(1);
         check(state_now() == CLIMB && code === 9'd0, "16 decisions up restart the search");
+        read(ADDR_SEARCH_WAIT, data);
+        check(data === 8'd5, $sformatf("loss in acquisition: search wait %0d, expected 5", data));
         wait_lock(200, reached);
+        check(lock === 1'b1 && code >= 9'd199 && code <= 9'd201, "lock after the new search");
+        write_code(150);
+        cycles(16);
+        write_code(150);
+        cycles(16);
+        read(ADDR_SEARCH_WAIT, data);
+        check(data === 8'd6, $sformatf("two more losses: search wait %0d, limit 6", data));
+        write_register(ADDR_SEARCH_WAIT, 8'd8);
+        write_code(150);
+        cycles(16);
+        read(ADDR_SEARCH_WAIT, data);
+        check(data === 8'd8, $sformatf("a loss leaves a wait of 8 at %0d", data));
+
+        // Lose pinned at a rail
+        // Sixteen decisions up at 511 fail the search like an early read at 511. The retry
+        // climbs to 511, reads early again and stops in the failed state.
+        start_case("loss pinned at 511");
+        hard_reset(reset_edge);
+        plant       = PLANT_DRIVE;
+        early_drive = 1'b1;
+        write_code(505);
+        cycles(15);
+        check(state_now() == TRACK && code === 9'd511 && cal_fail === 1'b0,
+              $sformatf("15 decisions up from 505: state %0d, code %0d", state_now(), code));
+        cycles(1);
+        check(state_now() == WAIT && code === 9'd0 && cal_fail === 1'b1 && vctrl_preset === 1'b1,
+              "the 16th decision at 511 fails the search");
+        wait_state(FAIL, 200, reached);
+        check(code === 9'd511 && cal_fail === 1'b1 && lock === 1'b0,
+              $sformatf("retry fails at 511: code %0d, cal_fail %b", code, cal_fail));
+        plant = PLANT_THRESHOLD;
+
+        // Judge code 0 by the vote over the bias wait
+        // Three decisions of the other kind at the end of the wait do not turn the vote.
+        start_case("vote on code 0");
+        hard_reset(reset_edge);
+        plant       = PLANT_DRIVE;
+        early_drive = 1'b0;
+        release_edge = reset_edge + 32;
+        cycles(release_edge - 4 - edge_count);
+        early_drive = 1'b1;
+        cycles(release_edge + 1 - edge_count);
+        check(cal_fail === 1'b1 && state_now() == WAIT && code === 9'd0,
+              $sformatf("late through the wait but three early: cal_fail %b, state %0d", cal_fail,
+                        state_now()));
+        hard_reset(reset_edge);
+        early_drive = 1'b1;
+        release_edge = reset_edge + 32;
+        cycles(release_edge - 4 - edge_count);
+        early_drive = 1'b0;
+        cycles(release_edge + 1 - edge_count);
+        check(cal_fail === 1'b0 && state_now() == CLIMB && code === 9'd96,
+              $sformatf("early through the wait but three late: cal_fail %b, code %0d", cal_fail,
+                        code));
+        plant = PLANT_THRESHOLD;
+
+        // Read a late climb trial twice
+        // One wrong late decision at the read of trial 96 is contradicted by the next, so the
+        // search starts again at code 0 with a search wait of 5 and then runs as usual.
+        start_case("late climb read contradicted");
+        plant     = PLANT_THRESHOLD;
+        latency   = 3;
+        lock_code = 200;
+        hard_reset(reset_edge);
+        clear_trace();
+        release_edge = reset_edge + 32;
+        flip_edge    = release_edge + 2;
+        wait_state(TRACK, 200, reached);
+        flip_edge = -1;
+        read(ADDR_SEARCH_WAIT, data);
+        check(data === 8'd5,
+              $sformatf("search wait %0d after the contradiction, expected 5", data));
+        check(trace_code.size() >= 4 && trace_code[0] == 96 && trace_edge[0] == release_edge + 1
+              && trace_code[1] == 0 && trace_edge[1] == release_edge + 6 && trace_code[2] == 96
+              && trace_edge[2] == release_edge + 11,
+              "trial 96 read twice, then code 0 held for the new wait of 5");
+        wait_lock(100, reached);
+        check(lock === 1'b1 && code >= 9'd199 && code <= 9'd201, "lock after the contradiction");
 
         // Fail the calibration at code 0
         // The plant reads late at every code, so the first trial fails and the retry waits the
@@ -797,8 +929,8 @@ module keesh_logic_tb;
         lock_code = -1;
         hard_reset(reset_edge);
         release_edge = reset_edge + 32;
-        cycles(release_edge + 4 - edge_count);
-        check(cal_fail === 1'b0 && vctrl_preset === 1'b0, "first trial still running");
+        cycles(release_edge - edge_count);
+        check(cal_fail === 1'b0 && vctrl_preset === 1'b0, "vctrl_preset released");
         cycles(1);
         check(cal_fail === 1'b1 && vctrl_preset === 1'b1 && state_now() == WAIT && code === 9'd0,
               "late at code 0 sets cal_fail and asserts vctrl_preset");
@@ -806,7 +938,7 @@ module keesh_logic_tb;
         check(vctrl_preset === 1'b1, "vctrl_preset held for the bias wait");
         cycles(1);
         check(vctrl_preset === 1'b0 && state_now() == CLIMB, "retry search starts");
-        cycles(5);
+        cycles(1);
         check(state_now() == FAIL && cal_fail === 1'b1 && code === 9'd0 && lock === 1'b0,
               "second failure leaves cal_fail set and the code at 0");
         cycles(100);
@@ -823,8 +955,8 @@ module keesh_logic_tb;
         foreach (expected[i])
             check(i < trace_code.size() && trace_code[i] == expected[i],
                   $sformatf("code change %0d of the two searches", i + 1));
-        check(trace_edge.size() == 13 && trace_edge[7] - trace_edge[6] == 32 + 5,
-              "retry: bias wait and one trial between the failure and the next trial");
+        check(trace_edge.size() == 13 && trace_edge[7] - trace_edge[6] == 32 + 1,
+              "retry: bias wait and the read of code 0 between the failure and the next trial");
 
         // Recover on the retry from a bias that starts late
         // The cells are three times slow at the reset and nominal 500 ns later, after the
@@ -841,7 +973,9 @@ module keesh_logic_tb;
         wait_state(WAIT, 100, reached);
         cycles(40);
         check(cal_fail === 1'b1, "first search failed on the slow cells");
-        wait_lock(300, reached);
+        wait_state(TRACK, 300, reached);
+        check(cal_fail === 1'b1, "cal_fail still set when the retry starts tracking");
+        wait_lock(100, reached);
         check(cal_fail === 1'b0 && code >= 9'd30 && code <= 9'd34,
               $sformatf("retry locked at %0d, cal_fail %b", code, cal_fail));
         slow_start = 0.0;
@@ -934,8 +1068,8 @@ module keesh_logic_tb;
         clear_trace();
         release_edge = edge_count;
         wait_state(TRACK, 200, reached);
-        expected = '{0, 96, 192, 288, 224, 208, 200, 204, 202, 201, 200};
-        expect_trials("after override", release_edge, 5);
+        expected = '{0, 96, 192, 288, 224, 208, 200, 204, 202, 200};
+        expect_trials("after override", release_edge, 4, 3);
         hard_reset(reset_edge);
         write_register(ADDR_CONTROL, 8'h00);
         cycles(100);
@@ -958,10 +1092,10 @@ module keesh_logic_tb;
         check(lock === 1'b1, "lock held after enable returns");
 
         rules_on = 1'b0;
-        $display("rule checks = %0d, locks = %0d, losses = %0d", rule_checks, locks_seen,
-                 losses_seen);
-        check(rule_checks > 1000 && locks_seen > 10 && losses_seen >= 2,
-              "the rule checker saw tracking, lock and loss of lock");
+        $display("rule checks = %0d, locks = %0d, losses = %0d, failures at a rail = %0d",
+                 rule_checks, locks_seen, losses_seen, rail_failures_seen);
+        check(rule_checks > 1000 && locks_seen > 10 && losses_seen >= 2 && rail_failures_seen >= 1,
+              "the rule checker saw tracking, lock, loss of lock and a failure at a rail");
         $display("checks = %0d", checks);
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
