@@ -4,6 +4,9 @@ Keesh behavioural cold start at 800 MHz
 .param fref=800meg vdd=1.8 d0=145p s=58p
 .include behavioural/loop_core_beh.spice
 
+* Carry the lock code into the control section, which cannot read a .meas result
+vlock_point lock_point 0 {lock_code}
+
 * Release reset and leave the register port on the status register (address 9)
 vreset rst_n 0 pwl(0 0 1n 0 1.06n {vdd})
 vwrite reg_we 0 0
@@ -77,6 +80,7 @@ while edge <= 109
 end
 
 * Summarise the run
+meas tran lock_point find v(lock_point) at=1n
 meas tran lock_time when v(lock)=0.9 rise=1
 let after_lock = lock_time + 0.1n
 meas tran lock_low min v(lock) from=$&after_lock to=1100n
@@ -98,7 +102,7 @@ if release_edge <> 34
   echo "vctrl_preset not released at edge 34"
   quit 1
 end
-if abs(track_code - lock_code) > 2
+if abs(track_code - lock_point) > 2
   echo "tracking starts more than two codes from lock"
   quit 1
 end

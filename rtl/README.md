@@ -43,27 +43,45 @@ search on slow cells can settle with the master at 3T/2.
 ### Search
 
 The search starts at code 0 on the edge that releases vctrl_preset. Each trial holds its code for
-the search wait (5 cycles) and then reads one decision, so a trial lasts exactly the search wait and
-the search wait must be at least L. The trials run in three steps:
+the search wait and then reads one decision, so a trial lasts exactly the search wait and the
+search wait must be at least L. The default of 4 cycles covers the transistor loop. A wait of 5
+would also cover L = 5, but it adds 10 edges (0.2 us) to the worst search of the model's cases at
+400 MHz (ten trials of the wait after code 0) and takes the model's lock time at ff from 1.70 to
+1.90 us. A wait that turns out too short grows by itself, as described below. The trials run in
+three steps:
 
-1. The climb reads code 0, then steps up by the search stride (3 taps, 96 codes) until a trial reads
-   late. After code 480 the next trial is code 511.
+1. The climb reads code 0 on the first edge after the release. The code has been 0 through the
+   whole bias wait, so this trial is judged by a vote of the decisions in the wait, an up/down
+   count that saturates at ±7, and it reads early when the count is above 0. The climb then steps
+   up by the search stride (3 taps, 96 codes) until a trial reads late. After code 480 the next
+   trial is code 511.
 2. The bisection halves the taps between the last early trial and the late one, at fine code 0,
    until they are one tap apart.
-3. The fine search sets the fine bits from c[4] down to c[0] in that tap, keeping each bit that
-   reads early. The first fine decision is not read before the fine settling count (8 cycles,
-   counted from the release of vctrl_preset) has passed and the trial has then been held for the
-   search wait.
+3. The fine search sets the fine bits from c[4] down to c[1] in that tap, keeping each bit that
+   reads early. It stops there, because tracking settles the last code in at most one update,
+   where a trial of c[0] would take a whole search wait. The first fine decision is not read before
+   the fine settling count (8 cycles, counted from the release of vctrl_preset) has passed and the
+   trial has then been held for the search wait.
 
-Tracking starts from the last code that read early, within one code of the lock point when the
+A late read in the climb, other than at code 0, is taken only when the decision on the next edge
+is late too, so the trial that ends the climb lasts one edge longer. One wrong decision then can't
+end the climb below the lock point. When the second read is early the two reads disagree. Either a
+decision was wrong, or the search wait is shorter than L and the first read saw the trial before,
+and then the trial that read early may already be past a full period, beyond which lies a false
+lock point at 3T/2. The search therefore starts again at code 0 and the search wait grows by one.
+
+Tracking starts from the last code that read early, within two codes of the lock point when the
 decisions are clean. With the lock point between codes 200 (early) and 201 (late) the trials are
-0, 96, 192, 288, 224, 208, 200, 204, 202 and 201, and tracking starts at 200 on the 50th edge
-after the release.
+0, 96, 192, 288, 224, 208, 200, 204 and 202, and tracking starts at 200 on the 34th edge after the
+release.
 
-A search fails when code 0 reads late or code 511 reads early. The first failure asserts cal_fail,
-sets the code to 0, asserts vctrl_preset for another bias wait and searches again. A failure while
-cal_fail is asserted stops the sequencer in the failed state with the code at that rail, cal_fail
-asserted and vctrl_preset released. A search that ends in tracking deasserts cal_fail.
+A search fails when code 0 reads late or code 511 reads early. Tracking that loses lock pinned at a
+rail (see Loss of lock) fails in the same way, because the lock point then lies beyond that rail.
+The first failure asserts cal_fail, sets the code to 0, asserts vctrl_preset for another bias wait
+and searches again. A failure while cal_fail is asserted stops the sequencer in the failed state
+with the code at that rail, cal_fail asserted and vctrl_preset released. Only lock (and restart or
+reset) deasserts cal_fail. A search that merely ends in tracking leaves it asserted, because one
+wrong decision can end a search on a line whose lock point lies beyond a rail.
 
 ### Tracking and lock
 
@@ -74,13 +92,23 @@ binary number, so the fine code carries into the coarse code. Before lock the ac
 
 An update is a step that moves the code, so a step at 0 or 511 that cannot move it is no update. A
 reversal is an update in the opposite direction to the update before, and its turn code is the code
-it leaves. Lock is asserted at a reversal whose distance from the previous reversal, in updates, is
-at least the reversal gap (3) and less than the lock window (8). A turn at code 0 or 511 never
-asserts lock, because the rail and not the loop turned the code there.
+it leaves. A run is the updates from one reversal to the next, counted with the reversal that
+starts it, and the start of tracking counts as a reversal. A run fits when it is at least the
+reversal gap (5) and less than the lock window (12) long. Lock is asserted at a reversal when the
+run it ends and the run before it both fit, and its turn code is neither 0 nor 511.
 
-With the acquisition threshold of 1 the code cycles over 2L codes and the reversals lie 2L - 1
-updates apart (5 at L = 3, 7 at L = 4, 9 at L = 5). The default window therefore locks for L up to
-4. At L = 5 you must set the lock window to 10.
+With the acquisition threshold of 1 the code cycles over 2L codes and every run is 2L - 1 updates
+long (5 at L = 3, 7 at L = 4, 9 at L = 5). The default gap is the shortest of these, and the
+default window takes every L up to 6. Lock therefore comes at the second reversal when the first
+run from the start of tracking fits, and otherwise at the third, one run (2L - 1 updates) later.
+
+One fitting run is not enough because of noise near a rail. With the lock point beyond the rail
+and one decision in six wrong, the code walks toward the rail in runs of 3 to 11 updates broken by
+runs of 1 away from it, so a single fitting run comes every few updates. A run of 5 away from the
+rail needs four wrong decisions in a row. A turn at 0 or 511 never asserts lock, because the rail
+and not the loop turned the code, but the run that it ends may be the first of the two. At L = 3
+every lock point from code 2 to 508 locks. A lock point closer to a rail clips the cycle to runs of
+4, so it needs a gap of 4.
 
 At lock the gear shift sets the code to the midpoint of the last two turn codes (rounded down),
 clears the accumulator and the count of decisions in one direction, and applies the tracking
@@ -91,8 +119,16 @@ threshold register clears the accumulator.
 ### Loss of lock
 
 Sixteen decisions in one direction in tracking deassert lock and restart the search at code 0 on
-that edge, without a bias wait. This also applies before lock, so a code write more than about
-16 - L codes from the lock point ends in a new search.
+that edge, without a bias wait. When the code stands at the rail that those decisions push against
+(511 for decisions up, 0 for decisions down), the search fails instead. This also applies before
+lock, so a code write more than about 16 - L codes from the lock point ends in a new search. The
+trial at code 0 of a restarted search is read after the search wait, not by a vote.
+
+A loss before lock also lengthens the search wait by one cycle, up to 6. With a wait shorter than L
+every trial reads the decision of the trial before, so each search ends a stride or more above the
+lock point and would do so again after every restart. With L = 5 the model locks this way after
+one or two more searches, 1.3 to 1.5 us later than with L = 4 at 400 MHz. The limit of 6 is the
+longest L whose runs of 2L - 1 updates fit the default window.
 
 ### Register control
 
@@ -107,9 +143,10 @@ starts the whole sequence again. The bit clears itself.
 
 While the override bit is set, the search and tracking stand still. Trials are not read, no
 decision is taken and lock cannot be lost. A code write still loads the code. The bias wait still
-runs and releases vctrl_preset. To start the loop at a given code with settled regulation, set
-override, write the code, wait, and clear override. Tracking then starts on the edge that clears
-it.
+runs and releases vctrl_preset, and the vote on code 0 goes on, so a search held at code 0 reads
+it on the edge that clears the override. To start the loop at a given code with settled
+regulation, set override, write the code, wait, and clear override. Tracking then starts on the
+edge that clears it.
 
 While enable is low, the sequencer, the search and tracking all stand still, the bias wait
 included. Register writes, code writes and restart still act.
@@ -121,12 +158,12 @@ included. Register writes, code writes and restart still act.
 | 0 | control | 0x01 | read/write | bit 0 enable, bit 1 restart (write 1, reads 0), bit 2 code override |
 | 1 | bias wait | 32 | read/write | clk_div cycles that vctrl_preset is held after reset, restart or a failed search |
 | 2 | search stride | 3 | read/write | taps between climb trials (0 acts as 1) |
-| 3 | search wait | 5 | read/write | clk_div cycles a trial is held before its decision is read (0 acts as 1) |
+| 3 | search wait | 4 | read/write | clk_div cycles a trial is held before its decision is read (0 acts as 1), grows by one up to 6 at a loss before lock or a contradicted climb read |
 | 4 | fine settling | 8 | read/write | clk_div cycles from the release of vctrl_preset before a fine trial's wait starts |
 | 5 | acquisition threshold | 1 | read/write | accumulator magnitude that steps the code before lock |
 | 6 | tracking threshold | 5 | read/write | accumulator magnitude that steps the code after lock |
-| 7 | lock window | 8 | read/write | two reversals lock when less than this many updates apart |
-| 8 | reversal gap | 3 | read/write | two reversals lock when at least this many updates apart |
+| 7 | lock window | 12 | read/write | a run fits when it is shorter than this many updates |
+| 8 | reversal gap | 5 | read/write | a run fits when it is at least this many updates long |
 | 9 | status | 0 | read only | bit 0 lock, bit 1 cal_fail, bits 4:2 sequencer state |
 | 10 | code low | 0 | read/write | reads code[7:0], a write loads the code and starts tracking |
 | 11 | code high | 0 | read/write | reads code[8] in bit 0, a write stores bit 0 for the next write to code low |
@@ -201,32 +238,36 @@ test. The testbench closes the loop through a plant whose early changes 3 ns aft
 code it sees, delayed by 0, 1 or 2 further clk_div cycles for L = 3, 4 or 5. Beside the cases, a
 checker follows every edge in tracking and fails on any code change, lock change or loss that the
 rules above do not give: each step at least the threshold's count of decisions after the last,
-lock exactly at a reversal that meets the gap, window and rail rules, the gear shift to the
-midpoint, and the restart of the search at the sixteenth decision in one direction. It prints each
-case as it runs and the counts at the end, and exits with status 1 on any failure.
+lock exactly at a reversal not at a rail whose run and the run before it fit, the gear shift to
+the midpoint with cal_fail deasserted, and at the sixteenth decision in one direction either the
+restart of the search or, at the rail those decisions push against, the failed search. It prints
+each case as it runs and the counts at the end, and exits with status 1 on any failure.
 
 | Case | What is checked |
 |---|---|
-| reset and bias wait | no unknown output bit before the first clock, reset values, vctrl_preset released on the 32nd edge of the bias wait |
+| reset and bias wait | no unknown output bit before the first clock, reset values, vctrl_preset released on the 32nd edge of the bias wait, code 0 read on the next edge |
 | registers | reset value of all 16 addresses, storage of addresses 1 to 8, control bits, restart reads 0, status and unused addresses read only, code low and high |
-| search, defaults | every trial code and its hold of 5 edges from the release to tracking at 200 |
-| search, latency and wait | the same trials at L = 4 and 5, and with search waits of 3 and 8 |
+| search, defaults | every trial code and its hold from the release to tracking at 200: 1 edge for code 0, 5 for the trial that ends the climb, 4 for the others |
+| search, latency and wait | the same trials at L = 4, at L = 5 with a search wait of 5, and with search waits of 3 and 8 |
 | search, stride 5, 2 and 40 | climb and bisection over several taps, and a climb straight to 511 |
 | search beside a stride boundary | lock points 97, 95 and 500 (the last through the trial at 511) |
-| fine settling | a fine settling of 100 holds the first fine decision to 105 edges after the release |
-| acquisition and gear shift | lock on the 15th edge at L = 3 from code 194, gear shift to 200, lock held 400 edges within 199 to 202; the same at L = 4 and at L = 5 with a window of 10, no lock at L = 5 with a window of 9 |
-| search to lock | lock held 200 edges within two codes at L = 3, 4 and 5 |
-| reversal gap and lock window | reversals 5 apart never lock with a gap of 6 or a window of 5, and lock on the 15th edge with a gap of 5 or a window of 6 |
+| fine settling | a fine settling of 100 holds the first fine decision to 104 edges after the release |
+| acquisition and gear shift | lock on the 15th edge at L = 3 from code 194, gear shift to 200, lock held 400 edges within 199 to 202; the same at L = 4 and 5, and no lock at L = 5 with a window of 9 |
+| search to lock | lock held 200 edges within two codes at L = 3, 4 and 5, the last after the search wait has grown to 5 |
+| reversal gap and lock window | runs of 5 never lock with a gap of 6 or a window of 5, lock on the 15th edge with a gap of 5 and on the 20th with a window of 6, and runs of 6 down between runs of 2 up never lock |
 | toggling early | no lock in 200 edges |
 | noisy rail | a lock point just past 511 or 0 with one wrong decision in six or nine near the rail: no lock in tracking from 2 or 6 codes off the rail, and from reset cal_fail and the failed state at the rail |
-| lock point beside the rails | lock points 509 and 2 lock with the gear shift to 509 and 2, and hold |
+| lock point beside the rails | lock points 508 and 2 lock with the gear shift to 508 and 2, and hold; 509 locks only with a gap of 4 |
 | threshold write | a write clears the accumulator (threshold 3) |
 | carry and saturation | 30 to 33 and 254 to 257 across the carries, saturation at 511 and 0 |
 | accumulator | alternating decisions with threshold 2 never step |
 | loss of lock | lock held 15 decisions up after the gear shift, lost at the 16th, search from code 0 with vctrl_preset low, lock again |
-| loss in acquisition | a start 50 codes below lock restarts the search at the 16th decision |
+| loss in acquisition | a start 50 codes below lock restarts the search at the 16th decision with a search wait of 5, further losses stop at 6, and a written 8 stays |
+| loss pinned at 511 | sixteen decisions up at 511 fail the search, and the retry ends in the failed state at 511 |
+| vote on code 0 | three decisions against the rest of the bias wait neither start a climb from a late code 0 nor stop it from an early one |
+| late climb read contradicted | one wrong late decision at trial 96 restarts the search at code 0 with a search wait of 5, and the loop locks |
 | cal_fail at 0 and 511 | failure timing, vctrl_preset for the bias wait, the retry and the failed state |
-| late bias | cells three times slow at reset, nominal 500 ns later: the first search fails, the retry locks and clears cal_fail |
+| late bias | cells three times slow at reset, nominal 500 ns later: the first search fails, the retry tracks with cal_fail still asserted, and lock deasserts it |
 | cold start at 800 MHz | segment of 230 ps plus 82 ps a tap, cells twice slow at reset: locks at the T/2 point (code 32), not at 3T/2 |
 | 520 MHz | the same segment with the lock point at code 97.9, just above the stride boundary |
 | restart | from lock and from the failed state, with a bias wait of 10 |
@@ -242,10 +283,13 @@ fails, the simulation fails, or it prints no single count. tests/test_logic_rese
 the design (0), a stand-in with six unknown bits (tests/cases/keesh_logic_unknown.sv) and failing
 runs.
 
+`python3 benches/logic.py` is signoff's bench logic. It runs the model's logic bench
+(model/README.md) and the reset test, and prints `failures`, `cases` and `reset_unknown_outputs`.
+
 | Result (Icarus 13.0) | Value |
 |---|---|
-| Testbench | 28 cases, 26,406 checks, 0 failures; the checker followed 7,457 edges of tracking, 28 locks and 2 losses |
-| Reset test | reset_unknown_outputs = 0 over 4,962 samples, 6 value checks passed |
+| Testbench | 31 cases, 21,892 checks, 0 failures; the checker followed 6,108 edges of tracking, 30 locks, 6 losses and 1 failed search at a rail |
+| Reset test | reset_unknown_outputs = 0 over 4,522 samples, 6 value checks passed |
 
 ### Behavioural loop
 
@@ -257,20 +301,18 @@ starts within two codes of the lock point, and lock rises, holds and comes witho
 | Result (behavioural models, ngspice 45, 800 MHz, lock point 92.41) | Preset run | Cold start |
 |---|---|---|
 | vctrl_preset released | at the code write | edge 34 |
-| Trials | | 0, 96, 32, 64, 80, 88, 92, 94, 93 |
-| Tracking starts | code 86 | edge 79, code 92 |
-| Lock asserted | update 15, gear shift to 92 | edge 87, gear shift to 92 |
+| Trials | | 0, 96, 32, 64, 80, 88, 92, 94 |
+| Tracking starts | code 86 | edge 64, code 92 |
+| Lock asserted | update 15, gear shift to 92 | edge 77, gear shift to 92 |
 | Code after lock | 92 and 93 | 92 and 93 |
-| CPU time (ngspice analysis, one thread, two runs each) | 28 and 31 s | 94 and 114 s |
+| CPU time (ngspice analysis, one thread) | 34 s | 110 and 100 s (two runs) |
 
-These runs say nothing about the transistor loop. At 400 MHz the same sequence needs 11 trials
-(lock point near code 265), so tracking starts about 89 edges (1.78 us) after rst_n rises, and lock
-follows about 10 edges later. That is close to the specification's lock time, so the model must
-take the search wait from the measured loop latency.
+These runs say nothing about the transistor loop. The cold start takes the lock point for its check
+from a source set to lock_code, because the control section can't read a .meas result.
 
 ### Synthesis
 
 `make logic-synth` runs `yosys -p "read_slang rtl/keesh_logic.sv; synth -top keesh_logic; stat"`.
-Yosys 0.69 synthesises the design to 1,158 generic cells with 151 flops. Mapped to the sky130hd
-typical library with `dfflibmap` and `abc -D 10000` it is 980 cells and about 9,050 um2. The stock
-OpenROAD flow has not been run on it.
+Yosys 0.69 synthesises the design to 1,238 generic cells with 157 flops. Mapped to the sky130hd
+typical library with `dfflibmap` and `abc -D 10000` it is 1,040 cells and about 9,590 um2. The
+stock OpenROAD flow has not been run on it.
