@@ -167,6 +167,13 @@ and a case that fails is printed as FAIL with its reasons. The bench exits with 
 case ran to a verdict, pass or fail, and 1 when a figures file can't be read or a case could not
 run (that case also counts as a failure).
 
+`python3 benches/logic.py` runs the built bench on the three synthetic figures files (or on those
+given with `--tt`, `--ss` and `--ff`), then the logic's reset test, and prints `failures`, `cases`
+and `reset_unknown_outputs` for signoff's bench logic. It builds nothing. It echoes the programs'
+lines as they run, and exits with status 1 when a program is missing, fails, crashes or times out,
+or prints counts that don't agree with its case lines. tests/test_logic_bench.py checks it with
+stand-in programs.
+
 Unless a rule says otherwise, "locks" means lock_held from reset release (or from the disturbance)
 and a tail mean within 2 codes of the lock code at the frequency in force.
 
@@ -213,17 +220,25 @@ test as it runs and exits with status 1 on any failure.
 
 ## Results with today's logic
 
-The logic bench on the synthetic figures, with today's rtl/keesh_logic.sv (tracking only, no search
-and no cal_fail), runs 35 cases in about 0.1 s of CPU and reports 24 failures. Each failure comes
-from a part of the logic not built yet:
+`make logic-bench` runs 35 cases in about 0.1 s of CPU with the logic's reset values, and all 35
+pass. The lock times at 400 MHz, from reset release to the rise of lock, are these:
 
-| Cases that fail | Cause |
-|---|---|
-| cold_start_400 at tt, ss and ff | no coarse search, so tracking climbs one code an update and locks in 3.4 to 8.0 µs |
-| cal_fail at tt, ss and ff | no calibration failure: cal_fail stays 0 and the code is still climbing at the end |
-| noisy_rail_511, noisy_rail_0 at tt, ss and ff | no calibration failure, and lock is asserted on the rail because a step that can't move the code still counts |
-| toggling_early at tt, ss and ff | reversals one update apart lock (at update 7) |
-| latency_3, latency_4 at tt, ss and ff | no gear shift, so the locked code spans 5 and 7 codes |
-| latency_5 at tt, ss and ff | reversals 7 updates apart never meet the lock window of 8, so lock never rises |
+| Corner | Lock code | Lock time, L = 3 (bench) | L = 4 | L = 5 |
+|---|---|---|---|---|
+| tt | 265.01 | 1.70 us | 1.80 us | 3.06 us |
+| ss | 158.63 | 1.62 us | 1.58 us | 2.88 us |
+| ff | 391.74 | 1.70 us | 1.76 us | 3.26 us |
+
+The columns for L = 4 and 5 come from `keesh_model --fref 400e6 --stop-us 12 --extra-latency 1`
+and `2` on the same figures. At L = 5 the default search wait of 4 is short, and the lock comes
+after the search wait has grown to 5 and the search has run again.
+
+The noisy-rail cases draw their wrong decisions from a fixed seed. Run with 400 other seeds each
+(1001 to 1400), the cases at 0 passed every time at every corner. The case at 511, whose three
+corners see the same decisions, failed with 14 seeds, in 13 because no search had failed by the end
+of the 8 us run and in 1 because four wrong decisions in a row made two fitting runs and locked.
+With the logic before the present rules, the same seeds failed the case at 511 with 288 (72 %)
+and the cases at 0 with 79 to 112 (20 to 28 %), mostly by locking, so the pass of both at the
+bench's own seeds was luck.
 
 These figures come from synthetic figures files, not from transistor measurements.
