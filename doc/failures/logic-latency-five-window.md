@@ -15,7 +15,7 @@ the first two.
 
 ## Fix
 
-None in the logic. The window is a register, rtl/README.md gives the spacing of the reversals
-against L and asks for a window of 10 at L = 5, and the testbench runs L = 5 with a window of 10 and
-checks that a window of 9 never locks there. The loop model must take L from the measured loop and
-set the window to more than 2L - 1.
+The lock window's default is now 12, which takes runs of 2L - 1 updates up to L = 6, and the
+logic bench's latency_5 cases pass at tt, ss and ff with the reset values (make logic-bench). The
+testbench still checks that a window of 9 never locks at L = 5. At L = 5 the default search wait of
+4 is also short, which the note logic-short-search-wait.md covers.
