@@ -16,5 +16,5 @@ fit, so the run before every other reversal never fitted. Near 511 the clipped r
 A turn at a rail still never asserts lock, but the run it ends now counts as the first of the two.
 Lock points from 2 to 508 lock at L = 3. The lock point between 509 and 510 locks with a gap of 4,
 which the testbench checks. A segment within the specification's delay limits at codes 0 and 511
-puts every lock point at least 12 codes from 0 and 57 codes from 511, so neither case can arise
-there.
+puts every lock point at least 12 codes from either rail (at a step of 82 ps a tap), so neither
+case can arise there.
