@@ -331,6 +331,7 @@ module keesh_logic (
             state      <= STATE_TRACK;
             delay_code <= {code_high, reg_wdata};
             released   <= 1'b1;
+            confirming <= 1'b0;
         end else if (failed && calibration_failed) begin
             state    <= STATE_FAIL;
             released <= 1'b1;

@@ -921,6 +921,20 @@ module keesh_logic_tb;
         wait_lock(100, reached);
         check(lock === 1'b1 && code >= 9'd199 && code <= 9'd201, "lock after the contradiction");
 
+        // A code write between the two reads ends the pending second read, so the later loss
+        // lengthens the search wait once and no stale second read restarts the new search.
+        hard_reset(reset_edge);
+        release_edge = reset_edge + 32;
+        flip_edge    = release_edge + 2;
+        cycles(release_edge + 5 - edge_count);
+        flip_edge = -1;
+        write_register(ADDR_CODE_LOW, 8'd150);
+        check(code === 9'd150 && state_now() == TRACK, "code write between the two reads");
+        wait_lock(200, reached);
+        read(ADDR_SEARCH_WAIT, data);
+        check(lock === 1'b1 && data === 8'd5,
+              $sformatf("lock with a search wait of %0d after one loss, expected 5", data));
+
         // Fail the calibration at code 0
         // The plant reads late at every code, so the first trial fails and the retry waits the
         // bias wait again.

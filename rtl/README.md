@@ -265,7 +265,7 @@ each case as it runs and the counts at the end, and exits with status 1 on any f
 | loss in acquisition | a start 50 codes below lock restarts the search at the 16th decision with a search wait of 5, further losses stop at 6, and a written 8 stays |
 | loss pinned at 511 | sixteen decisions up at 511 fail the search, and the retry ends in the failed state at 511 |
 | vote on code 0 | three decisions against the rest of the bias wait neither start a climb from a late code 0 nor stop it from an early one |
-| late climb read contradicted | one wrong late decision at trial 96 restarts the search at code 0 with a search wait of 5, and the loop locks |
+| late climb read contradicted | one wrong late decision at trial 96 restarts the search at code 0 with a search wait of 5, and the loop locks; a code write between the two reads cancels the second |
 | cal_fail at 0 and 511 | failure timing, vctrl_preset for the bias wait, the retry and the failed state |
 | late bias | cells three times slow at reset, nominal 500 ns later: the first search fails, the retry tracks with cal_fail still asserted, and lock deasserts it |
 | cold start at 800 MHz | segment of 230 ps plus 82 ps a tap, cells twice slow at reset: locks at the T/2 point (code 32), not at 3T/2 |
@@ -288,7 +288,7 @@ runs.
 
 | Result (Icarus 13.0) | Value |
 |---|---|
-| Testbench | 31 cases, 21,892 checks, 0 failures; the checker followed 6,108 edges of tracking, 30 locks, 6 losses and 1 failed search at a rail |
+| Testbench | 31 cases, 22,012 checks, 0 failures; the checker followed 6,138 edges of tracking, 31 locks, 7 losses and 1 failed search at a rail |
 | Reset test | reset_unknown_outputs = 0 over 4,522 samples, 6 value checks passed |
 
 ### Behavioural loop
@@ -313,6 +313,6 @@ from a source set to lock_code, because the control section can't read a .meas r
 ### Synthesis
 
 `make logic-synth` runs `yosys -p "read_slang rtl/keesh_logic.sv; synth -top keesh_logic; stat"`.
-Yosys 0.69 synthesises the design to 1,238 generic cells with 157 flops. Mapped to the sky130hd
-typical library with `dfflibmap` and `abc -D 10000` it is 1,040 cells and about 9,590 um2. The
+Yosys 0.69 synthesises the design to 1,243 generic cells with 157 flops. Mapped to the sky130hd
+typical library with `dfflibmap` and `abc -D 10000` it is 1,044 cells and about 9,560 um2. The
 stock OpenROAD flow has not been run on it.
