@@ -107,8 +107,8 @@ and one decision in six wrong, the code walks toward the rail in runs of 3 to 11
 runs of 1 away from it, so a single fitting run comes every few updates. A run of 5 away from the
 rail needs four wrong decisions in a row. A turn at 0 or 511 never asserts lock, because the rail
 and not the loop turned the code, but the run that it ends may be the first of the two. At L = 3
-every lock point from code 2 to 508 locks. A lock point closer to a rail clips the cycle to runs of
-4, so it needs a gap of 4.
+every lock point from code 2 to 508 locks. A lock point closer to a rail clips the cycle to runs
+shorter than the gap, and the one between 509 and 510 locks only with a gap of 4.
 
 At lock the gear shift sets the code to the midpoint of the last two turn codes (rounded down),
 clears the accumulator and the count of decisions in one direction, and applies the tracking
