@@ -305,7 +305,7 @@ starts within two codes of the lock point, and lock rises, holds and comes witho
 | Tracking starts | code 86 | edge 64, code 92 |
 | Lock asserted | update 15, gear shift to 92 | edge 77, gear shift to 92 |
 | Code after lock | 92 and 93 | 92 and 93 |
-| CPU time (ngspice analysis, one thread) | 34 s | 110 and 100 s (two runs) |
+| CPU time (ngspice analysis, one thread) | 34 and 37 s (two runs) | 100, 110 and 122 s (three runs) |
 
 These runs say nothing about the transistor loop. The cold start takes the lock point for its check
 from a source set to lock_code, because the control section can't read a .meas result.
