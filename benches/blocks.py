@@ -104,7 +104,7 @@ def regulation_deck(corner, release_updates=2, updates=12):
         *[instance(f"dtc_load{n}", "keesh_dtc", {"in": "0", "out": f"dtc_load_out{n}",
                                                  "d0": "0", "d1": "0", "d2": "0", "d3": "0",
                                                  "d4": "0", "vss": "0"}) for n in range(3)]]
-    save = ["v(ref)", "v(clk_div)", "v(preset)", f"v({REPLICA_ZERO})", f"v({REPLICA_FULL})",
+    save = ["v(ref)", "v(clk_div)", "v(load)", "v(preset)", f"v({REPLICA_ZERO})", f"v({REPLICA_FULL})",
             f"v({REPLICA_CELL_IN})", f"v({REPLICA_CELL_OUT})"] + [f"v({n})" for n in FILTER_NODES]
     stop = rises[0] + (release_updates + updates) * update + corner.period / 2
     return deck("Keesh regulation run", corner, body, stop, save=save), release
@@ -163,6 +163,34 @@ def regulation_figures(table, vdd, release):
     }
 
 
+def divider_figures(table, vdd):
+    """Divider ratio, ref rise to clk_div rise, and the cycle whose falling ref edge load marks."""
+    level, band = vdd / 2, 0.05 * vdd
+    ref = crossings(table.time, table.column("v(ref)"), level, "rise", band)
+    ref_falls = crossings(table.time, table.column("v(ref)"), level, "fall", band)
+    divided = crossings(table.time, table.column("v(clk_div)"), level, "rise", band)
+    load_rises = crossings(table.time, table.column("v(load)"), level, "rise", band)
+    load_falls = crossings(table.time, table.column("v(load)"), level, "fall", band)
+    if len(divided) < 3 or len(load_rises) < 2:
+        raise MeasureError(f"{table.path}: too few clk_div or load edges for the divider figures")
+    counts = np.diff(np.searchsorted(ref, divided))
+    if len(set(counts[1:])) != 1:
+        raise MeasureError(f"{table.path}: clk_div periods of {sorted(set(counts))} ref cycles")
+
+    # take the last complete clk_div period
+    start = divided[-2]
+    cycle_start = ref[ref <= start][-1]
+    rise = load_rises[load_rises > start][0]
+    fall = load_falls[load_falls > rise][0]
+    marked = ref_falls[(ref_falls > rise) & (ref_falls < fall)]
+    if len(marked) != 1:
+        raise MeasureError(f"{table.path}: load covers {len(marked)} falling ref edges, not one")
+    period = float(np.median(np.diff(ref)))
+    return {"divider_ratio": int(counts[-1]),
+            "divider_delay_ps": (start - cycle_start) * 1e12,
+            "load_cycle": int(round((marked[0] - cycle_start - period / 2) / period))}
+
+
 def settled_voltages(table, nodes=FILTER_NODES):
     return Settled({node: float(table.column(f"v({node})")[-1]) for node in nodes})
 
@@ -172,6 +200,7 @@ def run_regulation(corner, folder):
     cpu = run_ngspice(text, folder, "regulation")
     table = read_table(Path(folder) / "run.dat")
     figures = regulation_figures(table, corner.vdd, release)
+    figures.update(divider_figures(table, corner.vdd))
     return figures, settled_voltages(table), cpu
 
 
@@ -340,3 +369,223 @@ def detector_figures(table, vdd, period):
 def run_detector(corner, folder):
     cpu = run_ngspice(detector_deck(corner), folder, "detector")
     return detector_figures(read_table(Path(folder) / "run.dat"), corner.vdd, corner.period), cpu
+
+
+# Master run: segments A and B with the detector, the code through the code register
+
+SETTLE_UPDATES = 2
+TAP_NODE = "x{segment}.xcoarse.t{tap}"
+
+
+def master_deck(corner, settled, schedule, with_b=True):
+    """Receiver, code path, segment A (and B with the detector), bias, divider and regulation.
+
+    schedule is a list of (code, cycles); each code reaches the code register on the falling
+    ref edge of its first cycle, which loads every cycle here. The regulation starts settled.
+    Returns the deck, the ideal ref rises and the cycle at which each code is loaded.
+    """
+    period = corner.period
+    lead = SETTLE_UPDATES * UPDATE_CYCLES
+    cycles = lead + sum(count for _, count in schedule) + 3
+    clock, rises = pad_clock([(period, period / 2)] * cycles)
+
+    # change the code bits a quarter period after a rise, well before the falling edge
+    changes, loads, cycle = [], [], lead
+    first_code = schedule[0][0]
+    changes.append((0.0, first_code))
+    for code, count in schedule:
+        changes.append((rises[cycle] + period / 4, code))
+        loads.append(cycle)
+        cycle += count
+    body = clock + receiver_loads(("s",)) + regulation(
+        [(0.0, "0")]) + code_drivers(changes) + [
+        "* Code register and decoder, loading every cycle",
+        instance("code", "keesh_codepath", ref="ref_aux", load="vdd", vss="0"),
+        "* Hold the banks open for the first 2 ns so they start from one select",
+        "vbank_hold bank_hold_src 0 pwl(0 {vdd} 2n {vdd} 2.06n 0)",
+        "rbank_hold bank_hold_src bank_hold 1k",
+        "* Segment A",
+        instance("a", "keesh_segment", {"in": "ref", "out": "a", "preset": "bank_hold",
+                                        "vss": "0"}),
+        "cw_a a 0 10f ; A's output to B's input",
+    ]
+    if with_b:
+        body += [
+            "* Segment B, the detector and its buffers as in the core",
+            instance("b", "keesh_segment", {"in": "a", "out": "mout", "preset": "bank_hold",
+                                            "vss": "0"}),
+            "cw_mout mout 0 10f",
+            instance("ob_m", "keesh_obuf", {"in": "mout", "out": "mck", "vss": "0"}),
+            instance("ob_d", "keesh_obuf", {"in": "refb", "out": "dd", "vss": "0"}),
+            "cw_mck mck 0 5f",
+            "cw_dd dd 0 5f",
+            instance("pd", "keesh_bbpd", {"d": "dd", "ck": "mck", "q": "q", "qb": "early",
+                                          "vss": "0"}),
+            "cw_early early 0 5f",
+        ]
+    else:
+        body += [instance("b_in", "keesh_ibuf", {"in": "a", "out": "b_t0", "vss": "0"})]
+    body += ["* The slave's fine stage loads vctrl as in the core",
+             instance("dtc_load_s", "keesh_dtc", {"in": "0", "out": "dtc_load_out", "d0": "0",
+                                                  "d1": "0", "d2": "0", "d3": "0", "d4": "0",
+                                                  "vss": "0"})]
+    if not with_b:
+        body.append(instance("dtc_load_b", "keesh_dtc", {"in": "0", "out": "dtc_load_out_b",
+                                                         "d0": "0", "d1": "0", "d2": "0",
+                                                         "d3": "0", "d4": "0", "vss": "0"}))
+    body += settled.ic_lines()
+    save = ["v(ref)", "v(a)"] + (["v(mout)", "v(early)"] if with_b else [])
+    save += [f"v({TAP_NODE.format(segment='a', tap=k)})" for k in range(1, 16)]
+    stop = rises[-1]
+    return deck("Keesh master run", corner, body, stop, save=save), rises, loads
+
+
+def edge_after(edges, time, within):
+    """First edge in (time, time + within], or nan."""
+    later = edges[(edges > time) & (edges <= time + within)]
+    return later[0] if len(later) else math.nan
+
+
+def table_schedule():
+    """Codes of the master run for the model's table: fine steps at tap 0 both ways (latency),
+    then the line's taps at tap 15 and the fine full scale at taps 8 and 15."""
+    return [(0, 3), (31, 3), (0, 3), (480, 3), (511, 2), (256, 2), (287, 2)]
+
+
+def master_figures(table, vdd, period, rises, loads, schedule):
+    """Segment table, latencies and B against A from a master run of table_schedule()."""
+    level, band = vdd / 2, 0.05 * vdd
+
+    def rising(node):
+        return crossings(table.time, table.column(f"v({node})"), level, "rise", band)
+
+    ref, out_a = rising("ref"), rising("a")
+    mout = rising("mout") if table.has("v(mout)") else None
+    taps = [ref] + [rising(TAP_NODE.format(segment="a", tap=k)) for k in range(1, 16)]
+
+    # delay of each cycle from ref through its selected tap, for codes on tap 0
+    cycles = []
+    for (code, count), load in zip(schedule, loads):
+        for n in range(load, load + count):
+            cycles.append((n, code))
+    delay_a, delay_b = {}, {}
+    for n, code in cycles:
+        start = ref[np.argmin(np.abs(ref - rises[n]))]
+        if abs(start - rises[n]) > period / 2:
+            raise MeasureError(f"{table.path}: no ref edge near cycle {n}")
+        tap = code // FINE_STEPS
+        at_tap = start
+        for k in range(1, tap + 1):
+            at_tap = edge_after(taps[k], at_tap, period)
+        delay_a[n] = edge_after(out_a, at_tap, period) - at_tap + (at_tap - start)
+        if mout is not None and tap == 0:
+            delay_b[n] = edge_after(mout, start + delay_a[n], period) - (start + delay_a[n])
+
+    def last_of(index, delays):
+        (code, count), load = schedule[index], loads[index]
+        value = delays.get(load + count - 1, math.nan)
+        if math.isnan(value):
+            raise MeasureError(f"{table.path}: no settled edge at code {code}")
+        return code, value
+
+    settled = dict(last_of(i, delay_a) for i in range(len(schedule)))
+
+    # count the edges from the loading fall to the first edge with the new delay
+    def latency(delays):
+        counts = []
+        for index in (1, 2):
+            old = last_of(index - 1, delays)[1]
+            new = last_of(index, delays)[1]
+            load = loads[index]
+            for n in range(load, load + schedule[index][1]):
+                value = delays.get(n, math.nan)
+                if abs(value - new) < abs(value - old):
+                    counts.append(n - load + 1)
+                    break
+            else:
+                raise MeasureError(f"{table.path}: the delay never takes code "
+                                   f"{schedule[index][0]}")
+        if counts[0] != counts[1]:
+            raise MeasureError(f"{table.path}: the code latency differs up ({counts[0]}) and "
+                               f"down ({counts[1]})")
+        return counts[0]
+
+    # build the table: taps from the line at tap 15, full scales interpolated over the taps
+    base = settled[0]
+    tap_offsets = [0.0]
+    n = loads[3] + schedule[3][1] - 1
+    start = ref[np.argmin(np.abs(ref - rises[n]))]
+    at = start
+    for k in range(1, 16):
+        at = edge_after(taps[k], at, period)
+        tap_offsets.append(at - start)
+    if any(math.isnan(value) for value in tap_offsets):
+        raise MeasureError(f"{table.path}: a tap did not switch at code 480")
+    fine0 = [base + offset for offset in tap_offsets]
+    full = np.interp(range(16), [0, 8, 15], [settled[31] - settled[0], settled[287] - settled[256],
+                                             settled[511] - settled[480]])
+    figures = {
+        "segment_delay_fine0_ps": [value * 1e12 for value in fine0],
+        "segment_delay_fine31_ps": [(value + fs) * 1e12 for value, fs in zip(fine0, full)],
+        "code_latency_a": latency(delay_a),
+        "table_check_ps": (settled[480] - fine0[15]) * 1e12,
+    }
+    if mout is not None:
+        figures["code_latency_b"] = latency(delay_b)
+        figures["b_minus_a_ps"] = (last_of(1, delay_b)[1] - settled[31]) * 1e12
+    return figures
+
+
+def run_table(corner, settled, folder):
+    """Master run over table_schedule(): the model's segment table and code latencies."""
+    schedule = table_schedule()
+    text, rises, loads = master_deck(corner, settled, schedule)
+    cpu = run_ngspice(text, folder, "table")
+    table = read_table(Path(folder) / "run.dat")
+    return master_figures(table, corner.vdd, corner.period, rises, loads, schedule), cpu
+
+
+# Lock point run
+
+LOCK_SPAN = 3
+LOCK_HOLD = 3
+
+
+def lockpoint_schedule(predicted):
+    """Codes from LOCK_SPAN below to LOCK_SPAN above the predicted lock code, climbing."""
+    centre = int(round(predicted))
+    return [(code, LOCK_HOLD) for code in range(centre - LOCK_SPAN, centre + LOCK_SPAN + 1)
+            if 0 <= code <= 511]
+
+
+def lockpoint_figures(table, vdd, period, rises, loads, schedule):
+    """The last code at which early is still 1, read on the detector's own output."""
+    level, band = vdd / 2, 0.05 * vdd
+    mout = crossings(table.time, table.column("v(mout)"), level, "rise", band)
+    early = table.column("v(early)")
+    decisions = []
+    for (code, count), load in zip(schedule, loads):
+
+        # read early half a period after the master's last edge of this code
+        end = rises[load + count - 1] + period
+        edges = mout[(mout > rises[load + count - 1]) & (mout < end + period)]
+        if len(edges) == 0:
+            raise MeasureError(f"{table.path}: no master edge at code {code}")
+        decisions.append((code, int(np.interp(edges[0] + period / 2, table.time, early) > level)))
+    ones = [code for code, value in decisions if value == 1]
+    zeros = [code for code, value in decisions if value == 0]
+    if not ones or not zeros:
+        raise MeasureError(f"{table.path}: early does not flip between codes "
+                           f"{schedule[0][0]} and {schedule[-1][0]} ({decisions})")
+    if max(ones) > min(zeros):
+        raise MeasureError(f"{table.path}: early is not monotonic over the codes ({decisions})")
+    return {"lock_early_code": max(ones), "lock_point": max(ones) + 0.5,
+            "lock_decisions": decisions}
+
+
+def run_lockpoint(corner, settled, predicted, folder):
+    schedule = lockpoint_schedule(predicted)
+    text, rises, loads = master_deck(corner, settled, schedule)
+    cpu = run_ngspice(text, folder, "lockpoint")
+    table = read_table(Path(folder) / "run.dat")
+    return lockpoint_figures(table, corner.vdd, corner.period, rises, loads, schedule), cpu

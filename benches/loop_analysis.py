@@ -113,21 +113,32 @@ def agreement_pct(model_ns, core_ns):
     return 100 * abs(model_ns - core_ns) / core_ns
 
 
-def core_figures(table, start_update, lock_point, power_window=None):
-    """Figures of the whole-core run: its record and the figures the two-run form needs."""
+def core_figures(table, start_time, start_code, lock_point, reference="v(ref)"):
+    """Figures of the whole-core run, tracking from start_code after start_time.
+
+    The first clk_div rise after start_time is the first tracking update. The run is judged
+    from a reference entry at start_time that holds the start code, so a step taken on the
+    first tracking update still counts as the first step.
+    """
     record = build_record(table)
-    counts = divider_counts(table)
-    reversal = first_reversal(record, start_update)
+    counts = divider_counts(table, reference)
+    first = int(np.searchsorted(record.time, start_time, side="right"))
+    if first >= len(record):
+        raise MeasureError(f"{record.source}: no clk_div edge after the start at "
+                           f"{start_time:.6g} s")
+    tracked = Record(record.source, np.concatenate(([start_time], record.time[first:])),
+                     np.concatenate(([start_code], record.code[first:])),
+                     np.concatenate(([0], record.lock[first:])))
+    reversal = first_reversal(tracked, 0)
     figures = {
         "core_divider_count_ok": int(len(counts) > 0 and bool(np.all(counts == DIVIDE_RATIO))),
-        "core_first_step": first_step(record, start_update),
-        "core_first_reversal_updates": reversal - start_update,
-        "core_first_reversal_ns": (record.time[reversal] - record.time[start_update]) * 1e9,
-        "core_mean_code": mean_code_after(record, reversal),
+        "core_first_step": first_step(tracked, 0),
+        "core_first_reversal_updates": reversal,
+        "core_first_reversal_ns": (tracked.time[reversal] - tracked.time[1]) * 1e9,
+        "core_mean_code": mean_code_after(tracked, reversal),
+        "power_mw": power_mw(table, tracked.time[1], float(table.time[-1])),
     }
     figures["code_error"] = figures["core_mean_code"] - lock_point
-    if power_window is not None:
-        figures["power_mw"] = power_mw(table, *power_window)
     return record, figures
 
 
@@ -143,8 +154,10 @@ def write_record(record, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a whole-core transistor run.")
     parser.add_argument("table", help="wrdata table of the run")
-    parser.add_argument("--start-update", type=int, required=True,
-                        help="update at which tracking starts from the written code")
+    parser.add_argument("--start-ns", type=float, required=True,
+                        help="time after which the first clk_div rise is a tracking update")
+    parser.add_argument("--start-code", type=int, required=True,
+                        help="code the run starts from")
     parser.add_argument("--lock-point", type=float, required=True,
                         help="code at which early flips, from the lock point run")
     parser.add_argument("--csv", help="record of updates (default: loop_updates.csv "
@@ -155,8 +168,8 @@ def main(argv=None):
     try:
         table = read_table(args.table, ["v(clk_div)", "v(ref)", "v(lock)", "v(vdd_sense)",
                                         "i(vdd)"] + CODE_BITS)
-        record, figures = core_figures(table, args.start_update, args.lock_point,
-                                       (0.0, float(table.time[-1])))
+        record, figures = core_figures(table, args.start_ns * 1e-9, args.start_code,
+                                       args.lock_point)
     except MeasureError as error:
         print(f"loop_analysis: {error}", file=sys.stderr)
         return 1

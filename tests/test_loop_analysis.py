@@ -24,7 +24,7 @@ CLOCK = 8 * REF
 FIRST_EDGE = 5e-9
 CLOCK_TO_Q = 0.5e-9
 SUPPLY = 1.75
-START = 2
+START_NS = (5e-9 + 2 * 8 * 1.25e-9 + 1e-9) * 1e9
 LOCK_POINT = 104.5
 
 
@@ -89,7 +89,8 @@ class CoreRunTest(unittest.TestCase):
 
     def run_core(self, codes, **options):
         build(self.path, codes, **options)
-        return run_main([self.path, "--start-update", START, "--lock-point", LOCK_POINT])
+        return run_main([self.path, "--start-ns", START_NS, "--start-code", codes[0],
+                         "--lock-point", LOCK_POINT])
 
     def test_record(self):
         """samples every update's code and lock 2 ns after the clk_div rise"""
@@ -103,13 +104,13 @@ class CoreRunTest(unittest.TestCase):
         print(f"\n    {len(record)} updates, codes {codes[0]} to {codes[-1]} ", end="")
 
     def test_acquisition_from_below(self):
-        """gives +1, a reversal 7 updates after the start, code error -0.5 and 7.0 mW"""
+        """gives +1, a reversal 7 updates and 60 ns after tracking starts, error -0.5, 7.0 mW"""
         status, figures, errors = self.run_core(acquisition())
         print(f"\n    {figures} ", end="")
         self.assertEqual(status, 0, errors)
         self.assertEqual(figures["core_first_step"], 1)
         self.assertEqual(figures["core_first_reversal_updates"], 7)
-        self.assertAlmostEqual(figures["core_first_reversal_ns"], 70.0, delta=1e-6)
+        self.assertAlmostEqual(figures["core_first_reversal_ns"], 60.0, delta=1e-6)
         self.assertAlmostEqual(figures["core_mean_code"], 104.0, delta=1e-9)
         self.assertAlmostEqual(figures["code_error"], -0.5, delta=1e-9)
         self.assertEqual(figures["core_divider_count_ok"], 1)
@@ -130,6 +131,14 @@ class CoreRunTest(unittest.TestCase):
         self.assertEqual(figures["core_first_step"], -1)
         self.assertEqual(figures["core_first_reversal_updates"], 7)
         self.assertAlmostEqual(figures["code_error"], 0.5, delta=1e-9)
+
+    def test_first_step_on_the_first_update(self):
+        """counts a step taken on the first tracking update"""
+        codes = [101] * 3 + [102, 103, 104, 105, 104, 103, 104]
+        status, figures, errors = self.run_core(codes)
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures["core_first_step"], 1)
+        self.assertEqual(figures["core_first_reversal_updates"], 5)
 
     def test_stalled_start(self):
         """fails when the code never leaves its start value"""
@@ -179,11 +188,12 @@ class CoreRunTest(unittest.TestCase):
 
     def test_missing_and_empty_file(self):
         """fails on a missing and on an empty table"""
-        status, _, errors = run_main([self.path, "--start-update", 2, "--lock-point", 1])
+        arguments = [self.path, "--start-ns", 10, "--start-code", 1, "--lock-point", 1]
+        status, _, errors = run_main(arguments)
         self.assertNotEqual(status, 0)
         self.assertIn("no such file", errors)
         self.path.write_text("")
-        status, _, errors = run_main([self.path, "--start-update", 2, "--lock-point", 1])
+        status, _, errors = run_main(arguments)
         self.assertNotEqual(status, 0)
         self.assertIn("empty file", errors)
 

@@ -1,0 +1,163 @@
+# Whole-core transistor run of the loop bench
+
+from pathlib import Path
+
+from blocks import UPDATE_CYCLES, deck
+from decks import ROOT, BenchError, instance, pad_clock, pwl, run_ngspice
+
+COSIM = ROOT / "build" / "logic" / "keesh_cosim.so"
+ADDR_CODE_LOW = 10
+ADDR_CODE_HIGH = 11
+BOOT_EDGES = 4
+BOOT_START = 3e-9
+BOOT_SPACING = 0.5e-9
+SEGMENTS = ("a", "b", "s")
+
+# nodes that hold the code in the core: the code register (inverted code) and each bank
+REGISTER_NODE = "xcore.xcreg{bit}.q"
+REGISTER_MID = "xcore.xcreg{bit}.mid"
+SELECT_NODE = "xcore.x{segment}.xcoarse.s{tap}"
+SELECT_MID = "xcore.x{segment}.xcoarse.xr{tap}.mid"
+FINE_NODE = "xcore.x{segment}.xcoarse.d{bit}"
+FINE_MID = "xcore.x{segment}.xcoarse.xr{latch}.mid"
+
+
+def code_ic(code, vdd):
+    """Initial levels of the code register and of every bank for the given code."""
+    values = {}
+    for bit in range(9):
+        inverted = 0.0 if (code >> bit) & 1 else vdd
+        values[REGISTER_NODE.format(bit=bit)] = inverted
+        values[REGISTER_MID.format(bit=bit)] = vdd - inverted
+    tap, fine = code // 32, code % 32
+    for segment in SEGMENTS:
+        for k in range(16):
+            level = vdd if k == tap else 0.0
+            values[SELECT_NODE.format(segment=segment, tap=k)] = level
+            values[SELECT_MID.format(segment=segment, tap=k)] = vdd - level
+        for bit in range(5):
+            level = vdd if (fine >> bit) & 1 else 0.0
+            values[FINE_NODE.format(segment=segment, bit=bit)] = level
+            values[FINE_MID.format(segment=segment, latch=16 + bit)] = vdd - level
+    return values
+
+
+def boot_writes(code):
+    """Register writes of the boot edges: two edges of reset synchroniser, then code high and low."""
+    return [None, None, (ADDR_CODE_HIGH, code >> 8), (ADDR_CODE_LOW, code & 0xFF)]
+
+
+def core_deck(corner, settled, start_code, updates):
+    """The whole core with the logic in d_cosim, started at start_code with vctrl settled.
+
+    The logic takes four quick boot edges from the bench before the core's clk_div reaches it:
+    two to leave reset and two to write the start code, which starts acquisition tracking. Until
+    the write has taken effect the code register is fed the start code by the bench, so the
+    segments hold it from the first edge. vctrl_preset is held low by the bench; the logic's own
+    preset output is left open, because vctrl starts settled.
+    """
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing; run 'make logic-so' first")
+    period = corner.period
+    cycles = (updates + 2) * UPDATE_CYCLES
+    clock, rises = pad_clock([(period, period / 2)] * cycles)
+    boot = [BOOT_START + n * BOOT_SPACING for n in range(BOOT_EDGES)]
+    handover = boot[-1] + BOOT_SPACING / 2
+
+    # boot clock pulses and the register port during them
+    boot_clock = [(0.0, "0")]
+    for edge in boot:
+        boot_clock += [(edge - 30e-12, "0"), (edge + 30e-12, "{vdd}"),
+                       (edge + BOOT_SPACING / 2 - 30e-12, "{vdd}"),
+                       (edge + BOOT_SPACING / 2 + 30e-12, "0")]
+    port = {name: [(0.0, "0")] for name in
+            ["we"] + [f"addr{bit}" for bit in range(4)] + [f"data{bit}" for bit in range(8)]}
+    for edge, write in zip(boot, boot_writes(start_code)):
+        if write is None:
+            continue
+        address, data = write
+        levels = {"we": 1}
+        levels.update({f"addr{bit}": (address >> bit) & 1 for bit in range(4)})
+        levels.update({f"data{bit}": (data >> bit) & 1 for bit in range(8)})
+        setup, hold = edge - BOOT_SPACING / 4, edge + BOOT_SPACING / 4
+        for name, points in port.items():
+            level = "{vdd}" if levels.get(name, 0) else "0"
+            points += [(setup - 20e-12, "0"), (setup + 20e-12, level),
+                       (hold - 20e-12, level), (hold + 20e-12, "0")]
+    body = list(clock)
+    body += [
+        "",
+        "* Core",
+        instance("core", "keesh_core", {"ck_p": "ck_p", "ck_n": "ck_n", "vctrl_preset": "preset_in",
+                                        "early": "early", "clk_div": "clk_div", "ck90": "ck90",
+                                        "vdd": "vdd_sense", "vss": "0",
+                                        **{f"cb{bit}": f"cb{bit}" for bit in range(9)}}),
+        "vpreset preset_in_src 0 0",
+        "rpreset preset_in_src preset_in 1k",
+        "",
+        "* Logic clock: the boot edges, then the core's clk_div from its first fall after them",
+        f"vboot boot_src 0 {pwl(boot_clock)}",
+        f"vhandover handover_src 0 pwl(0 0 {handover - 30e-12:.6g} 0 {handover + 30e-12:.6g} "
+        "{vdd})",
+        "abridge_in [clk_div boot_src handover_src early] [d_clk_div d_boot d_handover d_early] "
+        "bridge_in",
+        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        "aarm d_handover d_clk_div_n null null d_armed null arm",
+        ".model arm d_dff(clk_delay=1p set_delay=1p reset_delay=1p)",
+        "ainv_clk d_clk_div d_clk_div_n inverter",
+        ".model inverter d_inverter(rise_delay=1p fall_delay=1p)",
+        "agate_clk [d_clk_div d_armed] d_core_clk and_gate",
+        ".model and_gate d_and(rise_delay=1p fall_delay=1p)",
+        "amerge_clk [d_core_clk d_boot] d_logic_clk or_gate",
+        ".model or_gate d_or(rise_delay=1p fall_delay=1p)",
+        "",
+        "* Register port and reset from the bench",
+        "vrst rst_src 0 pwl(0 0 1n 0 1.06n {vdd})",
+    ]
+    for name, points in port.items():
+        body.append(f"v{name} {name}_src 0 {pwl(points)}")
+    digital_in = ["rst_src", "we_src"] + [f"addr{b}_src" for b in (3, 2, 1, 0)] + \
+                 [f"data{b}_src" for b in range(7, -1, -1)]
+    body += [
+        f"aport_in [{' '.join(digital_in)}] [{' '.join('d_' + n for n in digital_in)}] bridge_in",
+        "",
+        "* Logic in d_cosim; the first node of each vector is its most significant bit",
+        "alogic [d_logic_clk d_rst_src d_early d_we_src d_addr3_src d_addr2_src d_addr1_src "
+        "d_addr0_src",
+        "+ " + " ".join(f"d_data{b}_src" for b in range(7, -1, -1)) + "]",
+        "+ [" + " ".join(f"d_code{b}" for b in range(8, -1, -1)) +
+        " d_preset d_lock d_cal_fail " + " ".join(f"d_rdata{b}" for b in range(7, -1, -1)) +
+        "] logic",
+        f'.model logic d_cosim(simulation="{COSIM}" delay=10p)',
+        "",
+        "* Code to the core: the start code until the write, then the logic's code",
+    ]
+
+    # hold the start code until the handover, then pass the logic's code
+    for bit in range(9):
+        if (start_code >> bit) & 1:
+            body.append(f"amux{bit} [d_code{bit} d_handover_n] d_cb{bit} or_gate")
+        else:
+            body.append(f"amux{bit} [d_code{bit} d_handover] d_cb{bit} and_gate")
+    body += [
+        "ainv_handover d_handover d_handover_n inverter",
+        "abridge_out [" + " ".join(f"d_cb{b}" for b in range(9)) + " d_lock] [" +
+        " ".join(f"code{b}" for b in range(9)) + " lock] bridge_out",
+        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+    ]
+    body += [f"rcb{bit} code{bit} cb{bit} 1k" for bit in range(9)]
+    body += ["", "* Start with vctrl settled and the start code in the register and banks"]
+    body += settled.ic_lines("xcore.")
+    values = code_ic(start_code, corner.vdd)
+    body.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items()))
+    save = ["v(xcore.ref)", "v(clk_div)", "v(lock)", "v(early)", "v(vdd_sense)", "i(vdd)"]
+    save += [f"v(code{bit})" for bit in range(9)]
+    stop = rises[-1]
+    supply = ["* Core supply, measured for the power figure", "vdd vdd_sense 0 {vdd}"]
+    return deck("Keesh loop on transistors", corner, body, stop, save=save, supply=supply), boot
+
+
+def run_core(corner, settled, start_code, updates, folder):
+    text, boot = core_deck(corner, settled, start_code, updates)
+    cpu = run_ngspice(text, folder, "core")
+    return Path(folder) / "run.dat", boot[-1], cpu

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# Keesh model and loop benches
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+
+import blocks  # noqa: E402
+import core_run  # noqa: E402
+import loop_analysis  # noqa: E402
+from decks import ROOT, BenchError, setting  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "keesh_model"
+MODEL_FREF = 4e8
+START_BELOW = 3
+TAIL_UPDATES = 2
+SPARE_UPDATES = 3
+
+
+def corner_from_environment(fref=None):
+    return blocks.Corner(setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
+                         float(setting("SIGNOFF_VDD")),
+                         fref if fref is not None else float(setting("SIGNOFF_FREF")),
+                         setting("SIGNOFF_CORNER"))
+
+
+def say(text):
+    print(f"keesh_bench: {text}", file=sys.stderr, flush=True)
+
+
+# Block figures for the model
+
+def measure_blocks(corner, folder):
+    """Run the block decks at this corner and return the model's figures and the settled state."""
+    figures, cpu = {}, 0.0
+    startup, seconds = blocks.run_startup(corner, folder / "startup")
+    figures.update(startup)
+    cpu += seconds
+    regulation, settled, seconds = blocks.run_regulation(corner, folder / "regulation")
+    figures.update(regulation)
+    cpu += seconds
+    detector, seconds = blocks.run_detector(corner, folder / "detector")
+    figures.update(detector)
+    cpu += seconds
+    master, seconds = blocks.run_table(corner, settled, folder / "table")
+    figures.update(master)
+    cpu += seconds
+    return figures, settled, cpu
+
+
+def write_figures(figures, corner, path):
+    """The model's figures file, every figure from this corner's block runs."""
+    lines = [f"# Block figures of the {corner.name} corner at {corner.fref / 1e6:.0f} MHz, "
+             "measured on transistors by benches/keesh_bench.py",
+             "keesh_model_figures 1", f"corner {corner.name}",
+             "segment_delay_ps 0 " + " ".join(f"{v:.3f}" for v in
+                                              figures["segment_delay_fine0_ps"]),
+             "segment_delay_ps 31 " + " ".join(f"{v:.3f}" for v in
+                                               figures["segment_delay_fine31_ps"])]
+    scalars = ["bias_start_factor", "bias_start_tau_ns", "fine_start_error_pct",
+               "fine_settle_ratio", "detector_offset_ps", "detector_early_below_lock",
+               "divider_ratio", "divider_delay_ps", "load_cycle", "code_latency_a",
+               "code_latency_b"]
+    for name in scalars:
+        value = figures[name]
+        lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.4f}")
+
+    # S takes ref as A does, into the same segment, so its bank sees A's timing
+    lines.append(f"code_latency_s {figures['code_latency_a']}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_model(figures_path, fref, *options):
+    """Run the loop model and return its printed figures."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is missing; run 'make model' first")
+    command = [str(MODEL), "--figures", str(figures_path), "--fref", f"{fref:.6g}", *options]
+    say("running " + " ".join(command[1:]))
+    result = subprocess.run(command, capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            values[match.group(1)] = match.group(2)
+    if result.returncode not in (0, 1) or "lock_held" not in values:
+        raise BenchError(f"the model failed (exit {result.returncode}): "
+                         f"{result.stderr.strip() or result.stdout.strip()}")
+    return values
+
+
+# Benches
+
+def model_bench(folder):
+    corner = corner_from_environment(MODEL_FREF)
+    figures, _, cpu = measure_blocks(corner, folder)
+    path = folder / "figures.txt"
+    write_figures(figures, corner, path)
+    result = run_model(path, MODEL_FREF)
+    if "lock_time_us" not in result:
+        raise BenchError("the model did not lock from reset at 400 MHz, so it gives no lock time")
+    say(f"lock_time_us and lock_held come from the loop model with this corner's block figures "
+        f"({path})")
+    return {"lock_time_us": float(result["lock_time_us"]),
+            "model_lock_held": int(result["lock_held"]),
+            "bias_start_tau_ns": figures["bias_start_tau_ns"],
+            "detector_offset_ps": figures["detector_offset_ps"],
+            "fine_start_error_pct": figures["fine_start_error_pct"],
+            "cpu_s": cpu}
+
+
+def loop_bench(folder):
+    """The two-run form: the model's settling run from reset, and a whole-core run on
+    transistors from three codes below the lock point to its first reversal plus two updates."""
+    corner = corner_from_environment()
+    figures, settled, cpu = measure_blocks(corner, folder)
+    path = folder / "figures.txt"
+    write_figures(figures, corner, path)
+
+    # settle the model from reset
+    from_reset = run_model(path, corner.fref)
+    predicted = float(from_reset["lock_code"])
+
+    # find where early flips on the transistors, then start three codes below it
+    lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+    cpu += seconds
+    start = lock["lock_early_code"] + 1 - START_BELOW
+    say(f"the model predicts lock at code {predicted:.2f}; early flips above code "
+        f"{lock['lock_early_code']} on the transistors, so both runs start at code {start}")
+    trace = folder / "model_trace.csv"
+    tracked = run_model(path, corner.fref, "--start-code", str(start), "--trace", str(trace))
+    if int(tracked.get("first_step", 0)) != 1 or "first_reversal_updates" not in tracked:
+        raise BenchError(f"the model started at code {start} gives no upward first step and "
+                         "reversal")
+    model_updates = int(tracked["first_reversal_updates"])
+
+    # run the core to the model's first reversal plus two updates and a few spare
+    data, start_time, seconds = core_run.run_core(
+        corner, settled, start, model_updates + TAIL_UPDATES + SPARE_UPDATES, folder / "core")
+    cpu += seconds
+    table = read_table(data, ["v(clk_div)", "v(xcore.ref)", "v(lock)", "v(vdd_sense)",
+                              "i(vdd)"] + loop_analysis.CODE_BITS)
+    record, core = loop_analysis.core_figures(table, start_time, start, lock["lock_point"],
+                                              reference="v(xcore.ref)")
+    loop_analysis.write_record(record, folder / "loop_updates.csv")
+
+    # compare the model and the transistors from the same start
+    update = blocks.UPDATE_CYCLES * corner.period * 1e9
+    model_ns = (model_updates - 1) * update
+    held = int(from_reset["lock_held"]) == 1 and core["core_divider_count_ok"] == 1 and \
+        core["core_first_step"] == 1
+    say("lock_held: the model's settling run from reset (figures.txt) and the whole-core run "
+        "(core/core.sp, its divider count and first step)")
+    say("agreement_pct: time from the first tracking update to the first reversal, model "
+        "against the whole-core run; code_error and power_mw: the whole-core run")
+    results = {
+        "lock_held": int(held),
+        "agreement_pct": loop_analysis.agreement_pct(model_ns, core["core_first_reversal_ns"]),
+        "power_mw": core["power_mw"],
+        "code_error": core["code_error"],
+        "model_lock_held": int(from_reset["lock_held"]),
+        "model_first_reversal_ns": model_ns,
+        "lock_point": lock["lock_point"],
+        "predicted_lock_code": predicted,
+    }
+    results.update({name: value for name, value in core.items() if name != "power_mw"})
+    results["cpu_s"] = cpu
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Keesh model and loop benches.")
+    parser.add_argument("bench", choices=["model", "loop"])
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(setting("SIGNOFF_DIR"))
+        results = model_bench(folder) if args.bench == "model" else loop_bench(folder)
+    except (BenchError, MeasureError) as error:
+        print(f"keesh_bench: {error}", file=sys.stderr)
+        return 1
+
+    # print the figures
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
