@@ -375,26 +375,32 @@ def run_detector(corner, folder):
 
 SETTLE_UPDATES = 2
 TAP_NODE = "x{segment}.xcoarse.t{tap}"
+DTC_IN_NODE = "x{segment}.dtc_in"
 
 
-def master_deck(corner, settled, schedule, with_b=True):
+def master_deck(corner, settled, schedule, with_b=True, duties=None):
     """Receiver, code path, segment A (and B with the detector), bias, divider and regulation.
 
     schedule is a list of (code, cycles); each code reaches the code register on the falling
     ref edge of its first cycle, which loads every cycle here. The regulation starts settled.
+    duties, where given, holds the pad clock's duty of each scheduled cycle (0.5 otherwise).
     Returns the deck, the ideal ref rises and the cycle at which each code is loaded.
     """
     period = corner.period
     lead = SETTLE_UPDATES * UPDATE_CYCLES
-    cycles = lead + sum(count for _, count in schedule) + 3
-    clock, rises = pad_clock([(period, period / 2)] * cycles)
+    scheduled = sum(count for _, count in schedule)
+    duties = list(duties or [0.5] * scheduled)
+    if len(duties) != scheduled:
+        raise BenchError(f"{len(duties)} duties for {scheduled} scheduled cycles")
+    shape = [0.5] * lead + duties + [0.5] * 3
+    clock, rises = pad_clock([(period, duty * period) for duty in shape])
 
-    # change the code bits a quarter period after a rise, well before the falling edge
+    # change the code bits a quarter period after a rise, before the falling edge
     changes, loads, cycle = [], [], lead
     first_code = schedule[0][0]
     changes.append((0.0, first_code))
     for code, count in schedule:
-        changes.append((rises[cycle] + period / 4, code))
+        changes.append((rises[cycle] + min(shape[cycle], 0.5) * period / 2, code))
         loads.append(cycle)
         cycle += count
     body = clock + receiver_loads(("s",)) + regulation(
@@ -434,7 +440,8 @@ def master_deck(corner, settled, schedule, with_b=True):
                                                          "d0": "0", "d1": "0", "d2": "0",
                                                          "d3": "0", "d4": "0", "vss": "0"}))
     body += settled.ic_lines()
-    save = ["v(ref)", "v(a)"] + (["v(mout)", "v(early)"] if with_b else [])
+    save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
+    save += ["v(mout)", "v(early)"] if with_b else []
     save += [f"v({TAP_NODE.format(segment='a', tap=k)})" for k in range(1, 16)]
     stop = rises[-1]
     return deck("Keesh master run", corner, body, stop, save=save), rises, loads

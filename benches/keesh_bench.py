@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Keesh model and loop benches
+# Keesh segment, carry, model and loop benches
 
 import argparse
 import re
@@ -13,11 +13,15 @@ sys.path.insert(0, str(BENCHES))
 import blocks  # noqa: E402
 import core_run  # noqa: E402
 import loop_analysis  # noqa: E402
+import segment_post  # noqa: E402
 from decks import ROOT, BenchError, setting  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "keesh_model"
 MODEL_FREF = 4e8
+SEGMENT_FREF = 8e8
+DUTY_CODE = 80
+LOW_DUTY = 0.38
 START_BELOW = 3
 TAIL_UPDATES = 2
 SPARE_UPDATES = 3
@@ -173,13 +177,90 @@ def loop_bench(folder):
     return results
 
 
+# Segment and carry runs
+
+def segment_schedule():
+    """Fine steps on tap 0 both ways, every tap at fine 0 with fine 31 at taps 0, 5, 10 and 15,
+    then one code at 50 and at 38 % input duty."""
+    schedule = [(0, 3), (31, 3), (0, 3)]
+    for tap in range(1, 16):
+        schedule.append((32 * tap, 2))
+        if tap in (5, 10, 15):
+            schedule.append((32 * tap + 31, 2))
+    schedule += [(DUTY_CODE, 3), (DUTY_CODE, 3)]
+    cycles = sum(count for _, count in schedule)
+    return schedule, [0.5] * (cycles - 3) + [LOW_DUTY] * 3
+
+
+def carry_schedule():
+    """Fine steps on tap 0, then every carry up and down, one code a cycle."""
+    schedule = [(0, 3), (31, 3), (0, 3)]
+    for tap in range(1, 16):
+        schedule += [(32 * tap - 1, 1), (32 * tap, 1), (32 * tap - 1, 1)]
+    return schedule
+
+
+def segment_run(corner, folder, schedule, duties=None):
+    """Regulation run, then one segment into a next-segment load over the schedule."""
+    _, settled, cpu = blocks.run_regulation(corner, folder / "regulation")
+    text, rises, loads = blocks.master_deck(corner, settled, schedule, with_b=False,
+                                            duties=duties)
+    cpu += blocks.run_ngspice(text, folder / "segment", "segment")
+    table = read_table(folder / "segment" / "run.dat")
+    taps = [blocks.TAP_NODE.format(segment="a", tap=k) for k in range(1, 16)]
+    edges = segment_post.Edges(table, corner.vdd, taps, blocks.DTC_IN_NODE.format(segment="a"),
+                               "a")
+    latency = segment_post.latency(edges, rises, loads, schedule, corner.period)
+    delays = segment_post.per_cycle(edges, rises, loads, schedule, corner.period, latency)
+    pulses = segment_post.short_pulses(table, corner.vdd,
+                                       ["a", blocks.DTC_IN_NODE.format(segment="a")],
+                                       rises[loads[0]], corner.period)
+    return table, edges, rises, loads, latency, delays, pulses, cpu
+
+
+def segment_bench(folder):
+    corner = corner_from_environment(SEGMENT_FREF)
+    schedule, duties = segment_schedule()
+    _, edges, rises, loads, latency, delays, pulses, cpu = segment_run(corner, folder, schedule,
+                                                                       duties)
+    values = segment_post.settled(delays, schedule, loads, latency)
+    results = segment_post.range_figures(values, corner.period)
+
+    # split the code-0 delay and read the output duty on tap 0
+    period = corner.period
+    code0 = edges.start(rises[loads[0] + latency + schedule[0][1] - 1], period)
+    fine31 = edges.start(rises[loads[1] + latency + schedule[1][1] - 1], period)
+    results["mux_delay_ps"], results["dtc_delay_ps"] = segment_post.code0_split(edges, code0,
+                                                                                period)
+    results["duty_fine0_pct"] = segment_post.high_fraction(edges, code0, period)
+    results["duty_fine31_pct"] = segment_post.high_fraction(edges, fine31, period)
+    at_half, at_low = values[DUTY_CODE]
+    results["duty_shift_ps"] = abs(at_low - at_half) * 1e12
+    results["short_pulses"] = pulses
+    results["code_latency"] = latency
+    results["cpu_s"] = cpu
+    return results
+
+
+def carry_bench(folder):
+    corner = corner_from_environment(SEGMENT_FREF)
+    schedule = carry_schedule()
+    _, _, _, loads, latency, delays, pulses, cpu = segment_run(corner, folder, schedule)
+    carries = {n: value for n, value in delays.items() if n >= loads[3] + latency}
+    results = segment_post.carry_figures(carries)
+    results["short_pulses"] = pulses
+    results["cpu_s"] = cpu
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Keesh model and loop benches.")
-    parser.add_argument("bench", choices=["model", "loop"])
+    benches = {"segment": segment_bench, "carry": carry_bench, "model": model_bench,
+               "loop": loop_bench}
+    parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     try:
-        folder = Path(setting("SIGNOFF_DIR"))
-        results = model_bench(folder) if args.bench == "model" else loop_bench(folder)
+        results = benches[args.bench](Path(setting("SIGNOFF_DIR")))
     except (BenchError, MeasureError) as error:
         print(f"keesh_bench: {error}", file=sys.stderr)
         return 1

@@ -1,160 +1,191 @@
-#!/usr/bin/env python3
-# Segment bench figures
+# Segment run figures
 
-import os
-import sys
-from pathlib import Path
+import math
 
 import numpy as np
 
-from measure import MeasureError, crossings, decode_bus, pulse_widths, read_params, read_table
+from measure import MeasureError, crossings, pulse_widths
 
-CODE_BITS = [f"v(c{i})" for i in range(9)]
-DTC_IN = "v(xseg.dtc_in)"
-COLUMNS = ["v(seg_in)", "v(seg_out)", DTC_IN] + CODE_BITS
-
-# A code bit that changes within 30 ps of the sampling fall leaves the code that the
-# segment took in doubt, so that cycle is dropped.
-CODE_GUARD = 30e-12
 FINE_STEPS = 32
 
 
-def measure_cycles(table, tref, vdd, settle, with_rises=False):
-    """Code, delay and high time of each output rising edge after settle, in time order.
+class Edges:
+    """Rising edges of a segment run: the input, each tap, the fine-stage input and the output."""
 
-    With with_rises, the output rise times come fourth.
-    """
-    time = table.time
-    hysteresis = 0.05 * vdd
-    in_rises = crossings(time, table.column("v(seg_in)"), vdd / 2, "rise", hysteresis)
-    out_rises = crossings(time, table.column("v(seg_out)"), vdd / 2, "rise", hysteresis)
-    out_falls = crossings(time, table.column("v(seg_out)"), vdd / 2, "fall", hysteresis)
+    def __init__(self, table, vdd, taps, dtc_in, out, source="ref"):
+        level, band = vdd / 2, 0.05 * vdd
 
-    # take each rise's code at the output fall before it, after the segment has loaded it
-    # The code is held at 0 until settle, so the window opens one period early and its first
-    # edge is a code 0 edge whichever way the output lines up with settle.
-    start = settle - tref
-    before = np.searchsorted(out_falls, out_rises) - 1
-    chosen = np.flatnonzero((before >= 0) & (out_rises > start))
-    chosen = chosen[out_falls[before[chosen]] >= start]
-    bits = [table.column(name) for name in CODE_BITS]
-    codes = decode_bus(time, bits, out_falls[before[chosen]], vdd, CODE_GUARD, hysteresis)
-    chosen, codes = chosen[codes >= 0], codes[codes >= 0]
-    rises = out_rises[chosen]
-    if len(codes) == 0:
-        raise MeasureError(f"{table.path}: no output edge with a clean code after {settle:.3g} s")
-    if codes[0] != 0:
-        raise MeasureError(f"{table.path}: first measured code is {codes[0]}, not 0, "
-                           "so the delays can't be unwrapped")
+        def rising(node):
+            return crossings(table.time, table.column(f"v({node})"), level, "rise", band)
 
-    # unwrap delays from code 0
-    # Code 0 is under half a period. Later delays can pass one period, so each edge takes
-    # the input edge that gives the delay nearest the previous one, which holds while the
-    # schedule moves at most one coarse step at a time.
-    first = in_rises[in_rises <= rises[0]]
-    if len(first) == 0 or rises[0] - first[-1] >= tref / 2:
-        raise MeasureError(f"{table.path}: no input edge within half a period before "
-                           f"the code 0 output edge at {rises[0]:.6g} s")
-    delays = [rises[0] - first[-1]]
-    for n in range(1, len(rises)):
-        if abs(codes[n] - codes[n - 1]) > FINE_STEPS:
-            raise MeasureError(f"{table.path}: code steps from {codes[n - 1]} to {codes[n]} "
-                               f"at {rises[n]:.6g} s, more than one coarse step")
-        candidates = rises[n] - in_rises[in_rises < rises[n]]
-        delays.append(candidates[np.argmin(np.abs(candidates - delays[-1]))])
+        self.path = table.path
+        self.taps = [rising(source)] + [rising(node) for node in taps]
+        self.dtc_in = rising(dtc_in)
+        self.out = rising(out)
+        self.out_falls = crossings(table.time, table.column(f"v({out})"), level, "fall", band)
 
-    # measure each cycle's high time up to the next output fall
-    after = np.searchsorted(out_falls, rises, side="right")
-    next_rise = np.append(out_rises, np.inf)[chosen + 1]
-    high = np.full(len(rises), np.nan)
-    complete = after < len(out_falls)
-    complete[complete] = out_falls[after[complete]] < next_rise[complete]
-    high[complete] = out_falls[after[complete]] - rises[complete]
+    def start(self, ideal, period):
+        """The input edge of the cycle whose ideal pad edge is given."""
+        nearest = self.taps[0][np.argmin(np.abs(self.taps[0] - ideal))]
+        if abs(nearest - ideal) > period / 2:
+            raise MeasureError(f"{self.path}: no input edge near {ideal:.6g} s")
+        return nearest
 
-    if with_rises:
-        return codes, np.array(delays), high, rises
-    return codes, np.array(delays), high
+    def delay(self, start, tap, period):
+        """Input to output delay of the edge that starts at start and passes the given tap.
+
+        Each tap edge is taken as the first after the one before it, so delays longer than a
+        period are followed through the line.
+        """
+        at = start
+        for edges in self.taps[1:tap + 1]:
+            later = edges[(edges > at) & (edges <= at + period)]
+            if not len(later):
+                return math.nan
+            at = later[0]
+        later = self.out[(self.out > at) & (self.out <= at + period)]
+        return later[0] - start if len(later) else math.nan
 
 
-def count_short_pulses(table, tref, vdd, settle):
-    """High and low pulses under a quarter period at the segment output and the DTC input."""
+def per_cycle(edges, rises, loads, schedule, period, latency):
+    """Delay of every cycle, with the code that the cycle's edge carries."""
+    codes = {}
+    for (code, count), load in zip(schedule, loads):
+        for n in range(load + latency, load + latency + count):
+            codes[n] = code
+    delays = {}
+    for n, code in sorted(codes.items()):
+        if n < len(rises):
+            delays[n] = (code, edges.delay(edges.start(rises[n], period), code // FINE_STEPS,
+                                           period))
+    return delays
+
+
+def latency(edges, rises, loads, schedule, period, first=1):
+    """Edges from the loading fall to the first edge with the new code, from two fine steps at
+    tap 0 (schedule entries first and first + 1, each after a different code)."""
+    counts = []
+    for index in (first, first + 1):
+        (old, old_count), old_load = schedule[index - 1], loads[index - 1]
+        (new, count), load = schedule[index], loads[index]
+        if old // FINE_STEPS or new // FINE_STEPS:
+            raise MeasureError("the latency steps must stay on tap 0")
+        reference = {}
+        for code, cycle in ((old, load - 1), (new, load + count)):
+            reference[code] = edges.delay(edges.start(rises[cycle], period), 0, period)
+        for n in range(load, load + count + 1):
+            value = edges.delay(edges.start(rises[n], period), 0, period)
+            if abs(value - reference[new]) < abs(value - reference[old]):
+                counts.append(n - load)
+                break
+        else:
+            raise MeasureError(f"{edges.path}: the delay never takes code {new}")
+    if counts[0] != counts[1]:
+        raise MeasureError(f"{edges.path}: the code latency differs up ({counts[0]}) and down "
+                           f"({counts[1]})")
+    return counts[0]
+
+
+def settled(delays, schedule, loads, latency):
+    """The last edge of each scheduled code; a missing one fails."""
+    values = {}
+    for (code, count), load in zip(schedule, loads):
+        n = load + latency + count - 1
+        if n not in delays or math.isnan(delays[n][1]):
+            raise MeasureError(f"no settled edge at code {code}")
+        values.setdefault(code, []).append(delays[n][1])
+    return values
+
+
+def short_pulses(table, vdd, nodes, start, period):
+    """High and low pulses under a quarter period after start at the given nodes."""
     count = 0
-    for name in ("v(seg_out)", DTC_IN):
+    for node in nodes:
         for polarity in ("high", "low"):
-            starts, widths = pulse_widths(table.time, table.column(name), vdd / 2,
+            starts, widths = pulse_widths(table.time, table.column(f"v({node})"), vdd / 2,
                                           polarity, 0.05 * vdd)
-            count += int(np.sum((starts >= settle) & (widths < tref / 4)))
+            count += int(np.sum((starts >= start) & (widths < period / 4)))
     return count
 
 
-def figures(codes, delays, high, tref, source="segment record"):
-    def need(condition, what):
-        if not condition:
-            raise MeasureError(f"{source}: {what}")
+def range_figures(values, period):
+    """Range, full scale and spans of a segment from its settled delays (in s, by code)."""
+    def need(code):
+        if code not in values:
+            raise MeasureError(f"no settled delay at code {code}")
+        return float(np.mean(values[code]))
 
-    # average repeated codes
-    delay = {int(c): float(np.mean(delays[codes == c])) for c in np.unique(codes)}
-    taps = sorted(c // FINE_STEPS for c in delay if c % FINE_STEPS == 0)
-    need(0 in delay, "no cycle at code 0")
-    need(511 in delay, "no cycle at code 511")
-
-    # collect coarse steps, fine full scales and carries
-    steps = [delay[FINE_STEPS * (k + 1)] - delay[FINE_STEPS * k]
-             for k in taps if FINE_STEPS * (k + 1) in delay]
-    need(steps, "no two consecutive taps measured at fine code 0")
-    need(np.mean(steps) > 0, f"mean coarse step {np.mean(steps) * 1e12:.3f} ps is not positive")
-    scales = [delay[FINE_STEPS * k + 31] - delay[FINE_STEPS * k]
-              for k in taps if FINE_STEPS * k + 31 in delay]
-    need(scales, "no tap measured at both fine codes 0 and 31")
-    carries = [delay[FINE_STEPS * k] - delay[FINE_STEPS * k - 1]
-               for k in taps if k > 0 and FINE_STEPS * k - 1 in delay]
-    need(carries, "no carry measured")
-
-    # the master's span over one search stride of three taps
-    spans = [delay[FINE_STEPS * (k + 3)] - delay[FINE_STEPS * k]
-             for k in taps if FINE_STEPS * (k + 3) in delay]
-    need(spans, "no two taps three apart measured at fine code 0")
-
-    # collect high times at fine codes 0 and 31
-    fine0 = high[(codes % FINE_STEPS == 0) & np.isfinite(high)]
-    fine31 = high[(codes % FINE_STEPS == 31) & np.isfinite(high)]
-    need(len(fine0) and len(fine31), "no complete output cycle at fine code 0 and at 31")
-
+    fine0 = [need(FINE_STEPS * k) for k in range(16)]
+    steps = np.diff(fine0)
+    scales = [need(FINE_STEPS * k + 31) - need(FINE_STEPS * k)
+              for k in range(16) if FINE_STEPS * k + 31 in values]
+    if not scales:
+        raise MeasureError("no tap measured at both fine codes 0 and 31")
+    if np.mean(steps) <= 0:
+        raise MeasureError(f"mean coarse step {np.mean(steps) * 1e12:.3f} ps is not positive")
+    spans = [fine0[k + 3] - fine0[k] for k in range(13)]
     return {
-        "delay_min_ps": delay[0] * 1e12,
-        "delay_max_ps": delay[511] * 1e12,
+        "delay_min_ps": fine0[0] * 1e12,
+        "delay_max_ps": need(511) * 1e12,
         "fs_error_pct": 100 * (32 / 31 * np.mean(scales) / np.mean(steps) - 1),
-        "carry_step_min_ps": min(carries) * 1e12,
+        "step_mean_ps": float(np.mean(steps)) * 1e12,
+        "step_spread_pct": 100 * float(np.ptp(steps) / np.mean(steps)),
         "stride_span_max_ps": 2 * max(spans) * 1e12,
-        "duty_fine0_pct": 100 * np.mean(fine0) / tref,
-        "duty_fine31_pct": 100 * np.mean(fine31) / tref,
-        "codes_measured": len(delay),
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    # read the run and form the figures
-    try:
-        params = read_params(folder / "segment.par", ["tref", "vdd", "settle"])
-        tref, vdd, settle = params["tref"], params["vdd"], params["settle"]
-        table = read_table(folder / "segment.dat", COLUMNS)
-        codes, delays, high = measure_cycles(table, tref, vdd, settle)
-        results = figures(codes, delays, high, tref, table.path)
-        results["short_pulses"] = count_short_pulses(table, tref, vdd, settle)
-    except MeasureError as error:
-        print(f"segment_post: {error}", file=sys.stderr)
-        return 1
+def carry_figures(delays):
+    """Carry steps in LSB, each direction on its own, from edges taken one code a cycle.
 
-    # print the figures
-    for name, value in results.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.3f}")
-    return 0
+    A carry step up is the first edge at code 32k less the edge before it at 32k - 1, and a
+    step down the first edge at 32k - 1 less the edge before it at 32k. The LSB is 1/32 of
+    the mean coarse step between the fine-31 codes of neighbouring taps.
+    """
+    ordered = [delays[n] for n in sorted(delays)]
+    up, down, fine31 = [], [], {}
+    for (old, old_delay), (new, new_delay) in zip(ordered, ordered[1:]):
+        if math.isnan(old_delay) or math.isnan(new_delay):
+            raise MeasureError(f"no edge between codes {old} and {new}")
+        if new % FINE_STEPS == 0 and new == old + 1:
+            up.append(new_delay - old_delay)
+        elif old % FINE_STEPS == 0 and new == old - 1:
+            down.append(new_delay - old_delay)
+        if new % FINE_STEPS == 31:
+            fine31.setdefault(new // FINE_STEPS, []).append(new_delay)
+    taps = sorted(fine31)
+    steps = [np.mean(fine31[k + 1]) - np.mean(fine31[k]) for k in taps if k + 1 in fine31]
+    if not up or not down or not steps:
+        raise MeasureError(f"{len(up)} carries up, {len(down)} down and {len(steps)} coarse "
+                           "steps measured; each needs at least one")
+    lsb = np.mean(steps) / FINE_STEPS
+
+    # a step down is judged by its size, the delay it removes
+    up_lsb = np.array(up) / lsb
+    down_lsb = -np.array(down) / lsb
+    return {
+        "carry_up_min_lsb": float(up_lsb.min()), "carry_up_max_lsb": float(up_lsb.max()),
+        "carry_down_min_lsb": float(down_lsb.min()), "carry_down_max_lsb": float(down_lsb.max()),
+        "carries_up": len(up), "carries_down": len(down),
+    }
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def code0_split(edges, start, period):
+    """Multiplexer and fine-stage shares of the code-0 delay of the edge that starts at start."""
+    dtc = edges.dtc_in[(edges.dtc_in > start) & (edges.dtc_in <= start + period)]
+    if not len(dtc):
+        raise MeasureError(f"{edges.path}: no fine-stage input edge after {start:.6g} s")
+    out = edges.out[(edges.out > dtc[0]) & (edges.out <= dtc[0] + period)]
+    if not len(out):
+        raise MeasureError(f"{edges.path}: no output edge after {dtc[0]:.6g} s")
+    return (dtc[0] - start) * 1e12, (out[0] - dtc[0]) * 1e12
+
+
+def high_fraction(edges, start, period):
+    """Output high time over the period for the edge that starts at start (tap 0 codes)."""
+    rise = edges.out[(edges.out > start) & (edges.out <= start + period)]
+    if not len(rise):
+        raise MeasureError(f"{edges.path}: no output edge after {start:.6g} s")
+    fall = edges.out_falls[(edges.out_falls > rise[0]) & (edges.out_falls <= rise[0] + period)]
+    if not len(fall):
+        raise MeasureError(f"{edges.path}: the output does not fall after {rise[0]:.6g} s")
+    return 100 * (fall[0] - rise[0]) / period
