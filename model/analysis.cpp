@@ -23,8 +23,13 @@ LockFigures lock_figures(const RunRecord& record, long from_update) {
     while (first > from_update && updates[first - 1].lock) --first;
     figures.lock_update = first;
     figures.held_updates = count - first;
-    for (long n = from_update; n < first; ++n)
+    int lowest = updates[from_update].code, highest = lowest;
+    for (long n = from_update; n < first; ++n) {
         if (!updates[n].lock) figures.flag_low_first = true;
+        lowest = std::min(lowest, updates[n].code);
+        highest = std::max(highest, updates[n].code);
+    }
+    figures.travelled_codes = highest - lowest;
 
     // Compare the halves of the locked tail
     long half = figures.held_updates / 2;
@@ -42,7 +47,8 @@ LockFigures lock_figures(const RunRecord& record, long from_update) {
     figures.tail_span_codes = high - low;
     figures.tail_drift_codes = half > 0 ? std::fabs(late_sum - early_sum) / half : 0.0;
     figures.lock_held = figures.flag_low_first && figures.held_updates >= LOCK_HELD_UPDATES &&
-                        figures.tail_drift_codes <= LOCK_DRIFT_CODES;
+                        figures.tail_drift_codes <= LOCK_DRIFT_CODES &&
+                        figures.travelled_codes >= LOCK_TRAVEL_CODES;
     return figures;
 }
 

@@ -8,6 +8,7 @@ namespace keesh {
 
 constexpr long LOCK_HELD_UPDATES = 12;
 constexpr double LOCK_DRIFT_CODES = 1.0;
+constexpr int LOCK_TRAVEL_CODES = 4;
 
 struct LockFigures {
     bool flag_low_first = false;
@@ -16,6 +17,7 @@ struct LockFigures {
     double tail_mean_code = 0;
     double tail_drift_codes = 0;
     int tail_span_codes = 0;
+    int travelled_codes = 0;
     bool lock_held = false;
 };
 

@@ -72,6 +72,7 @@ void print_lock(std::ostream& out, const LockFigures& lock) {
     print(out, "tail_mean_code", lock.tail_mean_code, 2);
     print(out, "tail_drift_codes", lock.tail_drift_codes, 2);
     print(out, "tail_span_codes", static_cast<long>(lock.tail_span_codes));
+    print(out, "travelled_codes", static_cast<long>(lock.travelled_codes));
 }
 
 }  // namespace

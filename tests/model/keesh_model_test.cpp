@@ -346,6 +346,7 @@ RunRecord synthetic(const std::vector<int>& codes, const std::vector<int>& locks
 
 void test_lock_figures() {
     std::vector<int> codes(30, 50), locks(30, 0);
+    for (int n = 0; n < 18; ++n) codes[n] = 40 + n % 6;
     for (int n = 18; n < 30; ++n) locks[n] = 1;
     LockFigures held = lock_figures(synthetic(codes, locks), 0);
     check(held.lock_held && held.lock_update == 18 && held.held_updates == 12,
@@ -357,6 +358,17 @@ void test_lock_figures() {
 
     std::vector<int> always(30, 1);
     check(!lock_figures(synthetic(codes, always), 0).lock_held, "a flag never low fails");
+
+    // A steady ramp under a high flag drifts between the tail's halves
+    std::vector<int> ramp(30);
+    for (int n = 0; n < 30; ++n) ramp[n] = 40 + n;
+    check(!lock_figures(synthetic(ramp, locks), 0).lock_held, "a ramp fails");
+
+    // A start at the lock point has travelled too little
+    std::vector<int> still(30, 50);
+    for (int n = 0; n < 18; ++n) still[n] = 50 + n % 3;
+    LockFigures idle = lock_figures(synthetic(still, locks), 0);
+    check(!idle.lock_held && idle.travelled_codes == 2, "three codes travelled fail");
 
     std::vector<int> dropped = always;
     for (int n = 0; n < 5; ++n) dropped[n] = 0;
@@ -380,7 +392,7 @@ void test_lock_figures() {
 
     // A limit cycle holds
     std::vector<int> cycle(40);
-    for (int n = 0; n < 40; ++n) cycle[n] = 50 + (n % 2);
+    for (int n = 0; n < 40; ++n) cycle[n] = n < 8 ? 42 + n : 50 + (n % 2);
     std::vector<int> cycle_locks(40, 0);
     for (int n = 8; n < 40; ++n) cycle_locks[n] = 1;
     LockFigures dither = lock_figures(synthetic(cycle, cycle_locks), 0);
