@@ -56,8 +56,9 @@ and the fine regulation's settling both start from their initial values. The mod
 | lock_code | code at which the settled master equals T/2 plus the detector offset, interpolated |
 | final_code, cal_fail | logic outputs after the last clk_div rise |
 | slave_error_ps | slave delay on the last ref edge minus T/4 |
-| lock_held | 1 when lock_flag_low_first is 1, held_updates is at least 12 and tail_drift_codes is at most 1 |
+| lock_held | 1 when lock_flag_low_first is 1, travelled_codes is at least 4, held_updates is at least 12 and tail_drift_codes is at most 1 |
 | lock_flag_low_first | 1 when the flag is low at some update between the start and lock_update |
+| travelled_codes | highest minus lowest code between the start and lock_update |
 | lock_update | first update of the stretch of lock that lasts to the end of the run |
 | held_updates | length of that stretch, in updates |
 | tail_mean_code, tail_span_codes | mean and peak-to-peak code over that stretch |
