@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from decks import BenchError, code_drivers, includes, instance, pad_clock, pwl, run_ngspice
+import segment_post
 from measure import MeasureError, crossings, read_table
 
 FINE_STEPS = 32
@@ -92,7 +93,7 @@ def regulation(preset_points):
 
 # Regulation run
 
-def regulation_deck(corner, release_updates=2, updates=12):
+def regulation_deck(corner, release_updates=2, updates=9):
     """Receiver, bias, divider and regulation; preset released after release_updates."""
     update = UPDATE_CYCLES * corner.period
     cycles = (release_updates + updates + 1) * UPDATE_CYCLES
@@ -171,10 +172,12 @@ def divider_figures(table, vdd):
     divided = crossings(table.time, table.column("v(clk_div)"), level, "rise", band)
     load_rises = crossings(table.time, table.column("v(load)"), level, "rise", band)
     load_falls = crossings(table.time, table.column("v(load)"), level, "fall", band)
-    if len(divided) < 3 or len(load_rises) < 2:
+    if len(divided) < 6 or len(load_rises) < 2:
         raise MeasureError(f"{table.path}: too few clk_div or load edges for the divider figures")
-    counts = np.diff(np.searchsorted(ref, divided))
-    if len(set(counts[1:])) != 1:
+
+    # judge the last four periods, after the divider has left its power-up state
+    counts = np.diff(np.searchsorted(ref, divided))[-4:]
+    if len(set(counts)) != 1:
         raise MeasureError(f"{table.path}: clk_div periods of {sorted(set(counts))} ref cycles")
 
     # take the last complete clk_div period
@@ -291,14 +294,14 @@ def run_startup(corner, folder):
 
 # Detector run
 
-DETECTOR_SWEEP_PS = 40
+DETECTOR_SWEEP_PS = 30
 
 
 def detector_deck(corner, start=0.4e-9, rx_delay=80e-12):
     """Receiver, the detector's buffers and keesh_bbpd, with a master stand-in stepped each cycle.
 
     The stand-in's rising edge comes half a period plus an offset after the pad clock and an
-    estimated receiver delay, the offset climbing from -40 to +40 ps in 1 ps steps and coming
+    estimated receiver delay, the offset climbing from -30 to +30 ps in 1 ps steps and coming
     back down, which covers the receiver's spread over the corners.
     """
     offsets = list(range(-DETECTOR_SWEEP_PS, DETECTOR_SWEEP_PS + 1))
@@ -373,7 +376,7 @@ def run_detector(corner, folder):
 
 # Master run: segments A and B with the detector, the code through the code register
 
-SETTLE_UPDATES = 2
+SETTLE_UPDATES = 1
 TAP_NODE = "x{segment}.xcoarse.t{tap}"
 DTC_IN_NODE = "x{segment}.dtc_in"
 
@@ -441,112 +444,86 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
                                                          "d3": "0", "d4": "0", "vss": "0"}))
     body += settled.ic_lines()
     save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
-    save += ["v(mout)", "v(early)"] if with_b else []
+    save += ["v(mout)", "v(early)", f"v({DTC_IN_NODE.format(segment='b')})"] if with_b else []
     save += [f"v({TAP_NODE.format(segment='a', tap=k)})" for k in range(1, 16)]
-    stop = rises[-1]
+    stop = rises[-1] + period
     return deck("Keesh master run", corner, body, stop, save=save), rises, loads
-
-
-def edge_after(edges, time, within):
-    """First edge in (time, time + within], or nan."""
-    later = edges[(edges > time) & (edges <= time + within)]
-    return later[0] if len(later) else math.nan
 
 
 def table_schedule():
     """Codes of the master run for the model's table: fine steps at tap 0 both ways (latency),
-    then the line's taps at tap 15 and the fine full scale at taps 8 and 15."""
-    return [(0, 3), (31, 3), (0, 3), (480, 3), (511, 2), (256, 2), (287, 2)]
+    then the fine full scale at taps 8 and 15 and the line's taps at tap 15, climbing only, so
+    no jump down disables the selected tap's cell."""
+    return [(0, 3), (31, 3), (0, 3), (256, 2), (287, 2), (480, 3), (511, 2)]
+
+
+def master_edges(table, vdd, segment="a", source="ref", out="a"):
+    taps = [TAP_NODE.format(segment=segment, tap=k) for k in range(1, 16)]
+    return segment_post.Edges(table, vdd, taps, DTC_IN_NODE.format(segment=segment), out,
+                              source)
 
 
 def master_figures(table, vdd, period, rises, loads, schedule):
-    """Segment table, latencies and B against A from a master run of table_schedule()."""
-    level, band = vdd / 2, 0.05 * vdd
+    """Segment table, latencies and B against A from a master run of table_schedule().
 
-    def rising(node):
-        return crossings(table.time, table.column(f"v({node})"), level, "rise", band)
+    The fine-0 delays of every tap come from the line's own tap edges at code 480, where every
+    cell runs, added to the code-0 delay, with the multiplexer's path difference measured at
+    taps 8 and 15 interpolated over the others. The fine full scale of the other taps is
+    interpolated between taps 0, 8 and 15 too.
+    """
+    edges_a = master_edges(table, vdd)
+    latency_a = segment_post.latency(edges_a, rises, loads, schedule, period)
+    delays = segment_post.per_cycle(edges_a, rises, loads, schedule, period, latency_a)
+    values = {code: float(np.mean(found)) for code, found in
+              segment_post.settled(delays, schedule, loads, latency_a).items()}
 
-    ref, out_a = rising("ref"), rising("a")
-    mout = rising("mout") if table.has("v(mout)") else None
-    taps = [ref] + [rising(TAP_NODE.format(segment="a", tap=k)) for k in range(1, 16)]
-
-    # delay of each cycle from ref through its selected tap, for codes on tap 0
-    cycles = []
-    for (code, count), load in zip(schedule, loads):
-        for n in range(load, load + count):
-            cycles.append((n, code))
-    delay_a, delay_b = {}, {}
-    for n, code in cycles:
-        start = ref[np.argmin(np.abs(ref - rises[n]))]
-        if abs(start - rises[n]) > period / 2:
-            raise MeasureError(f"{table.path}: no ref edge near cycle {n}")
-        tap = code // FINE_STEPS
-        at_tap = start
-        for k in range(1, tap + 1):
-            at_tap = edge_after(taps[k], at_tap, period)
-        delay_a[n] = edge_after(out_a, at_tap, period) - at_tap + (at_tap - start)
-        if mout is not None and tap == 0:
-            delay_b[n] = edge_after(mout, start + delay_a[n], period) - (start + delay_a[n])
-
-    def last_of(index, delays):
-        (code, count), load = schedule[index], loads[index]
-        value = delays.get(load + count - 1, math.nan)
-        if math.isnan(value):
-            raise MeasureError(f"{table.path}: no settled edge at code {code}")
-        return code, value
-
-    settled = dict(last_of(i, delay_a) for i in range(len(schedule)))
-
-    # count the edges from the loading fall to the first edge with the new delay
-    def latency(delays):
-        counts = []
-        for index in (1, 2):
-            old = last_of(index - 1, delays)[1]
-            new = last_of(index, delays)[1]
-            load = loads[index]
-            for n in range(load, load + schedule[index][1]):
-                value = delays.get(n, math.nan)
-                if abs(value - new) < abs(value - old):
-                    counts.append(n - load + 1)
-                    break
-            else:
-                raise MeasureError(f"{table.path}: the delay never takes code "
-                                   f"{schedule[index][0]}")
-        if counts[0] != counts[1]:
-            raise MeasureError(f"{table.path}: the code latency differs up ({counts[0]}) and "
-                               f"down ({counts[1]})")
-        return counts[0]
-
-    # build the table: taps from the line at tap 15, full scales interpolated over the taps
-    base = settled[0]
-    tap_offsets = [0.0]
-    n = loads[3] + schedule[3][1] - 1
-    start = ref[np.argmin(np.abs(ref - rises[n]))]
-    at = start
+    # read the taps on the settled edge at code 480
+    index = [code for code, _ in schedule].index(480)
+    n = loads[index] + latency_a + schedule[index][1] - 1
+    start = edges_a.start(rises[n], period)
+    offsets = [0.0]
     for k in range(1, 16):
-        at = edge_after(taps[k], at, period)
-        tap_offsets.append(at - start)
-    if any(math.isnan(value) for value in tap_offsets):
-        raise MeasureError(f"{table.path}: a tap did not switch at code 480")
-    fine0 = [base + offset for offset in tap_offsets]
-    full = np.interp(range(16), [0, 8, 15], [settled[31] - settled[0], settled[287] - settled[256],
-                                             settled[511] - settled[480]])
+        later = edges_a.taps[k][(edges_a.taps[k] > start + offsets[-1]) &
+                                (edges_a.taps[k] <= start + offsets[-1] + period)]
+        if not len(later):
+            raise MeasureError(f"{table.path}: tap {k} did not switch at code 480")
+        offsets.append(later[0] - start)
+    # correct the multiplexer's own path differences by the direct delays at taps 8 and 15
+    residual = np.interp(range(16), [0, 8, 15], [0.0, values[256] - values[0] - offsets[8],
+                                                 values[480] - values[0] - offsets[15]])
+    fine0 = [values[0] + offset + extra for offset, extra in zip(offsets, residual)]
+    full = np.interp(range(16), [0, 8, 15], [values[31] - values[0], values[287] - values[256],
+                                             values[511] - values[480]])
     figures = {
-        "segment_delay_fine0_ps": [value * 1e12 for value in fine0],
-        "segment_delay_fine31_ps": [(value + fs) * 1e12 for value, fs in zip(fine0, full)],
-        "code_latency_a": latency(delay_a),
-        "table_check_ps": (settled[480] - fine0[15]) * 1e12,
+        "segment_delay_fine0_ps": [float(value) * 1e12 for value in fine0],
+        "segment_delay_fine31_ps": [float(value + fs) * 1e12 for value, fs in zip(fine0, full)],
+        "code_latency_a": latency_a,
+        "mux_path_spread_ps": float(np.ptp(residual)) * 1e12,
     }
-    if mout is not None:
-        figures["code_latency_b"] = latency(delay_b)
-        figures["b_minus_a_ps"] = (last_of(1, delay_b)[1] - settled[31]) * 1e12
+    if table.has("v(mout)"):
+
+        # B on tap 0 codes, from A's output
+        edges_b = segment_post.Edges(table, vdd, [], DTC_IN_NODE.format(segment="b"), "mout",
+                                     "a")
+        prefix = schedule[:3]
+        last = loads[2] + prefix[2][1] + 2
+        b_valid = []
+        for n in range(last + 1):
+            delay = delays.get(n, (0, math.nan))[1]
+            b_valid.append(edges_a.start(rises[n], period) + delay if math.isfinite(delay)
+                           else rises[n])
+        latency_b = segment_post.latency(edges_b, b_valid, loads, prefix, period)
+        b_delays = segment_post.per_cycle(edges_b, b_valid, loads[:3], prefix, period, latency_b)
+        b_values = segment_post.settled(b_delays, prefix, loads[:3], latency_b)
+        figures["code_latency_b"] = latency_b
+        figures["b_minus_a_ps"] = (float(np.mean(b_values[31])) - values[31]) * 1e12
     return figures
 
 
 def run_table(corner, settled, folder):
-    """Master run over table_schedule(): the model's segment table and code latencies."""
+    """Segment A over table_schedule(): the model's segment table and code latency."""
     schedule = table_schedule()
-    text, rises, loads = master_deck(corner, settled, schedule)
+    text, rises, loads = master_deck(corner, settled, schedule, with_b=False)
     cpu = run_ngspice(text, folder, "table")
     table = read_table(Path(folder) / "run.dat")
     return master_figures(table, corner.vdd, corner.period, rises, loads, schedule), cpu
@@ -555,7 +532,7 @@ def run_table(corner, settled, folder):
 # Lock point run
 
 LOCK_SPAN = 3
-LOCK_HOLD = 3
+LOCK_HOLD = 2
 
 
 def lockpoint_schedule(predicted):

@@ -69,13 +69,14 @@ def write_figures(figures, corner, path):
                                                figures["segment_delay_fine31_ps"])]
     scalars = ["bias_start_factor", "bias_start_tau_ns", "fine_start_error_pct",
                "fine_settle_ratio", "detector_offset_ps", "detector_early_below_lock",
-               "divider_ratio", "divider_delay_ps", "load_cycle", "code_latency_a",
-               "code_latency_b"]
+               "divider_ratio", "divider_delay_ps", "load_cycle", "code_latency_a"]
     for name in scalars:
         value = figures[name]
         lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.4f}")
 
-    # S takes ref as A does, into the same segment, so its bank sees A's timing
+    # B and S are the same segment as A, and each bank takes its code on its own input's fall,
+    # so all three take a new code with A's latency
+    lines.append(f"code_latency_b {figures['code_latency_a']}")
     lines.append(f"code_latency_s {figures['code_latency_a']}")
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -37,6 +37,8 @@ class Edges:
         Each tap edge is taken as the first after the one before it, so delays longer than a
         period are followed through the line.
         """
+        if tap >= len(self.taps):
+            raise MeasureError(f"{self.path}: tap {tap} is not in the run's table")
         at = start
         for edges in self.taps[1:tap + 1]:
             later = edges[(edges > at) & (edges <= at + period)]
