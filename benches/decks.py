@@ -68,28 +68,6 @@ def run_ngspice(deck, folder, name, tag="bench"):
     return cpu
 
 
-def read_printed(path, names):
-    """Values that a deck wrote as 'name = value' lines, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = re.match(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in values:
-            raise BenchError(f"{path}: line {number}: {match.group(1)} printed twice")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{path}: line {number}: {match.group(2)} is not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{path}: missing {', '.join(missing)}")
-    return values
-
-
 # Netlist instances
 
 SOURCES = [ROOT / "cells", ROOT / "netlist"]

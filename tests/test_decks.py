@@ -1,0 +1,58 @@
+# Deck part tests
+
+import unittest
+
+import test_measure  # noqa: F401  (puts benches on the path)
+
+import decks  # noqa: E402
+from decks import BenchError  # noqa: E402
+
+CLEAN_LOG = """Circuit: Keesh regulation run
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Initial Transient Solution
+Reference value :  1.25000e-08
+No. of Data Rows : 41230
+"""
+
+
+class LogTest(unittest.TestCase):
+    def test_clean_run(self):
+        """passes a log with no trouble and exit code 0"""
+        self.assertEqual(decks.log_trouble(CLEAN_LOG, 0), [])
+
+    def test_aborted_run(self):
+        """fails a run that ngspice aborted, and one that stopped on a time step"""
+        for line in ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08",
+                     "Transient run aborted", "Error: no such vector v(xfr.o0)",
+                     "Fatal error: could not find a valid modelname"):
+            trouble = decks.log_trouble(CLEAN_LOG + line + "\n", 0)
+            self.assertEqual(trouble, [line], line)
+
+    def test_exit_code_alone(self):
+        """fails a run that left a clean log but a non-zero exit code"""
+        self.assertEqual(decks.log_trouble(CLEAN_LOG, 1), ["exit code 1"])
+
+    def test_singular_matrix_cleared_by_gmin(self):
+        """passes a singular first try that gmin stepping then solved"""
+        log = CLEAN_LOG + "Warning: singular matrix:  check nodes x1.a\nGmin stepping completed\n"
+        self.assertEqual(decks.log_trouble(log, 0), [])
+        self.assertEqual(len(decks.log_trouble(CLEAN_LOG + "Warning: singular matrix\n", 0)), 1)
+
+
+class InstanceTest(unittest.TestCase):
+    def test_ports_by_name(self):
+        """joins ports by name and renames the ones given"""
+        line = decks.instance("rx", "keesh_rx", inp="ck_p", inn="ck_n", out="ref", outb="refb",
+                              vss="0")
+        self.assertEqual(line, "xrx ck_p ck_n ref refb vdd 0 keesh_rx")
+
+    def test_unknown_port_and_cell(self):
+        """fails on a port the cell lacks and on a cell that does not exist"""
+        with self.assertRaises(BenchError):
+            decks.instance("rx", "keesh_rx", clock="ck_p")
+        with self.assertRaises(BenchError):
+            decks.instance("x", "keesh_nothing")
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
