@@ -23,6 +23,7 @@ SEGMENT_FREF = 8e8
 DUTY_CODE = 80
 LOW_DUTY = 0.38
 START_BELOW = 3
+ACQUIRE_BELOW = 6
 TAIL_UPDATES = 2
 SPARE_UPDATES = 3
 
@@ -150,9 +151,9 @@ def loop_bench(folder):
     cpu += seconds
     table = read_table(data, ["v(clk_div)", "v(xcore.ref)", "v(lock)", "v(vdd_sense)",
                               "i(vdd)"] + loop_analysis.CODE_BITS)
-    record, core = loop_analysis.core_figures(table, start_time, start, lock["lock_point"],
-                                              reference="v(xcore.ref)")
-    loop_analysis.write_record(record, folder / "loop_updates.csv")
+    tracked, core = loop_analysis.core_figures(table, start_time, start, lock["lock_point"],
+                                               reference="v(xcore.ref)")
+    loop_analysis.write_record(tracked, folder / "loop_updates.csv")
 
     # compare the model and the transistors from the same start
     update = blocks.UPDATE_CYCLES * corner.period * 1e9
@@ -175,6 +176,43 @@ def loop_bench(folder):
     }
     results.update({name: value for name, value in core.items() if name != "power_mw"})
     results["cpu_s"] = cpu
+    return results
+
+
+def acquire_bench(folder):
+    """Whole-core acquisition on transistors from six codes below the lock point, through the
+    lock flag to twelve held updates (a recorded run, too long for CI)."""
+    corner = corner_from_environment()
+    figures, settled, cpu = measure_blocks(corner, folder)
+    path = folder / "figures.txt"
+    write_figures(figures, corner, path)
+    predicted = float(run_model(path, corner.fref)["lock_code"])
+    lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+    cpu += seconds
+    start = lock["lock_early_code"] + 1 - ACQUIRE_BELOW
+    modelled = run_model(path, corner.fref, "--start-code", str(start))
+    if int(modelled["lock_held"]) != 1:
+        raise BenchError(f"the model started at code {start} does not lock, so the run's "
+                         "length can't be set")
+
+    # run to the model's lock, twelve held updates and a few spare
+    updates = int(modelled["lock_update"]) + loop_analysis.HELD_UPDATES + SPARE_UPDATES
+    say(f"early flips above code {lock['lock_early_code']}; the core starts at code {start} "
+        f"and runs {updates} updates")
+    data, start_time, seconds = core_run.run_core(corner, settled, start, updates,
+                                                  folder / "core")
+    cpu += seconds
+    table = read_table(data, ["v(clk_div)", "v(xcore.ref)", "v(lock)", "v(vdd_sense)",
+                              "i(vdd)"] + loop_analysis.CODE_BITS)
+    tracked, core = loop_analysis.core_figures(table, start_time, start, lock["lock_point"],
+                                               reference="v(xcore.ref)")
+    loop_analysis.write_record(tracked, folder / "loop_updates.csv")
+    results = loop_analysis.held_figures(tracked, 0)
+    results.update(core)
+    results["lock_point"] = lock["lock_point"]
+    results["start_code"] = start
+    results["cpu_s"] = cpu
+    say("every figure here comes from the whole-core transistor run (core/core.sp)")
     return results
 
 
@@ -257,7 +295,7 @@ def carry_bench(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Keesh model and loop benches.")
     benches = {"segment": segment_bench, "carry": carry_bench, "model": model_bench,
-               "loop": loop_bench}
+               "loop": loop_bench, "acquire": acquire_bench}
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     try:

@@ -113,6 +113,17 @@ def agreement_pct(model_ns, core_ns):
     return 100 * abs(model_ns - core_ns) / core_ns
 
 
+def tracked_record(record, start_time, start_code):
+    """The updates after start_time, behind a first entry at start_time that holds start_code."""
+    first = int(np.searchsorted(record.time, start_time, side="right"))
+    if first >= len(record):
+        raise MeasureError(f"{record.source}: no clk_div edge after the start at "
+                           f"{start_time:.6g} s")
+    return Record(record.source, np.concatenate(([start_time], record.time[first:])),
+                  np.concatenate(([start_code], record.code[first:])),
+                  np.concatenate(([0], record.lock[first:])))
+
+
 def core_figures(table, start_time, start_code, lock_point, reference="v(ref)"):
     """Figures of the whole-core run, tracking from start_code after start_time.
 
@@ -120,15 +131,8 @@ def core_figures(table, start_time, start_code, lock_point, reference="v(ref)"):
     from a reference entry at start_time that holds the start code, so a step taken on the
     first tracking update still counts as the first step.
     """
-    record = build_record(table)
+    tracked = tracked_record(build_record(table), start_time, start_code)
     counts = divider_counts(table, reference)
-    first = int(np.searchsorted(record.time, start_time, side="right"))
-    if first >= len(record):
-        raise MeasureError(f"{record.source}: no clk_div edge after the start at "
-                           f"{start_time:.6g} s")
-    tracked = Record(record.source, np.concatenate(([start_time], record.time[first:])),
-                     np.concatenate(([start_code], record.code[first:])),
-                     np.concatenate(([0], record.lock[first:])))
     reversal = first_reversal(tracked, 0)
     figures = {
         "core_divider_count_ok": int(len(counts) > 0 and bool(np.all(counts == DIVIDE_RATIO))),
@@ -139,7 +143,35 @@ def core_figures(table, start_time, start_code, lock_point, reference="v(ref)"):
         "power_mw": power_mw(table, tracked.time[1], float(table.time[-1])),
     }
     figures["code_error"] = figures["core_mean_code"] - lock_point
-    return record, figures
+    return tracked, figures
+
+
+HELD_UPDATES = 12
+DRIFT_CODES = 1.0
+TRAVEL_CODES = 4
+
+
+def held_figures(record, start_update):
+    """The plan's lock_held on a record: flag low, then high for at least twelve updates to the
+    end, no drift of more than one code between the halves of that tail, and at least four
+    codes travelled before it."""
+    lock = record.lock[start_update:]
+    code = record.code[start_update:]
+    if len(lock) == 0 or lock[-1] != 1:
+        return {"lock_held": 0, "held_updates": 0}
+    low = np.flatnonzero(lock != 1)
+    if len(low) == 0:
+        return {"lock_held": 0, "held_updates": len(lock), "flag_low_first": 0}
+    first = int(low[-1]) + 1
+    tail = code[first:]
+    half = len(tail) // 2
+    drift = abs(float(np.mean(tail[len(tail) - half:])) - float(np.mean(tail[:half]))) \
+        if half else 0.0
+    travelled = int(np.ptp(code[:first]))
+    held = len(tail) >= HELD_UPDATES and drift <= DRIFT_CODES and travelled >= TRAVEL_CODES
+    return {"lock_held": int(held), "lock_update": start_update + first,
+            "held_updates": len(tail), "tail_drift_codes": drift,
+            "tail_span_codes": int(np.ptp(tail)), "travelled_codes": travelled}
 
 
 def write_record(record, path):

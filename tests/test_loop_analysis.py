@@ -16,7 +16,7 @@ from test_measure import ROOT, clock_wave, logic_wave, write_wrdata
 
 import loop_analysis  # noqa: E402  (benches is on the path through test_measure)
 from loop_analysis import (Record, agreement_pct, build_record, divider_counts,  # noqa: E402
-                           first_reversal, first_step, mean_code_after)
+                           first_reversal, first_step, held_figures, mean_code_after)
 from measure import MeasureError, read_table  # noqa: E402
 
 REF = 1.25e-9
@@ -120,8 +120,9 @@ class CoreRunTest(unittest.TestCase):
         with open(self.folder / "loop_updates.csv", newline="") as handle:
             rows = list(csv.reader(handle))
         self.assertEqual(rows[0], ["update", "time_ns", "code", "lock"])
-        self.assertEqual(rows[10], ["9", "95.0000", "105", "0"])
-        self.assertEqual(len(rows), 16)
+        self.assertEqual(rows[1], ["0", "26.0000", "101", "0"])
+        self.assertEqual(rows[7], ["6", "85.0000", "107", "0"])
+        self.assertEqual(len(rows), 14)
 
     def test_acquisition_from_above(self):
         """gives -1 and a positive code error for a start above the lock point"""
@@ -234,6 +235,34 @@ class RecordFiguresTest(unittest.TestCase):
         self.assertAlmostEqual(mean_code_after(self.record([1, 2, 106, 104, 100]), 2), 310 / 3)
         with self.assertRaises(MeasureError):
             mean_code_after(self.record([1, 2]), 5)
+
+    def locked(self, codes, flags):
+        return held_figures(Record("synthetic", 1e-8 * np.arange(len(codes)), np.array(codes),
+                                   np.array(flags)), 0)
+
+    def test_held(self):
+        """holds a one-code dither for twelve updates after a climb of six codes"""
+        codes = list(range(100, 107)) + [106, 107] * 7
+        figures = self.locked(codes, [0] * 9 + [1] * 12)
+        self.assertEqual(figures["lock_held"], 1)
+        self.assertEqual(figures["held_updates"], 12)
+        self.assertEqual(figures["lock_update"], 9)
+        self.assertEqual(self.locked(codes, [0] * 10 + [1] * 11)["lock_held"], 0)
+
+    def test_ramp_and_flag_never_low(self):
+        """fails a ramp under a high flag and a flag that is never low"""
+        ramp = list(range(100, 121))
+        self.assertEqual(self.locked(ramp, [0] * 5 + [1] * 16)["lock_held"], 0)
+        codes = list(range(100, 107)) + [106, 107] * 7
+        self.assertEqual(self.locked(codes, [1] * 21)["lock_held"], 0)
+
+    def test_drift_both_ways_and_travel(self):
+        """fails two codes of drift up or down, and a start that travelled three codes"""
+        for late in (108, 104):
+            codes = list(range(100, 107)) + [106] * 6 + [late] * 6
+            self.assertEqual(self.locked(codes, [0] * 7 + [1] * 12)["lock_held"], 0, late)
+        codes = [103, 104, 105, 106] + [106, 107] * 6
+        self.assertEqual(self.locked(codes, [0] * 4 + [1] * 12)["lock_held"], 0)
 
     def test_agreement(self):
         """gives 25 % for 100 against 80 ns and 20 % for 80 against 100 ns"""
