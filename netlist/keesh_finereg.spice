@@ -2,11 +2,15 @@
 .subckt keesh_finereg ref clk_div load preset vbp vbn vstart vctrl vdd vss
 
 * Reference and update gate
+* refg is ref during the four update cycles that clk_div marks and low otherwise, so the
+* replicas, the replica cells and the pump pulses all run in update cycles only.
 xgate ref clk_div refb refg vdd vss keesh_frgate
+xgb refg refgb vdd vss keesh_frinv
+cw_refgb refgb vss 5f ; 30 um to the three edge drivers
 
 * Replica DTCs at codes 0 and 31
-xd0 refb i0 vdd vss keesh_frinv
-xd31 refb i31 vdd vss keesh_frinv
+xd0 refgb i0 vdd vss keesh_frinv
+xd31 refgb i31 vdd vss keesh_frinv
 cw_i0 i0 vss 10f ; 65 um to the replica input
 cw_i31 i31 vss 10f ; 65 um to the replica input
 xrep0 i0 o0 vss vss vss vss vss vctrl vdd vss keesh_dtc
@@ -17,7 +21,7 @@ cw_o31 o31 vss 10f ; 65 um to the pulse gate
 * Replica coarse cell
 * The measured cell (xcell) is driven by a cell and loads a cell, and each of its two nodes also
 * carries one pulse-gate input of the same size as a tap multiplexer input, as in a line.
-xdc refb ic vdd vss keesh_frinv
+xdc refgb ic vdd vss keesh_frinv
 xdrive ic c1 vbp vbn vdd vss keesh_cell
 xcell c1 c2 vbp vbn vdd vss keesh_cell
 xload c2 c3 vbp vbn vdd vss keesh_cell
