@@ -5,8 +5,18 @@
 benches/finereg.sp at ss, -40 C, 800 MHz (schematic, self-timed DTC replicas gated to the update
 cycles) did not settle. From vstart (0.873 V) vctrl fell by about 4 mV an update to 0.828 V
 after twelve updates, and the replica full scale rose from 127 to 174 ps against a replica cell
-delay of 109 ps, where it should settle at 105.6 ps. At tt the same bench held vctrl at
-0.8615 V with a full scale of 83 ps against 84 ps, a ratio error near +2 %.
+delay of 109 ps, where it should settle at 105.6 ps. At the other corners run, the same bench
+settled away from 31/32 of a cell:
+
+| Corner | fref | Settled vctrl | Replica full scale | Replica cell | Ratio error |
+|---|---|---|---|---|---|
+| tt, 27 C | 800 MHz | 0.862 V | 83.1 ps | 83.7 ps | +2.5 % |
+| ss, 125 C | 800 MHz | 0.882 V | 106.4 ps | 104.0 ps | +5.6 % |
+| ff, -40 C | 800 MHz | 0.835 V | 66.5 ps | 68.7 ps | -0.1 % |
+| ff, 125 C | 800 MHz | 0.809 V | 70.2 ps | 69.4 ps | +4.4 % |
+| ff, -40 C | 400 MHz | 0.834 V | 66.8 ps | 68.6 ps | +0.5 % |
+
+At ss 125 C vctrl hardly moved from vstart, although the error calls for more current.
 
 ## Cause
 
