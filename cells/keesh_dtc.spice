@@ -3,68 +3,71 @@
 
 * Discharge path
 * The input switch sits at the top of the stack, so the floating ramp sees only an off device
-* while it waits, and the nodes below it are reset to ground every cycle.
-xsw ramp in mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; driven by in with no buffer; low-Vt for headroom at the trip; sets most of the input load
-xcut mid cutg tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; opened by the latch at the trip, so no current flows after it
-xcs tail vcl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; discharge device, about 0.7 to 1 mA at a vctrl near 1 V at every corner
-xbl tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; bleed, so code 0 still fires at a low vctrl and a low start can recover
-xrv vctrl vcl vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.5 ; about 9 kohm, keeps the other stages' kicks off vcl
-xcv vcl vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; local hold; a large cap keeps the ramp's own kick on vcl small
-
-* Input copies
-xibp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; small, keeps the input load near 13 fF
-xibn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 ; half the pull-up
-xirp inr inb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; drives the latch reset
-xirn inr inb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; half the pull-up
+* while it waits, and the nodes below it are reset to ground every cycle. It is a standard-Vt
+* device because a low-Vt switch leaks about 12 nA at ff 125 C and moved the full scale by
+* 1 % after 20 ns idle.
+xsw ramp in mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; driven by in with no buffer; sets most of the input load
+xcut mid pg tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; opened by the precharge gate, so no current flows while the ramp recharges
+xcs tail vcl vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58 ; discharge device, with the bleed a full scale near 31/32 of the plan's coarse step at vstart
+xbl tail vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bleed, so code 31 still fires within half a period at vctrl 0 and ss 125 C
+xrv vctrl vcl vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.5 ; about 3 kohm
+xcv vcl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; local hold; the discharge kicks vcl through xcs, and a smaller cap left a memory of the last codes
 
 * Comparator
-* Low-Vt devices on both sides keep the trip point between 0.80 and 0.90 V over corners and
-* temperature (DC sweep of this stage alone).
+* Low-Vt devices on both sides keep the trip point between 0.83 and 0.86 V over corners and
+* temperature.
 xc1p c1 ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; long low-Vt pfet, minimum length of that device
-xc1n c1 ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half the pfet, trip near 0.87 V at tt
+xc1n c1 ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half the pfet
 
 * Output latch
-* x falls at the trip and rises one inverter pair after in falls.
-xln1 x c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; sets the latch, the only device between c1 and x
-xln2 x xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper while the ramp recovers
-xlp1 x inr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; resets the latch once in is low
-xlp2 x c1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; keeps x high while armed
-xlp3 p1 xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; same as xlp2
-xxbp xb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; latch complement, drives the cut and the keepers
-xxbn xb x vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 ; half the pull-up
-xcgp cutg xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; cut gate driver
-xcgn cutg xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
-xop out x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; next segment input and 10 fF of wire
+* x falls at the trip and rises as soon as in falls, so out falls two gates after in.
+xset x c1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low-Vt, starts pulling x down early in the rise of c1
+xrst x in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; resets the latch once in is low
+xkl1 x out kl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper while the ramp recovers
+xkl2 kl in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while in is low, so the reset never fights the keeper
+xop out x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; next segment input and 10 fF of wire
 xon out x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fall edge, not timing critical
 
-* Ramp-high detector
-xrdp rd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; trips near 1.0 to 1.4 V, well above the comparator
-xrdn rd ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, sets the high trip point
-xrhp rh rd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; restores the level
-xrhn rh rd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 ; half the pull-up
+* Input copy and ramp-high detector
+xibp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; clears pk soon after in falls, about 3 fF on in
+xibn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
+xep rd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; trips near 0.95 to 1.3 V, well above the comparator
+xen rd ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, slows the fall of rd so the ramp settles before the precharge ends
+xrhp rh rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; restores the level
+xrhn rh rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
 
 * Precharge latch
-* pk is set by the trip and cleared when in is low and the ramp is high. The precharge must
-* outlast the fall of in, because the gate charge of xsw would otherwise land on the floating
-* ramp (about 80 mV) and make the start voltage depend on the input duty.
-xks pk x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; starts the precharge at the trip
-xkr1 pk inb kr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; ends it once in is low
-xkr2 kr rh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; and the ramp is high
-xkhp pk pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
-xkhn pk pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
-xpgp pg pk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; drives both precharge devices
-xpgn pg pk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; half the pull-up
-xpop pgo pg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; first stage of the plate release delay
-xpon pgo pg vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; half the pull-up
-xpdp pgd pgo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; plate driver gates, about 60 fF
-xpdn pgd pgo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; half the pull-up
-xpre ramp pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; recharges the ramp within the high phase
-xpred dac pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; resets the DAC node with every plate high; wide because the plates push it past vdd
+* pk is set by the trip while in is high and cleared once in is low and the ramp is high. The
+* precharge therefore spans the fall of in, whose coupling through xsw would otherwise land
+* on the floating ramp, and at 35 % duty it runs on until the ramp has settled.
+xya pk_p inb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; off once in is low
+xyb pk x pk_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; sets pk at the trip; smaller starts the precharge too late at 35 % duty
+xyc pk inb pk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; clears pk once in is low
+xyd pk_s rh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; and the ramp is high
+xykp pk pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper, pk floats between the set and the clear
+xykn pk pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
+xpgp pg pk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; ends the precharge and re-arms the cut
+xpgn pg pk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; starts the precharge
+xpre ramp pg vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; high-Vt, its reverse leakage at ff 125 C is 0.4 nA against 300 nA for a standard pfet
+
+* Plate hold
+* hold rises one gate after the trip and falls one gate after the precharge has ended, so
+* every plate is at vdd for the whole precharge and takes its code only afterwards.
+xha hold x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; raises hold at the trip
+xhb hold pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; keeps hold high during the precharge
+xhc hold x hold_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; series pair, hold falls only when both are high; small on x
+xhd hold_s pg vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; pg falls last, so this one sets the release time
+xdum ramp hold ramp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; takes back part of the charge that xpre injects as it turns off
+xdc vdd hold dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeps the floating DAC node above vdd - Vt while the plates are held, which sets its charge after power-up; off otherwise
+xhbp release hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; release edge into five plate drivers
+xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; half the pull-up
 
 * Capacitor array
-* The binary array sits on the DAC node and reaches the ramp through eight units, which
-* divides each step by about five. The discharge current then stays near 1 mA, and the input
-* switch stays small. Every capacitor is the same 1 um unit, so the ratio holds across corners.
+* The binary array sits on the floating DAC node and reaches the ramp through eight units, which
+* divides each step by about five. The DAC node has no precharge device: its charge is kept from
+* cycle to cycle, so only the ramp is recharged. Every capacitor is the same 1 um unit.
+cw_ramp ramp vss 3f ; 20 um across the array to the devices
+cw_dac dac vss 4f ; the array's shared plate, about 25 um
 xcs_1 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; coupling units
 xcs_2 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcs_3 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -106,37 +109,38 @@ xc4_15 dac b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xc4_16 dac b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * Plate drivers
-* Every plate is held at vdd from the trip until the precharge has ended, then follows its code
-* bit. A code that arrives late in the low phase still moves the floating ramp by the right amount.
-xk0p k0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; inverts d0
-xk0n k0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xb0w b0 pgd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; raises the plate during the precharge
-xb0p b0 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; holds a selected plate
-xb0n b0 pgd s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; isolates the plate during the precharge
-xb0s s0 k0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; pulls an unselected plate low
-xk1p k1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; inverts d1
-xk1n k1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xb1w b1 pgd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; raises the plate during the precharge
-xb1p b1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
-xb1n b1 pgd s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; isolates the plate during the precharge
-xb1s s1 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; pulls an unselected plate low
-xk2p k2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; inverts d2
-xk2n k2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xb2w b2 pgd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; raises the plate during the precharge
-xb2p b2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; holds a selected plate
-xb2n b2 pgd s2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; isolates the plate during the precharge
-xb2s s2 k2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; pulls an unselected plate low
-xk3p k3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; inverts d3
-xk3n k3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xb3w b3 pgd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; raises the plate during the precharge
-xb3p b3 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; holds a selected plate
-xb3n b3 pgd s3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 ; isolates the plate during the precharge
-xb3s s3 k3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 ; pulls an unselected plate low
+* A plate is pulled up while release is low and follows its code bit afterwards. The code bit
+* only drives a small inverter, so the retiming latch sees about 2 fF, and a late 1-to-0 step
+* pulls the plate down through nfets alone.
+xk0p k0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d0
+xk0n k0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
+xb0a b0 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
+xb0b b0 release vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; raises the plate during the hold, not timing critical
+xb0c b0 release s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series pair, pulls an unselected plate low after the release
+xb0d s0 k0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xk1p k1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d1
+xk1n k1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
+xb1a b1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
+xb1b b1 release vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; raises the plate during the hold, not timing critical
+xb1c b1 release s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series pair, pulls an unselected plate low after the release
+xb1d s1 k1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xk2p k2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d2
+xk2n k2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
+xb2a b2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; holds a selected plate
+xb2b b2 release vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 as=0.261 ad=0.261 ps=2.38 pd=2.38 ; raises the plate during the hold, not timing critical
+xb2c b2 release s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; series pair, pulls an unselected plate low after the release
+xb2d s2 k2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xk3p k3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; inverts d3
+xk3n k3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; half the pull-up
+xb3a b3 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holds a selected plate
+xb3b b3 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18 ; raises the plate during the hold, not timing critical
+xb3c b3 release s3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; series pair, pulls an unselected plate low after the release
+xb3d s3 k3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xk4p k4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; inverts d4
-xk4n k4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xb4w b4 pgd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; raises the plate during the precharge
-xb4p b4 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; holds a selected plate
-xb4n b4 pgd s4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.9488 ad=1.9488 ps=14.02 pd=14.02 ; isolates the plate during the precharge
-xb4s s4 k4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.9488 ad=1.9488 ps=14.02 pd=14.02 ; pulls an unselected plate low
+xk4n k4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
+xb4a b4 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; holds a selected plate
+xb4b b4 release vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78 ; raises the plate during the hold, not timing critical
+xb4c b4 release s4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pair, pulls an unselected plate low after the release
+xb4d s4 k4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 .ends keesh_dtc
