@@ -19,7 +19,14 @@ precharge devices. Code 0 after code 31 therefore starts about 7 mV lower and fi
 
 ## Fix
 
-Not fixed. Widening the DAC reset device to 24 um made it worse (2.0 % at tt). Half-size dummy
-devices on the inverted pg cut it to 0.60 % at 38 % duty but not at 50 % (1.31 %), and slowed
-code 0 by 8 ps, so they were left out. The next step is to end the precharge without a step
-above vdd, for example with a complementary nfet half on each reset device.
+In the first round, widening the DAC reset device to 24 um made it worse (2.0 % at tt), and half-size
+dummy devices on the inverted pg cut it to 0.60 % at 38 % duty but not at 50 % (1.31 %).
+
+In the second round the DAC node lost its reset device altogether. Its charge is kept from cycle to
+cycle, and a 0.42 um nfet on the hold line only keeps it above vdd - Vt after power-up. The ramp's
+precharge device is high-Vt, whose reverse leakage at the step above vdd is about 700 times smaller,
+and a 3 um high-Vt dummy on the hold line takes back part of its charge. Every plate is held at vdd
+until the precharge device is off. benches/dtc_history.sp (signoff sim, schematic) now gives 0.33 to
+0.65 % between static and alternating codes at 35, 50 and 65 % duty at tt and at ss and ff at -40
+and 125 C, with the code reaching the DTC 150 ps before the rising input at ss -40 C. What remains
+comes from the discharge kick on vcl (see dtc-vcl-memory).

@@ -11,8 +11,13 @@ At code 0 the ramp floats between 1.0 and 1.15 V for most of the period, just ab
 comparator's trip point (about 0.87 V). The low-Vt first stage, which holds its trip point within
 0.1 V over corners, then conducts through both devices for the whole wait.
 
+This cause was wrong. In the second round the supply of the first-round DTC was split by group in a
+scratch run at tt, code 0, 800 MHz: the comparator drew 33 uA of 537 uA. The plate drivers and the DAC
+reset drew 158 uA, most of it charge that the rising plates pushed back through the DAC reset device,
+and the precharge drivers 165 uA.
+
 ## Fix
 
-Not fixed. A header on the first stage switched by the inverted input would remove the static
-current, but the inverted input arrives 15 to 20 ps after the rising edge, close to the time
-the ramp needs to reach the trip at code 0. This was not simulated.
+A header on the first stage switched by the inverted input was tried in the second round and gave a
+code-0 delay of 242 ps at ss -40 C, so it was left out. The DAC reset device was removed and the
+drivers resized instead; the power that remains is in dtc-power-budget.

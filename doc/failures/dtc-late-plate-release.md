@@ -22,4 +22,11 @@ the inverted input and the buffered ramp-high detector, and drives the precharge
 one wide inverter, so the precharge ends three gates after the input falls. The output latch is
 reset by a 4 um pfet from the buffered input, and the cut switch has its own driver. In the
 scratch bench the plates now settle about 380 ps after the input falls at ss -40 C, inside the
-low phase at 50 % duty. At 65 % duty, 800 MHz, this leaves about 60 ps, which was not run.
+low phase at 50 % duty. At 65 % duty, 800 MHz, this left about 60 ps.
+
+In the second round the precharge latch is cleared by a 2 um inverter of the input and the plates are
+released through a NAND and one driver. At ss -40 C and 65 % duty, with the code alternating, the
+precharge ends 156 ps and the plates are released 254 ps after the input falls, 147 ps before the
+next rising input (scratch run of benches/dtc_history.sp with waveforms). The bench itself gives
+0.37 % between static and alternating codes and a rising-delay shift of 0.17 ps between 35 and 65 %
+duty at that corner (signoff sim, schematic).

@@ -19,3 +19,7 @@ so the floating ramp moves by the full step whenever the code arrives. Each plat
 pull-down pair, with the gate on `pgd` next to the plate. At the settled vctrl the same run now
 gives a DNL of 0.15 LSB at tt, 0.11 at ss 125 C, 0.41 at ss -40 C, 0.66 at ff -40 C and 0.09 at
 ff 125 C. The ff -40 C figure is still over the 0.5 LSB limit.
+
+In the second round each plate is driven by a NAND of its inverted bit and a release line, and
+benches/dtc_dnl.sp (all 32 codes, each held two cycles, vctrl from vstart, signoff sim, schematic)
+gives 0.09 LSB at tt and 0.12 LSB at ss -40 C. That bench was not run at ff.
