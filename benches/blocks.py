@@ -47,7 +47,11 @@ class Settled:
 
 
 def deck(title, corner, body, stop, step="10p", save=None, supply=("vdd vdd 0 {vdd}",)):
-    """A transistor deck: title, models and netlists, the body, a transient and its table."""
+    """A transistor deck: title, models and netlists, the body, a transient and its table.
+
+    The longest time step stays at 10 ps because a 25 ps limit moved the replica cell's delay
+    by 2 ps (3 %) in the regulation run at tt, 400 MHz.
+    """
     columns = " ".join(save or [])
     lines = [title, includes(corner.header, corner.netlist), "", *supply, ""]
     lines += body
@@ -138,7 +142,7 @@ def regulation_figures(table, vdd, release):
     """Start error, settling ratio and settled full scale of the regulation run."""
     rows = update_figures(table, vdd, release)
     error = 100 * (32 / 31 * rows[:, 1] / rows[:, 2] - 1)
-    held = error[rows[:, 0] <= release]
+    held = error[(rows[:, 0] <= release) & (rows[:, 1] > 0)]
     after = error[rows[:, 0] > release]
     if len(held) == 0 or len(after) < 4:
         raise MeasureError(f"{table.path}: {len(held)} updates before the release and "

@@ -14,11 +14,11 @@ BOOT_SPACING = 0.5e-9
 SEGMENTS = ("a", "b", "s")
 
 # nodes that hold the code in the core: the code register (inverted code) and each bank
-REGISTER_NODE = "xcore.xcreg{bit}.q"
-REGISTER_MID = "xcore.xcreg{bit}.mid"
+REGISTER_NODE = "xcore.xcode.creg{bit}"
+REGISTER_MID = "xcore.xcode.xcreg{bit}.mid"
 SELECT_NODE = "xcore.x{segment}.xcoarse.s{tap}"
 SELECT_MID = "xcore.x{segment}.xcoarse.xr{tap}.mid"
-FINE_NODE = "xcore.x{segment}.xcoarse.d{bit}"
+FINE_NODE = "xcore.x{segment}.d{bit}"
 FINE_MID = "xcore.x{segment}.xcoarse.xr{latch}.mid"
 
 

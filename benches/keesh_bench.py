@@ -2,6 +2,7 @@
 # Keesh segment, carry, model and loop benches
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -131,6 +132,10 @@ def loop_bench(folder):
     # settle the model from reset
     from_reset = run_model(path, corner.fref)
     predicted = float(from_reset["lock_code"])
+    if not math.isfinite(predicted):
+        raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz: its "
+                         f"delay at code 0 is {2 * figures['segment_delay_fine0_ps'][0]:.1f} ps "
+                         f"against half a period of {corner.period / 2 * 1e12:.1f} ps")
 
     # find where early flips on the transistors, then start three codes below it
     lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
@@ -187,6 +192,8 @@ def acquire_bench(folder):
     path = folder / "figures.txt"
     write_figures(figures, corner, path)
     predicted = float(run_model(path, corner.fref)["lock_code"])
+    if not math.isfinite(predicted):
+        raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz")
     lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
     cpu += seconds
     start = lock["lock_early_code"] + 1 - ACQUIRE_BELOW
