@@ -1,16 +1,23 @@
 * Coarse delay cell
-.subckt keesh_cell in out vbp vbn vdd vss
+.subckt keesh_cell in out en vbp vbn vdd vss
 
-* Invert through the first starved stage
-xsp1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.3 as=6.38 ad=6.38 ps=44.58 pd=44.58 ; carries the same starved current as xsn1
-xp1 mid in a1 vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; about twice xn1
-xn1 mid in b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; a little over half of xp1, so rise and fall delays match across corners
-xsn1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; about five times xn1, so the starving costs little speed
+* Share one starving pair between the two stages
+* Each edge passes the first stage through one starving device and the second stage through
+* the other, so the two stages never draw on the same device at once. Sharing saves a pair of
+* the widest devices in the cell.
+xsp a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; twice minimum length, wide so starving adds little to the step
+xsn b vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; twice minimum length, wide so starving adds little to the step
 
-* Restore polarity through the second starved stage
-xsp2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; carries the same starved current as xsn2
-xp2 out mid a2 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78 ; twice xn2 for equal edges
-xn2 out mid b2 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18 ; drives the next cell, a tap input and the tap wire
-xsn2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; about five times xn2, so the starving costs little speed
+* Invert into mid
+* The first stage always runs, enabled or not, so a tap is loaded alike either way.
+xp1 mid in a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; falling tap edge, about twice xn1
+xn1 mid in b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; low-Vt for speed at ss and cold
+
+* Restore polarity, held high while en is low
+* With en low the output can still rise but never fall, so it settles high within one input
+* cycle and stays there. It is refreshed every cycle, so no hold device is needed.
+xp2 out mid a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; rising tap edge, next cell, tap input and wire
+xn2 out mid c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; low-Vt, same as xn1
+xne c en b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; static enable, twice xn2 so it costs little speed
 
 .ends keesh_cell

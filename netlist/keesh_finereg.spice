@@ -18,9 +18,9 @@ cw_o31 o31 vss 10f ; 65 um to the pulse gate
 * The measured cell (xcell) is driven by a cell and loads a cell, and each of its two nodes also
 * carries one pulse-gate input of the same size as a tap multiplexer input, as in a line.
 xdc refb ic vdd vss keesh_frinv
-xdrive ic c1 vbp vbn vdd vss keesh_cell
-xcell c1 c2 vbp vbn vdd vss keesh_cell
-xload c2 c3 vbp vbn vdd vss keesh_cell
+xdrive ic c1 vdd vbp vbn vdd vss keesh_cell
+xcell c1 c2 vdd vbp vbn vdd vss keesh_cell
+xload c2 c3 vdd vbp vbn vdd vss keesh_cell
 cw_c1 c1 vss 3f ; 20 um tap wire, as in the line
 cw_c2 c2 vss 3f ; 20 um tap wire, as in the line
 

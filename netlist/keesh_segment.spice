@@ -1,31 +1,31 @@
 * Delay segment
-.subckt keesh_segment in out sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 preset vctrl vbp vbn vdd vss
+
+* Coarse line, tap multiplexer and retiming bank
+.subckt keesh_coarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vbp vbn vdd vss
 
 * Coarse line
-* The segment input drives the first cell and tap 0 of the multiplexer directly: a buffer in
-* front of the line added about 60 ps at tt to the code-0 delay, which must stay under T/4 at
-* 800 MHz. Every segment input therefore presents the same load, and keesh_ibuf replicates it
-* wherever a net must be loaded like a segment input.
-* Cell 16 is only the load of t15, so every tap sees the same next-cell input.
-xc1 in t1 vbp vbn vdd vss keesh_cell
-xc2 t1 t2 vbp vbn vdd vss keesh_cell
-xc3 t2 t3 vbp vbn vdd vss keesh_cell
-xc4 t3 t4 vbp vbn vdd vss keesh_cell
-xc5 t4 t5 vbp vbn vdd vss keesh_cell
-xc6 t5 t6 vbp vbn vdd vss keesh_cell
-xc7 t6 t7 vbp vbn vdd vss keesh_cell
-xc8 t7 t8 vbp vbn vdd vss keesh_cell
-xc9 t8 t9 vbp vbn vdd vss keesh_cell
-xc10 t9 t10 vbp vbn vdd vss keesh_cell
-xc11 t10 t11 vbp vbn vdd vss keesh_cell
-xc12 t11 t12 vbp vbn vdd vss keesh_cell
-xc13 t12 t13 vbp vbn vdd vss keesh_cell
-xc14 t13 t14 vbp vbn vdd vss keesh_cell
-xc15 t14 t15 vbp vbn vdd vss keesh_cell
-xc16 t15 t16 vbp vbn vdd vss keesh_cell
+* The segment input drives the first cell and the tap-0 buffer of the multiplexer directly, so
+* every segment input presents the same load and keesh_ibuf replicates it. Cells 1 to tap+1 run
+* (e2 to e16 form a thermometer from the code register), and cell 16 only loads t15.
+xc1 in t1 vdd vbp vbn vdd vss keesh_cell
+xc2 t1 t2 e2 vbp vbn vdd vss keesh_cell
+xc3 t2 t3 e3 vbp vbn vdd vss keesh_cell
+xc4 t3 t4 e4 vbp vbn vdd vss keesh_cell
+xc5 t4 t5 e5 vbp vbn vdd vss keesh_cell
+xc6 t5 t6 e6 vbp vbn vdd vss keesh_cell
+xc7 t6 t7 e7 vbp vbn vdd vss keesh_cell
+xc8 t7 t8 e8 vbp vbn vdd vss keesh_cell
+xc9 t8 t9 e9 vbp vbn vdd vss keesh_cell
+xc10 t9 t10 e10 vbp vbn vdd vss keesh_cell
+xc11 t10 t11 e11 vbp vbn vdd vss keesh_cell
+xc12 t11 t12 e12 vbp vbn vdd vss keesh_cell
+xc13 t12 t13 e13 vbp vbn vdd vss keesh_cell
+xc14 t13 t14 e14 vbp vbn vdd vss keesh_cell
+xc15 t14 t15 e15 vbp vbn vdd vss keesh_cell
+xc16 t15 t16 e16 vbp vbn vdd vss keesh_cell
 
-* Tap routes to the multiplexer, about 20 um each
-cw_in in vss 3f ; input route to the first cell and tap 0, about 20 um
+* Add the tap routes, about 20 um each
+cw_in in vss 3f ; input route to the first cell and tap 0
 cw_t1 t1 vss 3f
 cw_t2 t2 vss 3f
 cw_t3 t3 vss 3f
@@ -43,17 +43,14 @@ cw_t14 t14 vss 3f
 cw_t15 t15 vss 3f
 cw_t16 t16 vss 1f
 
-* Tap select and fine stage
+* Select the tap
 xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dtc_in vdd vss keesh_tapmux
-cw_dtc_in dtc_in vss 10f ; 60 um from the multiplexer to the fine stage
-xdtc dtc_in out d0 d1 d2 d3 d4 vctrl vdd vss keesh_dtc
 
-* Retiming bank
-* The bank takes the code on the fall of the fine stage's input, the multiplexer output. Taken
-* on the fall of the DTC output, the new select reached the multiplexer after the neighbouring tap
-* had risen again at tt, so the first edge after a coarse step kept the old tap. While preset is
-* high the bank clock stays high, so the bank follows the decoder and starts with one select.
-xbck dtc_in preset bck vdd vss keesh_bankck
+* Retime the code
+* The bank takes the code about a coarse step after the multiplexer output falls, when the old
+* and the new tap of a one-tap step have both fallen and stay low for the rest of the low phase.
+* While preset is high the bank clock stays high, so the bank follows the decoder.
+xbck dtc_in preset bck vbp vbn vdd vss keesh_bankck
 cw_bck bck vss 30f ; 200 um along the bank
 xr0 sd0 bck s0 vdd vss keesh_rtff
 xr1 sd1 bck s1 vdd vss keesh_rtff
@@ -77,7 +74,7 @@ xr18 fd2 bck d2 vdd vss keesh_rtff
 xr19 fd3 bck d3 vdd vss keesh_rtff
 xr20 fd4 bck d4 vdd vss keesh_rtff
 
-* Select and fine-bit routes, about 20 um each
+* Add the select routes, about 20 um each
 cw_s0 s0 vss 3f
 cw_s1 s1 vss 3f
 cw_s2 s2 vss 3f
@@ -94,10 +91,16 @@ cw_s12 s12 vss 3f
 cw_s13 s13 vss 3f
 cw_s14 s14 vss 3f
 cw_s15 s15 vss 3f
-cw_d0 d0 vss 3f
+.ends keesh_coarse
+
+* Segment: the coarse part and the fine stage
+.subckt keesh_segment in out sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vctrl vbp vbn vdd vss
+xcoarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vbp vbn vdd vss keesh_coarse
+cw_dtc_in dtc_in vss 10f ; 60 um from the multiplexer to the fine stage
+xdtc dtc_in out d0 d1 d2 d3 d4 vctrl vdd vss keesh_dtc
+cw_d0 d0 vss 3f ; fine bits, about 20 um each
 cw_d1 d1 vss 3f
 cw_d2 d2 vss 3f
 cw_d3 d3 vss 3f
 cw_d4 d4 vss 3f
-
 .ends keesh_segment

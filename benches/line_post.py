@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+# Line bench figures
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, crossings, decode_bus, pulse_widths, read_params, read_table
+
+TAPS = 16
+TAP_BITS = ["v(c5)", "v(c6)", "v(c7)", "v(c8)"]
+TAP_NODES = ["v(line_in)"] + [f"v(t{k})" for k in range(1, TAPS)]
+SUPPLIES = {"line": "i(vdd_line)", "mux": "i(vdd_mux)", "bank": "i(vdd_bank)"}
+COLUMNS = TAP_NODES + ["v(mux_out)", "v(rep_c1)", "v(rep_c2)"] + TAP_BITS + list(SUPPLIES.values())
+
+# schedule of line_sched.sv, in cycles after settle
+STATIC = range(0, 32)
+SWEEPS = list(range(32, 47)) + list(range(65, 80))
+DUTY_CYCLES = {"tap0": {50: 52, 38: 58, 62: 64}, "tap15": {50: 85, 38: 91, 62: 97}}
+POWER_CYCLES = (4, 6)
+
+# An output edge of tap k lies within one period after this bound at every corner.
+EARLIEST = 80e-12
+EARLIEST_PER_TAP = 35e-12
+
+
+def input_edges(table, vdd, settle, tref):
+    """Rising and falling times of the line input, indexed by cycle after settle."""
+    hysteresis = 0.05 * vdd
+    rises = crossings(table.time, table.column("v(line_in)"), vdd / 2, "rise", hysteresis)
+    falls = crossings(table.time, table.column("v(line_in)"), vdd / 2, "fall", hysteresis)
+    cycle_rises = {}
+    cycle_falls = {}
+    for t in rises:
+        n = int(np.floor((t - settle) / tref + 0.5))
+        if n >= 0:
+            cycle_rises[n] = t
+    for t in falls:
+        n = int(np.floor((t - settle) / tref))
+        if n >= 0:
+            cycle_falls[n] = t
+    return cycle_rises, cycle_falls
+
+
+def edge_after(edges, start, tref):
+    """The first edge in [start, start + tref), or None."""
+    chosen = edges[(edges >= start) & (edges < start + tref)]
+    return float(chosen[0]) if len(chosen) else None
+
+
+def measure(table, vdd, tref, settle):
+    hysteresis = 0.05 * vdd
+    time = table.time
+    out_rises = crossings(time, table.column("v(mux_out)"), vdd / 2, "rise", hysteresis)
+    out_falls = crossings(time, table.column("v(mux_out)"), vdd / 2, "fall", hysteresis)
+    in_rises, in_falls = input_edges(table, vdd, settle, tref)
+    if not in_rises:
+        raise MeasureError(f"{table.path}: no input edge after settle")
+
+    # take each cycle's tap from the code at its input edge
+    cycles = sorted(in_rises)
+    taps = decode_bus(time, [table.column(name) for name in TAP_BITS],
+                      np.array([in_rises[n] for n in cycles]), vdd, 0.0, hysteresis)
+    tap_of = dict(zip(cycles, (int(k) for k in taps)))
+
+    # rising delay of every cycle, input to multiplexer output
+    rise_delay = {}
+    fall_delay = {}
+    for n in cycles:
+        k = tap_of[n]
+        if k < 0:
+            continue
+        bound = EARLIEST + EARLIEST_PER_TAP * k
+        t = edge_after(out_rises, in_rises[n] + bound, tref)
+        if t is not None:
+            rise_delay[n] = t - in_rises[n]
+        if n in in_falls:
+            t = edge_after(out_falls, in_falls[n] + bound, tref)
+            if t is not None:
+                fall_delay[n] = t - in_falls[n]
+    return tap_of, rise_delay, fall_delay, in_rises, in_falls
+
+
+def tap_path_delays(table, vdd, tref, settle, tap_of, in_rises, in_falls):
+    """Multiplexer delay from the selected tap to the output in the static phase, per tap."""
+    hysteresis = 0.05 * vdd
+    time = table.time
+    out_rises = crossings(time, table.column("v(mux_out)"), vdd / 2, "rise", hysteresis)
+    out_falls = crossings(time, table.column("v(mux_out)"), vdd / 2, "fall", hysteresis)
+    rise, fall = {}, {}
+    for k in range(TAPS):
+        n = 2 * k + 1
+        if tap_of.get(n) != k or n not in in_rises:
+            raise MeasureError(f"{table.path}: cycle {n} does not carry tap {k}")
+        node = table.column(TAP_NODES[k])
+        tap_rises = crossings(time, node, vdd / 2, "rise", hysteresis)
+        tap_falls = crossings(time, node, vdd / 2, "fall", hysteresis)
+        start = in_rises[n] - 10e-12
+        t_tap = edge_after(tap_rises, start, tref)
+        t_out = edge_after(out_rises, t_tap, tref) if t_tap is not None else None
+        if t_out is None:
+            raise MeasureError(f"{table.path}: no rising edge through tap {k} in cycle {n}")
+        rise[k] = t_out - t_tap
+        t_tap = edge_after(tap_falls, in_falls[n] - 10e-12, tref)
+        t_out = edge_after(out_falls, t_tap, tref) if t_tap is not None else None
+        if t_out is None:
+            raise MeasureError(f"{table.path}: no falling edge through tap {k} in cycle {n}")
+        fall[k] = t_out - t_tap
+    return rise, fall
+
+
+def replica_step(table, vdd, settle, stop):
+    hysteresis = 0.05 * vdd
+    c1 = crossings(table.time, table.column("v(rep_c1)"), vdd / 2, "rise", hysteresis)
+    c2 = crossings(table.time, table.column("v(rep_c2)"), vdd / 2, "rise", hysteresis)
+    steps = []
+    for t in c1[(c1 > settle) & (c1 < stop)]:
+        after = c2[c2 > t]
+        if len(after):
+            steps.append(after[0] - t)
+    if not steps:
+        raise MeasureError(f"{table.path}: no replica cell edge after settle")
+    return float(np.mean(steps))
+
+
+def figures(table, params):
+    vdd, tref, settle = params["vdd"], params["tref"], params["settle"]
+    tap_of, rise_delay, fall_delay, in_rises, in_falls = measure(table, vdd, tref, settle)
+    ps = 1e12
+    result = {}
+
+    # steps from the static phase, second cycle of each tap
+    static = {}
+    for k in range(TAPS):
+        n = 2 * k + 1
+        if tap_of.get(n) != k or n not in rise_delay:
+            raise MeasureError(f"{table.path}: no delay for tap {k} in cycle {n}")
+        static[k] = rise_delay[n]
+    steps = np.array([static[k] - static[k - 1] for k in range(1, TAPS)])
+    for k, step in enumerate(steps, 1):
+        result[f"step{k}_ps"] = step * ps
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        raise MeasureError(f"{table.path}: mean coarse step {mean * ps:.3f} ps is not positive")
+    replica = replica_step(table, vdd, settle, settle + 32 * tref)
+    result["step_mean_ps"] = mean * ps
+    result["step_min_ps"] = float(np.min(steps)) * ps
+    result["step_max_ps"] = float(np.max(steps)) * ps
+    result["step_replica_ps"] = replica * ps
+    result["step_spread_pct"] = float(np.max(np.abs(steps - mean))) / mean * 100
+    result["step_replica_error_pct"] = float(np.max(np.abs(steps - replica))) / replica * 100
+
+    # the multiplexer alone, each tap to the output
+    rise, fall = tap_path_delays(table, vdd, tref, settle, tap_of, in_rises, in_falls)
+    rises = np.array([rise[k] for k in range(TAPS)])
+    falls = np.array([fall[k] for k in range(TAPS)])
+    result["mux_rise_ps"] = float(np.max(rises)) * ps
+    result["mux_fall_ps"] = float(np.max(falls)) * ps
+    result["mux_edge_diff_ps"] = float(np.max(np.abs(rises - falls))) * ps
+    result["mux_tap_spread_ps"] = float(max(np.ptp(rises), np.ptp(falls))) * ps
+    result["delay_code0_ps"] = static[0] * ps
+    result["delay_tap15_ps"] = static[15] * ps
+
+    # rising delay against input duty
+    shifts = []
+    for name, cycles in DUTY_CYCLES.items():
+        delays = {}
+        for duty, n in cycles.items():
+            if n not in rise_delay:
+                raise MeasureError(f"{table.path}: no edge in duty cycle {n}")
+            delays[duty] = rise_delay[n]
+            result[f"delay_{name}_duty{duty}_ps"] = rise_delay[n] * ps
+        shifts += [abs(delays[38] - delays[50]), abs(delays[62] - delays[50])]
+        n = cycles[38]
+        result[f"duty_in_{name}_low_pct"] = (in_falls[n] - in_rises[n]) / tref * 100
+    result["duty_shift_ps"] = max(shifts) * ps
+
+    # every edge of a sweep against its tap's static delay
+    errors = [abs(rise_delay[n] - static[tap_of[n]]) for n in SWEEPS if n in rise_delay]
+    missing = [n for n in SWEEPS if n not in rise_delay]
+    result["sweep_code_error_ps"] = max(errors) * ps if errors else float("nan")
+    result["sweep_missing_edges"] = len(missing)
+
+    # pulses shorter than a quarter period at the multiplexer output
+    count = 0
+    for polarity in ("high", "low"):
+        starts, widths = pulse_widths(table.time, table.column("v(mux_out)"), vdd / 2,
+                                      polarity, 0.05 * vdd)
+        count += int(np.sum((starts >= settle) & (widths < tref / 4)))
+    result["short_pulses"] = count
+
+    # supply power at tap 2
+    start = settle + POWER_CYCLES[0] * tref
+    stop = settle + POWER_CYCLES[1] * tref
+    inside = (table.time >= start) & (table.time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{table.path}: too few points in the power window")
+    for name, column in SUPPLIES.items():
+        current = -np.trapz(table.column(column)[inside], table.time[inside]) / (stop - start)
+        result[f"power_{name}_uw"] = current * vdd * 1e6
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print("line_post: reading line.dat and line.par", flush=True)
+    try:
+        params = read_params(folder / "line.par", require=("tref", "vdd", "settle"))
+        table = read_table(folder / "line.dat", require=COLUMNS)
+        result = figures(table, params)
+    except MeasureError as error:
+        print(f"line_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+// Line bench code schedule
+`timescale 1ns / 1ps
+
+// The code changes on each falling pad clock edge once run is high, as the code register does on
+// a falling ref edge. Each tap is held for two cycles, then the tap sweeps down one tap a cycle,
+// rests at tap 0 while the bench changes the input duty, sweeps up and rests at tap 15.
+module line_sched (
+    input  logic [1:0] inputs,
+    output logic [8:0] outputs
+);
+
+    logic clk;
+    logic run;
+
+    assign {clk, run} = inputs;
+
+    localparam logic [7:0] DOWN = 8'd32;
+    localparam logic [7:0] REST = 8'd47;
+    localparam logic [7:0] UP   = 8'd65;
+    localparam logic [7:0] TOP  = 8'd80;
+    localparam logic [7:0] LAST = 8'd98;
+
+    logic [7:0] index;
+
+    always_ff @(negedge clk)
+        if (!run)              index <= 8'd0;
+        else if (index < LAST) index <= index + 8'd1;
+
+    // pick the tap of this cycle
+    logic [3:0] tap;
+
+    always_comb begin
+        if (!run)              tap = 4'd0;
+        else if (index < DOWN) tap = 4'(index >> 1);
+        else if (index < REST) tap = 4'(8'd46 - index);
+        else if (index < UP)   tap = 4'd0;
+        else if (index < TOP)  tap = 4'(index - 8'd64);
+        else                   tap = 4'd15;
+    end
+
+    assign outputs = {tap, 5'd0};
+
+endmodule
