@@ -198,7 +198,7 @@ def figures(table, params):
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"{table.path}: too few points in the power window")
     for name, column in SUPPLIES.items():
-        current = -np.trapz(table.column(column)[inside], table.time[inside]) / (stop - start)
+        current = -np.trapezoid(table.column(column)[inside], table.time[inside]) / (stop - start)
         result[f"power_{name}_uw"] = current * vdd * 1e6
     return result
 

@@ -52,6 +52,7 @@ xpreset preset_n preset vdrv 0 keesh_inv
 * Segment under test and the next segment's input
 xseg seg_in seg_out
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4
++ e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16
 + preset vctrl vbp vbn vdd 0 keesh_segment
 xnext seg_out next_t0 vdd 0 keesh_ibuf
 cw_seg_out seg_out 0 10f
@@ -98,7 +99,7 @@ xcode7 c7 cn7 vdrv 0 keesh_inv
 xcode8 c8 cn8 vdrv 0 keesh_inv
 xdec cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4
-+ vdd 0 keesh_dec
++ e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdd 0 keesh_dec
 
 .csparam tref_value={tref}
 .csparam settle_value={settle}

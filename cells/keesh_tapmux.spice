@@ -149,6 +149,15 @@ xnh33 h3_3 sb15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 xphb3 hb3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xnhb3 hb3 h3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* Hold an idle group node high
+* An idle group's node would float, and the output's load and the first edge after a step into
+* the group would then depend on where it floated. High is the level of a low tap, which is
+* where every tap of a step sits when the bank switches.
+xpk0 g0 h0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; static, minimum, off while the group is selected
+xpk1 g1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk2 g2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk3 g3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * Add the group routes
 cw_g0 g0 vss 2f ; about 12 um across four tap buffers
 cw_g1 g1 vss 2f

@@ -1,0 +1,168 @@
+Keesh decoder bench
+* Four tap codes in turn through the bench's inverters, as the code register holds them. Each
+* window prints how many selects are high (1 expected), the selected tap, and how many cell
+* enables are high (the tap, at most 15, expected).
+
+vdd vdd 0 {vdd}
+vc5 c5_src 0 pwl(0 {0} 2n {0} 2.06n {vdd} 4n {vdd} 4.06n {0} 6n {0} 6.06n {vdd})
+rc5 c5_src c5 1k
+xi5 c5 cn5 vdd 0 keesh_inv
+vc6 c6_src 0 pwl(0 {0} 2n {0} 2.06n {0} 4n {0} 4.06n {vdd} 6n {vdd} 6.06n {vdd})
+rc6 c6_src c6 1k
+xi6 c6 cn6 vdd 0 keesh_inv
+vc7 c7_src 0 pwl(0 {0} 2n {0} 2.06n {vdd} 4n {vdd} 4.06n {0} 6n {0} 6.06n {vdd})
+rc7 c7_src c7 1k
+xi7 c7 cn7 vdd 0 keesh_inv
+vc8 c8_src 0 pwl(0 {0} 2n {0} 2.06n {0} 4n {0} 4.06n {vdd} 6n {vdd} 6.06n {vdd})
+rc8 c8_src c8 1k
+xi8 c8 cn8 vdd 0 keesh_inv
+
+* Fine bits at 0, so their inverted bits are high
+xdec vdd vdd vdd vdd vdd cn5 cn6 cn7 cn8 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 f0 f1 f2 f3 f4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdd 0 keesh_dec
+
+.option method=trap klu
+.tran 5p 8n 0 20p
+
+.meas tran w0s0 avg v(s0) from=1.5n to=1.9n
+.meas tran w0s1 avg v(s1) from=1.5n to=1.9n
+.meas tran w0s2 avg v(s2) from=1.5n to=1.9n
+.meas tran w0s3 avg v(s3) from=1.5n to=1.9n
+.meas tran w0s4 avg v(s4) from=1.5n to=1.9n
+.meas tran w0s5 avg v(s5) from=1.5n to=1.9n
+.meas tran w0s6 avg v(s6) from=1.5n to=1.9n
+.meas tran w0s7 avg v(s7) from=1.5n to=1.9n
+.meas tran w0s8 avg v(s8) from=1.5n to=1.9n
+.meas tran w0s9 avg v(s9) from=1.5n to=1.9n
+.meas tran w0s10 avg v(s10) from=1.5n to=1.9n
+.meas tran w0s11 avg v(s11) from=1.5n to=1.9n
+.meas tran w0s12 avg v(s12) from=1.5n to=1.9n
+.meas tran w0s13 avg v(s13) from=1.5n to=1.9n
+.meas tran w0s14 avg v(s14) from=1.5n to=1.9n
+.meas tran w0s15 avg v(s15) from=1.5n to=1.9n
+.meas tran w0e2 avg v(e2) from=1.5n to=1.9n
+.meas tran w0e3 avg v(e3) from=1.5n to=1.9n
+.meas tran w0e4 avg v(e4) from=1.5n to=1.9n
+.meas tran w0e5 avg v(e5) from=1.5n to=1.9n
+.meas tran w0e6 avg v(e6) from=1.5n to=1.9n
+.meas tran w0e7 avg v(e7) from=1.5n to=1.9n
+.meas tran w0e8 avg v(e8) from=1.5n to=1.9n
+.meas tran w0e9 avg v(e9) from=1.5n to=1.9n
+.meas tran w0e10 avg v(e10) from=1.5n to=1.9n
+.meas tran w0e11 avg v(e11) from=1.5n to=1.9n
+.meas tran w0e12 avg v(e12) from=1.5n to=1.9n
+.meas tran w0e13 avg v(e13) from=1.5n to=1.9n
+.meas tran w0e14 avg v(e14) from=1.5n to=1.9n
+.meas tran w0e15 avg v(e15) from=1.5n to=1.9n
+.meas tran w0e16 avg v(e16) from=1.5n to=1.9n
+.meas tran selects_tap0 param='((w0s0 > vdd/2)+(w0s1 > vdd/2)+(w0s2 > vdd/2)+(w0s3 > vdd/2)+(w0s4 > vdd/2)+(w0s5 > vdd/2)+(w0s6 > vdd/2)+(w0s7 > vdd/2)+(w0s8 > vdd/2)+(w0s9 > vdd/2)+(w0s10 > vdd/2)+(w0s11 > vdd/2)+(w0s12 > vdd/2)+(w0s13 > vdd/2)+(w0s14 > vdd/2)+(w0s15 > vdd/2))'
+.meas tran selected_tap0 param='(0*(w0s0 > vdd/2)+1*(w0s1 > vdd/2)+2*(w0s2 > vdd/2)+3*(w0s3 > vdd/2)+4*(w0s4 > vdd/2)+5*(w0s5 > vdd/2)+6*(w0s6 > vdd/2)+7*(w0s7 > vdd/2)+8*(w0s8 > vdd/2)+9*(w0s9 > vdd/2)+10*(w0s10 > vdd/2)+11*(w0s11 > vdd/2)+12*(w0s12 > vdd/2)+13*(w0s13 > vdd/2)+14*(w0s14 > vdd/2)+15*(w0s15 > vdd/2))'
+.meas tran enables_tap0 param='((w0e2 > vdd/2)+(w0e3 > vdd/2)+(w0e4 > vdd/2)+(w0e5 > vdd/2)+(w0e6 > vdd/2)+(w0e7 > vdd/2)+(w0e8 > vdd/2)+(w0e9 > vdd/2)+(w0e10 > vdd/2)+(w0e11 > vdd/2)+(w0e12 > vdd/2)+(w0e13 > vdd/2)+(w0e14 > vdd/2)+(w0e15 > vdd/2)+(w0e16 > vdd/2))'
+.meas tran w1s0 avg v(s0) from=3.5n to=3.9n
+.meas tran w1s1 avg v(s1) from=3.5n to=3.9n
+.meas tran w1s2 avg v(s2) from=3.5n to=3.9n
+.meas tran w1s3 avg v(s3) from=3.5n to=3.9n
+.meas tran w1s4 avg v(s4) from=3.5n to=3.9n
+.meas tran w1s5 avg v(s5) from=3.5n to=3.9n
+.meas tran w1s6 avg v(s6) from=3.5n to=3.9n
+.meas tran w1s7 avg v(s7) from=3.5n to=3.9n
+.meas tran w1s8 avg v(s8) from=3.5n to=3.9n
+.meas tran w1s9 avg v(s9) from=3.5n to=3.9n
+.meas tran w1s10 avg v(s10) from=3.5n to=3.9n
+.meas tran w1s11 avg v(s11) from=3.5n to=3.9n
+.meas tran w1s12 avg v(s12) from=3.5n to=3.9n
+.meas tran w1s13 avg v(s13) from=3.5n to=3.9n
+.meas tran w1s14 avg v(s14) from=3.5n to=3.9n
+.meas tran w1s15 avg v(s15) from=3.5n to=3.9n
+.meas tran w1e2 avg v(e2) from=3.5n to=3.9n
+.meas tran w1e3 avg v(e3) from=3.5n to=3.9n
+.meas tran w1e4 avg v(e4) from=3.5n to=3.9n
+.meas tran w1e5 avg v(e5) from=3.5n to=3.9n
+.meas tran w1e6 avg v(e6) from=3.5n to=3.9n
+.meas tran w1e7 avg v(e7) from=3.5n to=3.9n
+.meas tran w1e8 avg v(e8) from=3.5n to=3.9n
+.meas tran w1e9 avg v(e9) from=3.5n to=3.9n
+.meas tran w1e10 avg v(e10) from=3.5n to=3.9n
+.meas tran w1e11 avg v(e11) from=3.5n to=3.9n
+.meas tran w1e12 avg v(e12) from=3.5n to=3.9n
+.meas tran w1e13 avg v(e13) from=3.5n to=3.9n
+.meas tran w1e14 avg v(e14) from=3.5n to=3.9n
+.meas tran w1e15 avg v(e15) from=3.5n to=3.9n
+.meas tran w1e16 avg v(e16) from=3.5n to=3.9n
+.meas tran selects_tap5 param='((w1s0 > vdd/2)+(w1s1 > vdd/2)+(w1s2 > vdd/2)+(w1s3 > vdd/2)+(w1s4 > vdd/2)+(w1s5 > vdd/2)+(w1s6 > vdd/2)+(w1s7 > vdd/2)+(w1s8 > vdd/2)+(w1s9 > vdd/2)+(w1s10 > vdd/2)+(w1s11 > vdd/2)+(w1s12 > vdd/2)+(w1s13 > vdd/2)+(w1s14 > vdd/2)+(w1s15 > vdd/2))'
+.meas tran selected_tap5 param='(0*(w1s0 > vdd/2)+1*(w1s1 > vdd/2)+2*(w1s2 > vdd/2)+3*(w1s3 > vdd/2)+4*(w1s4 > vdd/2)+5*(w1s5 > vdd/2)+6*(w1s6 > vdd/2)+7*(w1s7 > vdd/2)+8*(w1s8 > vdd/2)+9*(w1s9 > vdd/2)+10*(w1s10 > vdd/2)+11*(w1s11 > vdd/2)+12*(w1s12 > vdd/2)+13*(w1s13 > vdd/2)+14*(w1s14 > vdd/2)+15*(w1s15 > vdd/2))'
+.meas tran enables_tap5 param='((w1e2 > vdd/2)+(w1e3 > vdd/2)+(w1e4 > vdd/2)+(w1e5 > vdd/2)+(w1e6 > vdd/2)+(w1e7 > vdd/2)+(w1e8 > vdd/2)+(w1e9 > vdd/2)+(w1e10 > vdd/2)+(w1e11 > vdd/2)+(w1e12 > vdd/2)+(w1e13 > vdd/2)+(w1e14 > vdd/2)+(w1e15 > vdd/2)+(w1e16 > vdd/2))'
+.meas tran w2s0 avg v(s0) from=5.5n to=5.9n
+.meas tran w2s1 avg v(s1) from=5.5n to=5.9n
+.meas tran w2s2 avg v(s2) from=5.5n to=5.9n
+.meas tran w2s3 avg v(s3) from=5.5n to=5.9n
+.meas tran w2s4 avg v(s4) from=5.5n to=5.9n
+.meas tran w2s5 avg v(s5) from=5.5n to=5.9n
+.meas tran w2s6 avg v(s6) from=5.5n to=5.9n
+.meas tran w2s7 avg v(s7) from=5.5n to=5.9n
+.meas tran w2s8 avg v(s8) from=5.5n to=5.9n
+.meas tran w2s9 avg v(s9) from=5.5n to=5.9n
+.meas tran w2s10 avg v(s10) from=5.5n to=5.9n
+.meas tran w2s11 avg v(s11) from=5.5n to=5.9n
+.meas tran w2s12 avg v(s12) from=5.5n to=5.9n
+.meas tran w2s13 avg v(s13) from=5.5n to=5.9n
+.meas tran w2s14 avg v(s14) from=5.5n to=5.9n
+.meas tran w2s15 avg v(s15) from=5.5n to=5.9n
+.meas tran w2e2 avg v(e2) from=5.5n to=5.9n
+.meas tran w2e3 avg v(e3) from=5.5n to=5.9n
+.meas tran w2e4 avg v(e4) from=5.5n to=5.9n
+.meas tran w2e5 avg v(e5) from=5.5n to=5.9n
+.meas tran w2e6 avg v(e6) from=5.5n to=5.9n
+.meas tran w2e7 avg v(e7) from=5.5n to=5.9n
+.meas tran w2e8 avg v(e8) from=5.5n to=5.9n
+.meas tran w2e9 avg v(e9) from=5.5n to=5.9n
+.meas tran w2e10 avg v(e10) from=5.5n to=5.9n
+.meas tran w2e11 avg v(e11) from=5.5n to=5.9n
+.meas tran w2e12 avg v(e12) from=5.5n to=5.9n
+.meas tran w2e13 avg v(e13) from=5.5n to=5.9n
+.meas tran w2e14 avg v(e14) from=5.5n to=5.9n
+.meas tran w2e15 avg v(e15) from=5.5n to=5.9n
+.meas tran w2e16 avg v(e16) from=5.5n to=5.9n
+.meas tran selects_tap10 param='((w2s0 > vdd/2)+(w2s1 > vdd/2)+(w2s2 > vdd/2)+(w2s3 > vdd/2)+(w2s4 > vdd/2)+(w2s5 > vdd/2)+(w2s6 > vdd/2)+(w2s7 > vdd/2)+(w2s8 > vdd/2)+(w2s9 > vdd/2)+(w2s10 > vdd/2)+(w2s11 > vdd/2)+(w2s12 > vdd/2)+(w2s13 > vdd/2)+(w2s14 > vdd/2)+(w2s15 > vdd/2))'
+.meas tran selected_tap10 param='(0*(w2s0 > vdd/2)+1*(w2s1 > vdd/2)+2*(w2s2 > vdd/2)+3*(w2s3 > vdd/2)+4*(w2s4 > vdd/2)+5*(w2s5 > vdd/2)+6*(w2s6 > vdd/2)+7*(w2s7 > vdd/2)+8*(w2s8 > vdd/2)+9*(w2s9 > vdd/2)+10*(w2s10 > vdd/2)+11*(w2s11 > vdd/2)+12*(w2s12 > vdd/2)+13*(w2s13 > vdd/2)+14*(w2s14 > vdd/2)+15*(w2s15 > vdd/2))'
+.meas tran enables_tap10 param='((w2e2 > vdd/2)+(w2e3 > vdd/2)+(w2e4 > vdd/2)+(w2e5 > vdd/2)+(w2e6 > vdd/2)+(w2e7 > vdd/2)+(w2e8 > vdd/2)+(w2e9 > vdd/2)+(w2e10 > vdd/2)+(w2e11 > vdd/2)+(w2e12 > vdd/2)+(w2e13 > vdd/2)+(w2e14 > vdd/2)+(w2e15 > vdd/2)+(w2e16 > vdd/2))'
+.meas tran w3s0 avg v(s0) from=7.5n to=7.9n
+.meas tran w3s1 avg v(s1) from=7.5n to=7.9n
+.meas tran w3s2 avg v(s2) from=7.5n to=7.9n
+.meas tran w3s3 avg v(s3) from=7.5n to=7.9n
+.meas tran w3s4 avg v(s4) from=7.5n to=7.9n
+.meas tran w3s5 avg v(s5) from=7.5n to=7.9n
+.meas tran w3s6 avg v(s6) from=7.5n to=7.9n
+.meas tran w3s7 avg v(s7) from=7.5n to=7.9n
+.meas tran w3s8 avg v(s8) from=7.5n to=7.9n
+.meas tran w3s9 avg v(s9) from=7.5n to=7.9n
+.meas tran w3s10 avg v(s10) from=7.5n to=7.9n
+.meas tran w3s11 avg v(s11) from=7.5n to=7.9n
+.meas tran w3s12 avg v(s12) from=7.5n to=7.9n
+.meas tran w3s13 avg v(s13) from=7.5n to=7.9n
+.meas tran w3s14 avg v(s14) from=7.5n to=7.9n
+.meas tran w3s15 avg v(s15) from=7.5n to=7.9n
+.meas tran w3e2 avg v(e2) from=7.5n to=7.9n
+.meas tran w3e3 avg v(e3) from=7.5n to=7.9n
+.meas tran w3e4 avg v(e4) from=7.5n to=7.9n
+.meas tran w3e5 avg v(e5) from=7.5n to=7.9n
+.meas tran w3e6 avg v(e6) from=7.5n to=7.9n
+.meas tran w3e7 avg v(e7) from=7.5n to=7.9n
+.meas tran w3e8 avg v(e8) from=7.5n to=7.9n
+.meas tran w3e9 avg v(e9) from=7.5n to=7.9n
+.meas tran w3e10 avg v(e10) from=7.5n to=7.9n
+.meas tran w3e11 avg v(e11) from=7.5n to=7.9n
+.meas tran w3e12 avg v(e12) from=7.5n to=7.9n
+.meas tran w3e13 avg v(e13) from=7.5n to=7.9n
+.meas tran w3e14 avg v(e14) from=7.5n to=7.9n
+.meas tran w3e15 avg v(e15) from=7.5n to=7.9n
+.meas tran w3e16 avg v(e16) from=7.5n to=7.9n
+.meas tran selects_tap15 param='((w3s0 > vdd/2)+(w3s1 > vdd/2)+(w3s2 > vdd/2)+(w3s3 > vdd/2)+(w3s4 > vdd/2)+(w3s5 > vdd/2)+(w3s6 > vdd/2)+(w3s7 > vdd/2)+(w3s8 > vdd/2)+(w3s9 > vdd/2)+(w3s10 > vdd/2)+(w3s11 > vdd/2)+(w3s12 > vdd/2)+(w3s13 > vdd/2)+(w3s14 > vdd/2)+(w3s15 > vdd/2))'
+.meas tran selected_tap15 param='(0*(w3s0 > vdd/2)+1*(w3s1 > vdd/2)+2*(w3s2 > vdd/2)+3*(w3s3 > vdd/2)+4*(w3s4 > vdd/2)+5*(w3s5 > vdd/2)+6*(w3s6 > vdd/2)+7*(w3s7 > vdd/2)+8*(w3s8 > vdd/2)+9*(w3s9 > vdd/2)+10*(w3s10 > vdd/2)+11*(w3s11 > vdd/2)+12*(w3s12 > vdd/2)+13*(w3s13 > vdd/2)+14*(w3s14 > vdd/2)+15*(w3s15 > vdd/2))'
+.meas tran enables_tap15 param='((w3e2 > vdd/2)+(w3e3 > vdd/2)+(w3e4 > vdd/2)+(w3e5 > vdd/2)+(w3e6 > vdd/2)+(w3e7 > vdd/2)+(w3e8 > vdd/2)+(w3e9 > vdd/2)+(w3e10 > vdd/2)+(w3e11 > vdd/2)+(w3e12 > vdd/2)+(w3e13 > vdd/2)+(w3e14 > vdd/2)+(w3e15 > vdd/2)+(w3e16 > vdd/2))'
+
+.control
+echo "dec: transient"
+run
+echo "dec: done"
+.endc
+.end
