@@ -174,7 +174,7 @@ def figures(table, params):
             result[f"delay_{name}_duty{duty}_ps"] = rise_delay[n] * ps
         shifts += [abs(delays[38] - delays[50]), abs(delays[62] - delays[50])]
         n = cycles[38]
-        result[f"duty_in_{name}_low_pct"] = (in_falls[n] - in_rises[n]) / tref * 100
+        result[f"duty_in_{name}_high_pct"] = (in_falls[n] - in_rises[n]) / tref * 100
     result["duty_shift_ps"] = max(shifts) * ps
 
     # every edge of a sweep against its tap's static delay
