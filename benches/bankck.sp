@@ -1,20 +1,26 @@
 Keesh bank clock bench
-* The bank clock from a falling multiplexer output, with 21 latch clocks and the bank wire, and
-* its watchdog: the input stops after 5 ns, and the watchdog must open the bank on its own.
+* The bank clocks from the multiplexer's sense, with 20 select latches and five fine-bit latches
+* and their wires. Preset holds the bank open for the first 0.5 ns. The input stops low after 5.7 ns,
+* and the bank must then stay closed.
 
 vdd vdd 0 {vdd}
-xbias vbp vbn vstart vdd 0 keesh_bias
-cw_vbp vbp 0 60f
-cw_vbn vbn 0 60f
 
-* Multiplexer output: four cycles, then held high
+* Sense: four rising edges, then held low
 vin src 0 pwl(0 0 1.25n 0 1.31n {vdd} 1.875n {vdd} 1.935n 0 2.5n 0 2.56n {vdd} 3.125n {vdd}
-+ 3.185n 0 3.75n 0 3.81n {vdd} 4.375n {vdd} 4.435n 0 5n 0 5.06n {vdd})
++ 3.185n 0 3.75n 0 3.81n {vdd} 4.375n {vdd} 4.435n 0 5n 0 5.06n {vdd} 5.625n {vdd} 5.685n 0)
 rin src in 200
 vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0)
-xbck in hold ck vbp vbn vdd 0 keesh_bankck
-cw_ck ck 0 30f
-xr0 vdd ck q0 vdd 0 keesh_rtff
+xbck in hold 0 ck ckd vdd 0 keesh_bankck
+cw_ck ck 0 25f
+cw_ckd ckd 0 10f
+
+* Latch 0 takes a 1 at the third pulse and a 0 at the fourth, into a select line's load
+vd0 d0 0 pwl(0 0 2.9n 0 2.96n {vdd} 4.1n {vdd} 4.16n 0)
+xr0 d0 ck q0 vdd 0 keesh_rtff
+cw_q0 q0 0 3f
+xq0p q0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; the multiplexer's select inverter
+xq0n q0b q0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xq0s 0 q0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; the multiplexer's select nfet
 xr1 0 ck q1 vdd 0 keesh_rtff
 xr2 vdd ck q2 vdd 0 keesh_rtff
 xr3 0 ck q3 vdd 0 keesh_rtff
@@ -34,14 +40,27 @@ xr16 vdd ck q16 vdd 0 keesh_rtff
 xr17 0 ck q17 vdd 0 keesh_rtff
 xr18 vdd ck q18 vdd 0 keesh_rtff
 xr19 0 ck q19 vdd 0 keesh_rtff
-xr20 vdd ck q20 vdd 0 keesh_rtff
+
+* Fine-bit latches on the later clock
+vf0 f0 0 pwl(0 0 2.9n 0 2.96n {vdd})
+xf0 f0 ckd p0 vdd 0 keesh_rtff
+cw_p0 p0 0 3f
+xf1 0 ckd p1 vdd 0 keesh_rtff
+xf2 vdd ckd p2 vdd 0 keesh_rtff
+xf3 0 ckd p3 vdd 0 keesh_rtff
+xf4 vdd ckd p4 vdd 0 keesh_rtff
 
 .option method=trap klu
-.tran 5p 100n 0 20p
+.tran 5p 12n 0 20p
 
-.meas tran capture_delay trig v(in) val={vdd/2} fall=2 targ v(ck) val={vdd/2} rise=1 td=3.1n
-.meas tran pulse_width trig v(ck) val={vdd/2} rise=1 td=3.1n targ v(ck) val={vdd/2} fall=1 td=3.1n
-.meas tran watchdog_delay trig v(in) val={vdd/2} rise=4 targ v(ck) val={vdd/2} rise=1 td=5.5n
+.meas tran capture_delay trig v(in) val={vdd/2} rise=3 targ v(ck) val={vdd/2} rise=1 td=3.6n
+.meas tran pulse_width trig v(ck) val={vdd/2} rise=1 td=3.6n targ v(ck) val={vdd/2} fall=1 td=3.6n
+.meas tran fine_clock_delay trig v(ck) val={vdd/2} rise=1 td=3.6n targ v(ckd) val={vdd/2} rise=1 td=3.6n
+.meas tran fine_pulse_width trig v(ckd) val={vdd/2} rise=1 td=3.6n targ v(ckd) val={vdd/2} fall=1 td=3.6n
+.meas tran select_on_delay trig v(ck) val={vdd/2} rise=1 td=3.6n targ v(q0) val={vdd/2} rise=1 td=3.6n
+.meas tran select_off_delay trig v(ck) val={vdd/2} rise=1 td=4.8n targ v(q0) val={vdd/2} fall=1 td=4.8n
+.meas tran fine_on_delay trig v(in) val={vdd/2} rise=3 targ v(p0) val={vdd/2} rise=1 td=3.6n
+.meas tran closed_ck_max max v(ck) from=6.5n to=12n
 
 .control
 echo "bankck: transient"

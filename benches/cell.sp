@@ -1,8 +1,7 @@
 Keesh coarse cell bench
-* Four cells from the bias, each tap loaded by a pulse-gate input (the multiplexer's tap buffer)
-* and tap wire, once with the fourth cell enabled
-* and once with it held quiet, so the step of the third cell shows whether the enable changes a
-* tap's load.
+* Four cells from the bias, each tap loaded by a pulse-gate input and tap wire as the replica
+* cell is, once with the fourth cell enabled and once with it disabled. The step of the third
+* cell shows whether the enable changes a tap's load, and a disabled cell's output must stay low.
 
 vdd vdd 0 {vdd}
 xbias vbp vbn vstart vdd 0 keesh_bias
@@ -25,7 +24,7 @@ cwa1 a1 0 3f
 cwa2 a2 0 3f
 cwa3 a3 0 3f
 
-* Quiet fourth cell
+* Disabled fourth cell
 xb1 a0 b1 vdd vbp vbn vdd 0 keesh_cell
 xb2 b1 b2 vdd vbp vbn vdd 0 keesh_cell
 xb3 b2 b3 vdd vbp vbn vdd 0 keesh_cell
@@ -43,7 +42,7 @@ cwb3 b3 0 3f
 .meas tran step_fall trig v(a2) val={vdd/2} fall=18 targ v(a3) val={vdd/2} fall=18
 .meas tran step_quiet_next trig v(b2) val={vdd/2} rise=18 targ v(b3) val={vdd/2} rise=18
 .meas tran step_enable_shift param='abs(step_quiet_next - step_rise)'
-.meas tran quiet_out_min min v(b4) from=20n to=25n
+.meas tran quiet_out_max max v(b4) from=20n to=25n
 .meas tran cell_power avg i(vdd) from=20n to=25n
 
 .control

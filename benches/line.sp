@@ -8,7 +8,7 @@ Keesh line bench
 
 .param tref=1.25n
 .param settle=20n
-.param tstop={settle + 98*tref + 1.6n}
+.param tstop={settle + 100*tref + 1.6n}
 
 * Supplies
 * The line, the multiplexer and the bank each have their own source, so their power is measured
@@ -20,13 +20,13 @@ vdd_bank vdd_bank 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * Pad clock, 60 ps edges through 200 ohm
-* The duty is 50 % except in cycles 53 to 58 and 86 to 91 (38 %) and 59 to 64 and 92 to 97 (62 %)
+* The duty is 50 % except in cycles 53 to 58 and 88 to 93 (38 %) and 59 to 64 and 94 to 99 (62 %)
 * after settle, counted from the cycle that starts at settle.
 bckp ckp_src 0 v = {vdd} * max(0, min(1, min(ph(time)/60p, (duty(cyc(time))*tref - ph(time))/60p + 1)))
 bckn ckn_src 0 v = {vdd} - v(ckp_src)
 .func cyc(t) {floor(t/tref + 1e-6) - settle/tref}
 .func ph(t) {t - tref*floor(t/tref + 1e-6)}
-.func duty(c) {(c >= 53 && c <= 58) || (c >= 86 && c <= 91) ? 0.38 : ((c >= 59 && c <= 64) || (c >= 92 && c <= 97) ? 0.62 : 0.5)}
+.func duty(c) {(c >= 53 && c <= 58) || (c >= 88 && c <= 93) ? 0.38 : ((c >= 59 && c <= 64) || (c >= 94 && c <= 99) ? 0.62 : 0.5)}
 rckp ckp_src ck_p 200
 rckn ckn_src ck_n 200
 xrx ck_p ck_n line_in refb vdd 0 keesh_rx
@@ -89,15 +89,18 @@ cw_t15 t15 0 3f
 cw_t16 t16 0 1f
 
 * Multiplexer into a fine-stage input
-* The dummy fine stage is one inverter of about 15 fF of gate.
-xmux line_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 mux_out vdd_mux 0 keesh_tapmux
-cw_mux_out mux_out 0 10f ; 60 um to the fine stage
-xfp fine_b mux_out vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; dummy fine-stage input
-xfn fine_b mux_out 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; dummy fine-stage input
+* The fine stage's input is its discharge switch and a small inverter, about 12 fF in all.
+xmux line_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 mux_out sense none vdd_mux 0 keesh_tapmux
+cw_mux_out mux_out 0 5f ; 30 um to the fine stage
+xfsw 0 mux_out 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fine-stage discharge switch
+xfp fine_b mux_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fine-stage input inverter
+xfn fine_b mux_out 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+cfine mux_out 0 5f ; the rest of the fine-stage input, its wiring and the switch's overlap
 
 * Bank
-xbck mux_out preset bck vbp vbn vdd_bank 0 keesh_bankck
-cw_bck bck 0 30f
+xbck sense preset none bck bckd vdd_bank 0 keesh_bankck
+cw_bck bck 0 25f
+cw_bckd bckd 0 10f
 xr0 sd0 bck s0 vdd_bank 0 keesh_rtff
 xr1 sd1 bck s1 vdd_bank 0 keesh_rtff
 xr2 sd2 bck s2 vdd_bank 0 keesh_rtff
@@ -114,11 +117,11 @@ xr12 sd12 bck s12 vdd_bank 0 keesh_rtff
 xr13 sd13 bck s13 vdd_bank 0 keesh_rtff
 xr14 sd14 bck s14 vdd_bank 0 keesh_rtff
 xr15 sd15 bck s15 vdd_bank 0 keesh_rtff
-xr16 fd0 bck d0 vdd_bank 0 keesh_rtff
-xr17 fd1 bck d1 vdd_bank 0 keesh_rtff
-xr18 fd2 bck d2 vdd_bank 0 keesh_rtff
-xr19 fd3 bck d3 vdd_bank 0 keesh_rtff
-xr20 fd4 bck d4 vdd_bank 0 keesh_rtff
+xr16 fd0 bckd d0 vdd_bank 0 keesh_rtff
+xr17 fd1 bckd d1 vdd_bank 0 keesh_rtff
+xr18 fd2 bckd d2 vdd_bank 0 keesh_rtff
+xr19 fd3 bckd d3 vdd_bank 0 keesh_rtff
+xr20 fd4 bckd d4 vdd_bank 0 keesh_rtff
 cw_s0 s0 0 3f
 cw_s1 s1 0 3f
 cw_s2 s2 0 3f
@@ -196,7 +199,7 @@ run
 echo "line: writing line.dat"
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(line_in) v(mux_out) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(rep_c1) v(rep_c2) v(c5) v(c6) v(c7) v(c8) v(bck) i(vdd_line) i(vdd_mux) i(vdd_bank)
+wrdata line.dat v(line_in) v(mux_out) v(sense) v(vbp) v(vbn) v(d0) v(xmux.g0) v(xmux.g1) v(xmux.g2) v(xmux.g3) v(s7) v(s8) v(none) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(rep_c1) v(rep_c2) v(c5) v(c6) v(c7) v(c8) v(bck) i(vdd_line) i(vdd_mux) i(vdd_bank)
 echo "tref $&tref_value" > line.par
 echo "vdd $&vdd_value" >> line.par
 echo "settle $&settle_value" >> line.par

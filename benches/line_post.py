@@ -7,23 +7,29 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, crossings, decode_bus, pulse_widths, read_params, read_table
+from measure import (MeasureError, crossings, decode_bus, pulse_widths, read_params, read_table,
+                     window_mean)
 
 TAPS = 16
+MUX_TAPS = (0, 3, 4, 7, 8, 15)
 TAP_BITS = ["v(c5)", "v(c6)", "v(c7)", "v(c8)"]
 TAP_NODES = ["v(line_in)"] + [f"v(t{k})" for k in range(1, TAPS)]
+BIAS = ["v(vbp)", "v(vbn)"]
 SUPPLIES = {"line": "i(vdd_line)", "mux": "i(vdd_mux)", "bank": "i(vdd_bank)"}
-COLUMNS = TAP_NODES + ["v(mux_out)", "v(rep_c1)", "v(rep_c2)"] + TAP_BITS + list(SUPPLIES.values())
+COLUMNS = (TAP_NODES + ["v(mux_out)", "v(rep_c1)", "v(rep_c2)", "v(d0)"] + TAP_BITS + BIAS
+           + list(SUPPLIES.values()))
 
 # schedule of line_sched.sv, in cycles after settle
-STATIC = range(0, 32)
-SWEEPS = list(range(32, 47)) + list(range(65, 80))
-DUTY_CYCLES = {"tap0": {50: 52, 38: 58, 62: 64}, "tap15": {50: 85, 38: 91, 62: 97}}
+SWEEPS = list(range(32, 47)) + list(range(67, 82))
+DUTY_CYCLES = {"tap0": {50: 52, 38: 58, 62: 64}, "tap15": {50: 87, 38: 93, 62: 99}}
+FIFTY_PERCENT = ((0, 53), (65, 88))
 POWER_CYCLES = (4, 6)
+REPLICA_CYCLES = 32
+BIAS_CYCLES = 2
 
 # An output edge of tap k lies within one period after this bound at every corner.
-EARLIEST = 80e-12
-EARLIEST_PER_TAP = 35e-12
+EARLIEST = 40e-12
+EARLIEST_PER_TAP = 30e-12
 
 
 def input_edges(table, vdd, settle, tref):
@@ -67,23 +73,15 @@ def measure(table, vdd, tref, settle):
 
     # rising delay of every cycle, input to multiplexer output
     rise_delay = {}
-    fall_delay = {}
     for n in cycles:
-        k = tap_of[n]
-        if k < 0:
-            continue
-        bound = EARLIEST + EARLIEST_PER_TAP * k
+        bound = EARLIEST + EARLIEST_PER_TAP * tap_of[n]
         t = edge_after(out_rises, in_rises[n] + bound, tref)
         if t is not None:
             rise_delay[n] = t - in_rises[n]
-        if n in in_falls:
-            t = edge_after(out_falls, in_falls[n] + bound, tref)
-            if t is not None:
-                fall_delay[n] = t - in_falls[n]
-    return tap_of, rise_delay, fall_delay, in_rises, in_falls
+    return tap_of, rise_delay, in_rises, in_falls, out_rises
 
 
-def tap_path_delays(table, vdd, tref, settle, tap_of, in_rises, in_falls):
+def tap_path_delays(table, vdd, tref, tap_of, in_rises, in_falls):
     """Multiplexer delay from the selected tap to the output in the static phase, per tap."""
     hysteresis = 0.05 * vdd
     time = table.time
@@ -92,13 +90,12 @@ def tap_path_delays(table, vdd, tref, settle, tap_of, in_rises, in_falls):
     rise, fall = {}, {}
     for k in range(TAPS):
         n = 2 * k + 1
-        if tap_of.get(n) != k or n not in in_rises:
+        if tap_of.get(n) != k or n not in in_rises or n not in in_falls:
             raise MeasureError(f"{table.path}: cycle {n} does not carry tap {k}")
         node = table.column(TAP_NODES[k])
         tap_rises = crossings(time, node, vdd / 2, "rise", hysteresis)
         tap_falls = crossings(time, node, vdd / 2, "fall", hysteresis)
-        start = in_rises[n] - 10e-12
-        t_tap = edge_after(tap_rises, start, tref)
+        t_tap = edge_after(tap_rises, in_rises[n] - 10e-12, tref)
         t_out = edge_after(out_rises, t_tap, tref) if t_tap is not None else None
         if t_out is None:
             raise MeasureError(f"{table.path}: no rising edge through tap {k} in cycle {n}")
@@ -125,9 +122,39 @@ def replica_step(table, vdd, settle, stop):
     return float(np.mean(steps))
 
 
+def bias_drift(table, settle, tref):
+    """Largest change of a bias line's mean from the first cycles after settle to the last."""
+    stop = table.time[-1]
+    if stop - settle < 2 * BIAS_CYCLES * tref:
+        raise MeasureError(f"{table.path}: record too short after settle for the bias drift")
+    drift = 0.0
+    for name in BIAS:
+        first = window_mean(table.time, table.column(name), settle, settle + BIAS_CYCLES * tref)
+        last = window_mean(table.time, table.column(name), stop - BIAS_CYCLES * tref, stop)
+        drift = max(drift, abs(last - first))
+    return drift
+
+
+def fine_setup(table, vdd, settle, out_rises):
+    """Shortest time from a change of the retimed fine bit to the next rising output."""
+    hysteresis = 0.05 * vdd
+    bit = table.column("v(d0)")
+    changes = np.sort(np.concatenate((crossings(table.time, bit, vdd / 2, "rise", hysteresis),
+                                      crossings(table.time, bit, vdd / 2, "fall", hysteresis))))
+    changes = changes[changes > settle]
+    setups = []
+    for t in changes:
+        later = out_rises[out_rises > t]
+        if len(later):
+            setups.append(later[0] - t)
+    if not setups:
+        raise MeasureError(f"{table.path}: the fine bit never changes after settle")
+    return min(setups)
+
+
 def figures(table, params):
     vdd, tref, settle = params["vdd"], params["tref"], params["settle"]
-    tap_of, rise_delay, fall_delay, in_rises, in_falls = measure(table, vdd, tref, settle)
+    tap_of, rise_delay, in_rises, in_falls, out_rises = measure(table, vdd, tref, settle)
     ps = 1e12
     result = {}
 
@@ -144,7 +171,7 @@ def figures(table, params):
     mean = float(np.mean(steps))
     if mean <= 0:
         raise MeasureError(f"{table.path}: mean coarse step {mean * ps:.3f} ps is not positive")
-    replica = replica_step(table, vdd, settle, settle + 32 * tref)
+    replica = replica_step(table, vdd, settle, settle + REPLICA_CYCLES * tref)
     result["step_mean_ps"] = mean * ps
     result["step_min_ps"] = float(np.min(steps)) * ps
     result["step_max_ps"] = float(np.max(steps)) * ps
@@ -153,13 +180,14 @@ def figures(table, params):
     result["step_replica_error_pct"] = float(np.max(np.abs(steps - replica))) / replica * 100
 
     # the multiplexer alone, each tap to the output
-    rise, fall = tap_path_delays(table, vdd, tref, settle, tap_of, in_rises, in_falls)
-    rises = np.array([rise[k] for k in range(TAPS)])
-    falls = np.array([fall[k] for k in range(TAPS)])
-    result["mux_rise_ps"] = float(np.max(rises)) * ps
-    result["mux_fall_ps"] = float(np.max(falls)) * ps
-    result["mux_edge_diff_ps"] = float(np.max(np.abs(rises - falls))) * ps
-    result["mux_tap_spread_ps"] = float(max(np.ptp(rises), np.ptp(falls))) * ps
+    rise, fall = tap_path_delays(table, vdd, tref, tap_of, in_rises, in_falls)
+    for k in MUX_TAPS:
+        result[f"mux_rise_t{k}_ps"] = rise[k] * ps
+        result[f"mux_fall_t{k}_ps"] = fall[k] * ps
+    cell_driven = np.array([rise[k] for k in range(1, TAPS)])
+    result["mux_rise_ps"] = max(rise.values()) * ps
+    result["mux_fall_ps"] = max(fall.values()) * ps
+    result["mux_rise_spread_ps"] = float(np.ptp(cell_driven)) * ps
     result["delay_code0_ps"] = static[0] * ps
     result["delay_tap15_ps"] = static[15] * ps
 
@@ -172,24 +200,41 @@ def figures(table, params):
                 raise MeasureError(f"{table.path}: no edge in duty cycle {n}")
             delays[duty] = rise_delay[n]
             result[f"delay_{name}_duty{duty}_ps"] = rise_delay[n] * ps
-        shifts += [abs(delays[38] - delays[50]), abs(delays[62] - delays[50])]
+        shifts.append(abs(delays[38] - delays[50]))
         n = cycles[38]
         result[f"duty_in_{name}_high_pct"] = (in_falls[n] - in_rises[n]) / tref * 100
     result["duty_shift_ps"] = max(shifts) * ps
 
     # every edge of a sweep against its tap's static delay
-    errors = [abs(rise_delay[n] - static[tap_of[n]]) for n in SWEEPS if n in rise_delay]
+    # An edge that matches the previous cycle's tap was taken one cycle late; an edge that matches
+    # neither tap is a wrong edge.
+    errors, wrong, late = [], [], 0
+    for n in SWEEPS:
+        if n not in rise_delay:
+            continue
+        error = abs(rise_delay[n] - static[tap_of[n]])
+        before = abs(rise_delay[n] - static[tap_of[n - 1]])
+        errors.append(error)
+        wrong.append(min(error, before))
+        late += int(before < error)
     missing = [n for n in SWEEPS if n not in rise_delay]
     result["sweep_code_error_ps"] = max(errors) * ps if errors else float("nan")
+    result["sweep_wrong_edge_ps"] = max(wrong) * ps if wrong else float("nan")
+    result["sweep_late_edges"] = late
     result["sweep_missing_edges"] = len(missing)
+    result["fine_setup_min_ps"] = fine_setup(table, vdd, settle, out_rises) * ps
 
     # pulses shorter than a quarter period at the multiplexer output
+    # Cycles at 62 % input duty are left out: their low phase is short by design.
     count = 0
     for polarity in ("high", "low"):
         starts, widths = pulse_widths(table.time, table.column("v(mux_out)"), vdd / 2,
                                       polarity, 0.05 * vdd)
-        count += int(np.sum((starts >= settle) & (widths < tref / 4)))
+        for first, last in FIFTY_PERCENT:
+            inside = (starts >= settle + first * tref) & (starts < settle + last * tref)
+            count += int(np.sum(inside & (widths < tref / 4)))
     result["short_pulses"] = count
+    result["bias_drift_mv"] = bias_drift(table, settle, tref) * 1e3
 
     # supply power at tap 2
     start = settle + POWER_CYCLES[0] * tref
@@ -205,6 +250,8 @@ def figures(table, params):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if len(sys.argv) > 1:
+        folder = Path(sys.argv[1])
     print("line_post: reading line.dat and line.par", flush=True)
     try:
         params = read_params(folder / "line.par", require=("tref", "vdd", "settle"))

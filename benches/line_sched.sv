@@ -3,7 +3,9 @@
 
 // The code changes on each falling pad clock edge once run is high, as the code register does on
 // a falling ref edge. Each tap is held for two cycles, then the tap sweeps down one tap a cycle,
-// rests at tap 0 while the bench changes the input duty, sweeps up and rests at tap 15.
+// rests at tap 0 while the bench changes the input duty, sweeps up and rests at tap 15. The code
+// only steps at 50 % input duty. In the sweeps the fine code is 31 at odd taps and 0 at even
+// ones, so every step moves every fine bit.
 module line_sched (
     input  logic [1:0] inputs,
     output logic [8:0] outputs
@@ -16,9 +18,9 @@ module line_sched (
 
     localparam logic [7:0] DOWN = 8'd32;
     localparam logic [7:0] REST = 8'd47;
-    localparam logic [7:0] UP   = 8'd65;
-    localparam logic [7:0] TOP  = 8'd80;
-    localparam logic [7:0] LAST = 8'd98;
+    localparam logic [7:0] UP   = 8'd67;
+    localparam logic [7:0] TOP  = 8'd82;
+    localparam logic [7:0] LAST = 8'd100;
 
     logic [7:0] index;
 
@@ -34,10 +36,13 @@ module line_sched (
         else if (index < DOWN) tap = 4'(index >> 1);
         else if (index < REST) tap = 4'(8'd46 - index);
         else if (index < UP)   tap = 4'd0;
-        else if (index < TOP)  tap = 4'(index - 8'd64);
+        else if (index < TOP)  tap = 4'(index - 8'd66);
         else                   tap = 4'd15;
     end
 
-    assign outputs = {tap, 5'd0};
+    logic sweep;
+
+    assign sweep = run && ((index >= DOWN && index < REST) || (index >= UP && index < TOP));
+    assign outputs = {tap, {5{sweep & tap[0]}}};
 
 endmodule

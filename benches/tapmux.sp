@@ -1,37 +1,53 @@
 Keesh tap multiplexer bench
-* Two multiplexers fed from receiver-like edges on one tap each, tap 0 and tap 13, into a
-* fine-stage input of about 15 fF, a bank clock input and 10 fF of wire.
+* Two multiplexers, each with one tap driven and loaded by line cells, tap 5 selected in one and
+* tap 13 in the other. Each output carries a fine-stage input of about 12 fF, a bank clock input
+* and 5 fF of wire.
 
 vdd vdd 0 {vdd}
 xbias vbp vbn vstart vdd 0 keesh_bias
+cw_vbp vbp 0 60f
+cw_vbn vbn 0 60f
 vin src 0 pulse(0 {vdd} 0 60p 60p 565p 1250p)
 rin src in 200
-xdrv in tap vdd 0 keesh_ibuf
-cw_tap tap 0 3f
+xdrv in a0 vdd 0 keesh_ibuf
 
-* Tap 0 selected
-xm0 tap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out0 vdd 0 keesh_tapmux
-cw0 out0 0 10f
-xfp0 fb0 out0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; dummy fine-stage input
-xfn0 fb0 out0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xbk0 out0 0 bck0 vbp vbn vdd 0 keesh_bankck
+* Tap 5 selected
+xa1 a0 a1 vdd vbp vbn vdd 0 keesh_cell
+xa2 a1 ta vdd vbp vbn vdd 0 keesh_cell
+xa3 ta a3 vdd vbp vbn vdd 0 keesh_cell
+cw_a1 a1 0 3f
+cw_ta ta 0 3f
+xm5 0 0 0 0 0 ta 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 out5 sense5 none5 vdd 0 keesh_tapmux
+cw5 out5 0 5f
+xfsw5 0 out5 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fine-stage switch
+xfp5 fb5 out5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fine-stage inverter
+xfn5 fb5 out5 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+cf5 out5 0 5f
+xbk5 sense5 0 none5 bck5 bckd5 vdd 0 keesh_bankck
 
 * Tap 13 selected
-xm13 0 0 0 0 0 0 0 0 0 0 0 0 0 tap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 out13 vdd 0 keesh_tapmux
-cw13 out13 0 10f
-xfp13 fb13 out13 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; dummy fine-stage input
-xfn13 fb13 out13 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xbk13 out13 0 bck13 vbp vbn vdd 0 keesh_bankck
+xb1 a0 b1 vdd vbp vbn vdd 0 keesh_cell
+xb2 b1 tb vdd vbp vbn vdd 0 keesh_cell
+xb3 tb b3 vdd vbp vbn vdd 0 keesh_cell
+cw_b1 b1 0 3f
+cw_tb tb 0 3f
+xm13 0 0 0 0 0 0 0 0 0 0 0 0 0 tb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 out13 sense13 none13 vdd 0 keesh_tapmux
+cw13 out13 0 5f
+xfsw13 0 out13 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fine-stage switch
+xfp13 fb13 out13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fine-stage inverter
+xfn13 fb13 out13 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+cf13 out13 0 5f
+xbk13 sense13 0 none13 bck13 bckd13 vdd 0 keesh_bankck
 
 .option method=trap klu
 .tran 2p 8n 0 10p
 
-.meas tran rise_tap0 trig v(tap) val={vdd/2} rise=5 targ v(out0) val={vdd/2} rise=5
-.meas tran fall_tap0 trig v(tap) val={vdd/2} fall=5 targ v(out0) val={vdd/2} fall=5
-.meas tran rise_tap13 trig v(tap) val={vdd/2} rise=5 targ v(out13) val={vdd/2} rise=5
-.meas tran fall_tap13 trig v(tap) val={vdd/2} fall=5 targ v(out13) val={vdd/2} fall=5
-.meas tran edge_diff param='abs(rise_tap0 - fall_tap0)'
-.meas tran tap_spread param='max(abs(rise_tap0 - rise_tap13), abs(fall_tap0 - fall_tap13))'
+.meas tran rise_tap5 trig v(ta) val={vdd/2} rise=5 targ v(out5) val={vdd/2} rise=5
+.meas tran fall_tap5 trig v(ta) val={vdd/2} fall=5 targ v(out5) val={vdd/2} fall=5
+.meas tran rise_tap13 trig v(tb) val={vdd/2} rise=5 targ v(out13) val={vdd/2} rise=5
+.meas tran fall_tap13 trig v(tb) val={vdd/2} fall=5 targ v(out13) val={vdd/2} fall=5
+.meas tran tap_spread param='max(abs(rise_tap5 - rise_tap13), abs(fall_tap5 - fall_tap13))'
+.meas tran out_low_max max v(out5) from=7.3n to=7.45n
 
 .control
 echo "tapmux: transient"

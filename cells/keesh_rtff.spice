@@ -9,11 +9,11 @@
 * point must set q and mid with .ic.
 xp1 mid d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.2 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; high-Vt and long, holds a low mid
 xn1c mid ck mid_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; next to mid, short for the select-on edge
-xn1d mid_x d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pulls mid low within the bank clock pulse
+xn1d mid_x d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; pulls mid low within the bank clock pulse
 
 * Invert again into q
-xp2 q mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; select-on edge, high-Vt for the hold
+xp2 q mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58 ; select-on edge, high-Vt for the hold
 xn2c q ck q_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; pulls q low within the bank clock pulse
-xn2m q_x mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; wider than xn2c, keeps q_x low
+xn2m q_x mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; wider than xn2c, keeps q_x low
 
 .ends

@@ -44,14 +44,15 @@ cw_t15 t15 vss 3f
 cw_t16 t16 vss 1f
 
 * Select the tap
-xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dtc_in vdd vss keesh_tapmux
+xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dtc_in sense none vdd vss keesh_tapmux
 
 * Retime the code
-* The bank takes the code about a coarse step after the multiplexer output falls, when the old
-* and the new tap of a one-tap step have both fallen and stay low for the rest of the low phase.
-* While preset is high the bank clock stays high, so the bank follows the decoder.
-xbck dtc_in preset bck vbp vbn vdd vss keesh_bankck
-cw_bck bck vss 30f ; 200 um along the bank
+* The selects are taken just after the selected tap rises, while the old and the new tap of a
+* one-tap step are both high, and the fine bits about 200 ps later, after the fine stage's ramp
+* has tripped. While preset is high both clocks stay high, so the bank follows the decoder.
+xbck sense preset none bck bckd vdd vss keesh_bankck
+cw_bck bck vss 25f ; 160 um along the selects' latches
+cw_bckd bckd vss 10f ; the fine bits' latches
 xr0 sd0 bck s0 vdd vss keesh_rtff
 xr1 sd1 bck s1 vdd vss keesh_rtff
 xr2 sd2 bck s2 vdd vss keesh_rtff
@@ -68,11 +69,11 @@ xr12 sd12 bck s12 vdd vss keesh_rtff
 xr13 sd13 bck s13 vdd vss keesh_rtff
 xr14 sd14 bck s14 vdd vss keesh_rtff
 xr15 sd15 bck s15 vdd vss keesh_rtff
-xr16 fd0 bck d0 vdd vss keesh_rtff
-xr17 fd1 bck d1 vdd vss keesh_rtff
-xr18 fd2 bck d2 vdd vss keesh_rtff
-xr19 fd3 bck d3 vdd vss keesh_rtff
-xr20 fd4 bck d4 vdd vss keesh_rtff
+xr16 fd0 bckd d0 vdd vss keesh_rtff
+xr17 fd1 bckd d1 vdd vss keesh_rtff
+xr18 fd2 bckd d2 vdd vss keesh_rtff
+xr19 fd3 bckd d3 vdd vss keesh_rtff
+xr20 fd4 bckd d4 vdd vss keesh_rtff
 
 * Add the select routes, about 20 um each
 cw_s0 s0 vss 3f
@@ -96,7 +97,7 @@ cw_s15 s15 vss 3f
 * Segment: the coarse part and the fine stage
 .subckt keesh_segment in out sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vctrl vbp vbn vdd vss
 xcoarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vbp vbn vdd vss keesh_coarse
-cw_dtc_in dtc_in vss 10f ; 60 um from the multiplexer to the fine stage
+cw_dtc_in dtc_in vss 5f ; 30 um from the multiplexer to the fine stage
 xdtc dtc_in out d0 d1 d2 d3 d4 vctrl vdd vss keesh_dtc
 cw_d0 d0 vss 3f ; fine bits, about 20 um each
 cw_d1 d1 vss 3f

@@ -26,3 +26,8 @@ select, the multiplexer output toggles again and the watchdog drops. The capture
 its capacitor: the bank clock now rises about 265 ps after its input falls at tt (bankck
 testbench). The watchdog never fires in normal operation: its node stays below 0.02 V at every
 corner in the same testbench.
+
+Later the watchdog was removed. A disabled keesh_cell now holds its output low, and the bank takes
+its code on the rising edge of its multiplexer (see bank-capture-late), with the decoder's enables
+falling slowly so that the selected tap keeps running until the bank has moved. No node of
+keesh_bankck depends on a timeout any more.
