@@ -47,7 +47,6 @@ xbk13 sense13 0 none13 bck13 bckd13 vdd 0 keesh_bankck
 .meas tran rise_tap13 trig v(tb) val={vdd/2} rise=5 targ v(out13) val={vdd/2} rise=5
 .meas tran fall_tap13 trig v(tb) val={vdd/2} fall=5 targ v(out13) val={vdd/2} fall=5
 .meas tran tap_spread param='max(abs(rise_tap5 - rise_tap13), abs(fall_tap5 - fall_tap13))'
-.meas tran out_low_max max v(out5) from=7.3n to=7.45n
 
 .control
 echo "tapmux: transient"

@@ -31,7 +31,7 @@ xnd ck ckb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 p
 
 * Drive the fine bits' latches later
 * The fine stage's plates follow the fine bits until its ramp trips, so the bits must not move
-* during the ramp that starts with this rising edge. A copy of the pulse about 200 ps later
+* during the ramp that starts with this rising edge. A copy of the pulse about 150 ps later
 * moves them after the trip and still half a period before the next rising edge.
 xpd1 d1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; small, so the pulse keeps its width
 xnd1 d1 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

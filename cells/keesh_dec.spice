@@ -51,7 +51,7 @@ xnhi3b hi3_mid c8b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.43
 * Decode the taps
 * A select falls fast and rises slowly, so a code change never shows two selects at once and a
 * short glitch on an unselected tap does not reach the rail. A bank that closes in the gap holds
-* no select, which keesh_tapmux answers with another bank clock.
+* no select; keesh_tapmux then raises none, which opens the bank again.
 xps0a s0_mid lo0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; three rtff inputs over 200 um, pfet pair in series
 xps0b s0 hi0 s0_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; equal to the other pfet
 xns0a s0 lo0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; falls fast, ahead of the next select's rise
@@ -244,7 +244,7 @@ xne16b e16 nl3 e16_slow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 
 * Slow the enables' fall
 * Each enable gate pulls down through one long nfet that is always on, so an enable rises at once
-* but takes tens of nanoseconds to fall. After a jump down of the code the old tap then keeps
+* but takes several nanoseconds to fall. After a jump down of the code the old tap then keeps
 * running until each bank has taken the new select on a rising edge of its tap.
 xns2 e2_slow vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, so the enable line takes nanoseconds to fall
 xns3 e3_slow vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -174,7 +174,8 @@ xno3 x3 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.725 ps
 * Copy out for the bank clock
 * sense is a NAND of the group nodes like out, with a small load, so it rises about 60 ps before
 * out. The bank takes its capture on this rise, while the old and the new tap of a one-tap step
-* are both high.
+* are both high. The series nfets load the four group nodes a little unequally, which shows as a
+* group-to-group spread of up to about 2.5 ps at ss, 125 C.
 xsp0 sense g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; rising sense, one per group
 xsp1 sense g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsp2 sense g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -4,7 +4,7 @@
 .subckt keesh_coarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vbp vbn vdd vss
 
 * Coarse line
-* The segment input drives the first cell and the tap-0 buffer of the multiplexer directly, so
+* The segment input drives the first cell and the tap-0 devices of the multiplexer directly, so
 * every segment input presents the same load and keesh_ibuf replicates it. Cells 1 to tap+1 run
 * (e2 to e16 form a thermometer from the code register), and cell 16 only loads t15.
 xc1 in t1 vdd vbp vbn vdd vss keesh_cell

@@ -35,10 +35,24 @@ Because a disabled cell holds its tap low, a tap disabled before its bank moves 
 own bank clock, so the decoder's enable lines now fall slowly (nanoseconds) and rise at once; the
 old tap keeps running until every bank has moved.
 
-Two further failures came from captures that fell in the middle of a code change. At tt a bank took
-the new group select but not the fall of the old one; the old group node floated low, out and sense
-stuck high and no further bank clock came. The decoder's selects now rise fast and fall slowly,
-and its group selects fall before its selects, so a bank that closes in the middle of a change
-holds the old select, both, or the new one. At ss, -40 C the first sizing of that overlap (weak
-nfets of 0.42 um at twice minimum length) was long enough to be captured, and one edge came through
-both taps; the nfets are now 0.6 um at minimum length.
+Further failures came from captures that fell in the middle of a code change, because the code
+register loads on the falling ref edge while each bank captures at a time set by its own tap:
+
+| Bank state after the capture | Seen in | Result |
+|---|---|---|
+| new group select latched, old one not dropped, no select in the old group | tt (group selects retimed in the bank) | old group node floated low, out and sense stuck high, no further bank clock |
+| two selects in neighbouring groups | ss, -40 C (decoder selects made slow to fall) | sense low for only 150 to 175 ps, too short to re-arm the bank clock's pulse, bank stalled for four cycles |
+| no select | tt (decoder selects made slow to rise) | every group node held high, out and sense stuck, no further bank clock |
+
+The group selects are now decoded from the latched selects inside keesh_tapmux, so they always
+agree. The decoder's selects fall fast and rise slowly, which leaves a gap with no select rather
+than an overlap with two. keesh_tapmux raises none while no group is selected, and none holds the
+bank open until a select arrives. A capture in the gap then costs one edge (a late or missing edge
+and at most one short pulse in the line testbench), not the loop.
+
+With a faster keesh_cell (see coarse-step-ss) the line testbench at ss, -40 C and 125 C stopped at
+tap 9: a capture during the step from tap 9 to tap 8 left the bank with no select for a moment and
+then with a group node low and out high, so the output never fell again. The latch keeps whatever
+level it has reached when its pulse ends, so a capture during a slowly rising select can leave a
+select between the rails. A regenerating latch, or code changes kept out of the capture window,
+would remove this; neither is built.

@@ -26,12 +26,15 @@ first stage so that a disabled cell holds its output low, put a third device int
 
 ## Fix
 
-Only the first stage is starved now. The second stage (pfet 5 um, low-Vt nfet 2.8 um) runs from
-the rails, the first stage is a little smaller (3.6 um and 1.7 um) so the previous tap is lighter,
-and the enable device is 8 um. In the same chain the rising and falling steps became 81.8 and
-80.6 ps at ss, -40 C, 82.1 and 81.1 ps at ss, 125 C, 64.4 and 62.8 ps at tt, 50.5 and 48.9 ps at ff,
--40 C and 55.1 and 53.0 ps at ff, 125 C. In the line testbench with the present multiplexer the
-interior steps are 82.0 to 83.0 ps at ss, -40 C (replica cell 81.2 ps) and 65.6 to 66.2 ps at tt
-(replica 65.0 ps). The step sits at its 82 ps target at ss, with no margin. Less starving means
-the step follows the supply more than before; the supply-induced jitter bench has not been run on
-this cell.
+Partly. Only the first stage is starved now, through a pfet of 24 um and an nfet of 12 um at twice
+minimum length. The second stage (pfet 5 um, low-Vt nfet 2.8 um) runs from the rails, the first
+stage is a little smaller (3.6 and 1.7 um) so the previous tap is lighter, and the enable device
+is 8 um. In the same chain the rising step became 83.9 ps at ss, 125 C and 50.5 ps at ff, -40 C.
+In the line testbench with the multiplexer the mean step is 82.4 ps at ss, -40 C (replica cell
+81.2 ps) and 85.1 ps at ss, 125 C (replica 83.7 ps), so ss, 125 C is 3 ps over the target.
+
+A faster sizing (starving devices 30 and 15 um, first-stage nfet 1.9 um, second stage 5.4 and 3 um)
+gave 78.6 ps at ss, 125 C and 47.4 ps at ff, -40 C in the chain, but in the line testbench at ss,
+-40 C and 125 C the bank then closed during a code change at tap 9 and the multiplexer output
+stuck high (see bank-capture-late), so that sizing was not kept. Less starving means the step
+follows the supply more than before; the supply-induced jitter bench has not been run on this cell.
