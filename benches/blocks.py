@@ -383,6 +383,8 @@ def run_detector(corner, folder):
 SETTLE_UPDATES = 1
 TAP_NODE = "x{segment}.xcoarse.t{tap}"
 DTC_IN_NODE = "x{segment}.dtc_in"
+SELECT_NODE = "x{segment}.xcoarse.s{tap}"
+FINE_NODE = "x{segment}.d{bit}"
 
 
 def master_deck(corner, settled, schedule, with_b=True, duties=None):
@@ -450,93 +452,27 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
     save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
     save += ["v(mout)", "v(early)", f"v({DTC_IN_NODE.format(segment='b')})"] if with_b else []
     save += [f"v({TAP_NODE.format(segment='a', tap=k)})" for k in range(1, 16)]
+    save += [f"v({node})" for node in bank_nodes("a")]
     stop = rises[-1] + period
     return deck("Keesh master run", corner, body, stop, save=save), rises, loads
 
 
-def table_schedule():
-    """Codes of the master run for the model's table: fine steps at tap 0 both ways (latency),
-    then the fine full scale at taps 8 and 15 and the line's taps at tap 15, climbing only, so
-    no jump down disables the selected tap's cell."""
-    return [(0, 3), (31, 3), (0, 3), (256, 2), (287, 2), (480, 3), (511, 2)]
+def bank_nodes(segment):
+    return [SELECT_NODE.format(segment=segment, tap=k) for k in range(16)] + \
+        [FINE_NODE.format(segment=segment, bit=b) for b in range(5)]
 
 
 def master_edges(table, vdd, segment="a", source="ref", out="a"):
     taps = [TAP_NODE.format(segment=segment, tap=k) for k in range(1, 16)]
+    nodes = bank_nodes(segment)
     return segment_post.Edges(table, vdd, taps, DTC_IN_NODE.format(segment=segment), out,
-                              source)
-
-
-def master_figures(table, vdd, period, rises, loads, schedule):
-    """Segment table, latencies and B against A from a master run of table_schedule().
-
-    The fine-0 delays of every tap come from the line's own tap edges at code 480, where every
-    cell runs, added to the code-0 delay, with the multiplexer's path difference measured at
-    taps 8 and 15 interpolated over the others. The fine full scale of the other taps is
-    interpolated between taps 0, 8 and 15 too.
-    """
-    edges_a = master_edges(table, vdd)
-    latency_a = segment_post.latency(edges_a, rises, loads, schedule, period)
-    delays = segment_post.per_cycle(edges_a, rises, loads, schedule, period, latency_a)
-    values = {code: float(np.mean(found)) for code, found in
-              segment_post.settled(delays, schedule, loads, latency_a).items()}
-
-    # read the taps on the settled edge at code 480
-    index = [code for code, _ in schedule].index(480)
-    n = loads[index] + latency_a + schedule[index][1] - 1
-    start = edges_a.start(rises[n], period)
-    offsets = [0.0]
-    for k in range(1, 16):
-        later = edges_a.taps[k][(edges_a.taps[k] > start + offsets[-1]) &
-                                (edges_a.taps[k] <= start + offsets[-1] + period)]
-        if not len(later):
-            raise MeasureError(f"{table.path}: tap {k} did not switch at code 480")
-        offsets.append(later[0] - start)
-    # correct the multiplexer's own path differences by the direct delays at taps 8 and 15
-    residual = np.interp(range(16), [0, 8, 15], [0.0, values[256] - values[0] - offsets[8],
-                                                 values[480] - values[0] - offsets[15]])
-    fine0 = [values[0] + offset + extra for offset, extra in zip(offsets, residual)]
-    full = np.interp(range(16), [0, 8, 15], [values[31] - values[0], values[287] - values[256],
-                                             values[511] - values[480]])
-    figures = {
-        "segment_delay_fine0_ps": [float(value) * 1e12 for value in fine0],
-        "segment_delay_fine31_ps": [float(value + fs) * 1e12 for value, fs in zip(fine0, full)],
-        "code_latency_a": latency_a,
-        "mux_path_spread_ps": float(np.ptp(residual)) * 1e12,
-    }
-    if table.has("v(mout)"):
-
-        # B on tap 0 codes, from A's output
-        edges_b = segment_post.Edges(table, vdd, [], DTC_IN_NODE.format(segment="b"), "mout",
-                                     "a")
-        prefix = schedule[:3]
-        last = loads[2] + prefix[2][1] + 2
-        b_valid = []
-        for n in range(last + 1):
-            delay = delays.get(n, (0, math.nan))[1]
-            b_valid.append(edges_a.start(rises[n], period) + delay if math.isfinite(delay)
-                           else rises[n])
-        latency_b = segment_post.latency(edges_b, b_valid, loads, prefix, period)
-        b_delays = segment_post.per_cycle(edges_b, b_valid, loads[:3], prefix, period, latency_b)
-        b_values = segment_post.settled(b_delays, prefix, loads[:3], latency_b)
-        figures["code_latency_b"] = latency_b
-        figures["b_minus_a_ps"] = (float(np.mean(b_values[31])) - values[31]) * 1e12
-    return figures
-
-
-def run_table(corner, settled, folder):
-    """Segment A over table_schedule(): the model's segment table and code latency."""
-    schedule = table_schedule()
-    text, rises, loads = master_deck(corner, settled, schedule, with_b=False)
-    cpu = run_ngspice(text, folder, "table")
-    table = read_table(Path(folder) / "run.dat")
-    return master_figures(table, corner.vdd, corner.period, rises, loads, schedule), cpu
+                              source, nodes[:16], nodes[16:])
 
 
 # Lock point run
 
 LOCK_SPAN = 3
-LOCK_HOLD = 2
+LOCK_HOLD = 3
 
 
 def lockpoint_schedule(predicted):

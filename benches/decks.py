@@ -10,7 +10,8 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-LEVELS = ["netlist/keesh_segment.spice", "netlist/keesh_finereg.spice", "netlist/keesh_core.spice"]
+LEVELS = ["netlist/keesh_segment.spice", "netlist/keesh_finereg.spice",
+          "netlist/keesh_codepath.spice", "netlist/keesh_core.spice"]
 
 # a singular first try of the operating point is no failure once gmin stepping completes
 TROUBLE = re.compile(r"^\s*error|fatal|aborted|timestep too small|singular|"

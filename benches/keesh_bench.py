@@ -48,14 +48,11 @@ def measure_blocks(corner, folder):
     startup, seconds = blocks.run_startup(corner, folder / "startup")
     figures.update(startup)
     cpu += seconds
-    regulation, settled, seconds = blocks.run_regulation(corner, folder / "regulation")
-    figures.update(regulation)
+    segment, settled, seconds = segment_figures(corner, folder)
+    figures.update(segment)
     cpu += seconds
     detector, seconds = blocks.run_detector(corner, folder / "detector")
     figures.update(detector)
-    cpu += seconds
-    master, seconds = blocks.run_table(corner, settled, folder / "table")
-    figures.update(master)
     cpu += seconds
     return figures, settled, cpu
 
@@ -65,13 +62,13 @@ def write_figures(figures, corner, path):
     lines = [f"# Block figures of the {corner.name} corner at {corner.fref / 1e6:.0f} MHz, "
              "measured on transistors by benches/keesh_bench.py",
              "keesh_model_figures 1", f"corner {corner.name}",
-             "segment_delay_ps 0 " + " ".join(f"{v:.3f}" for v in
-                                              figures["segment_delay_fine0_ps"]),
-             "segment_delay_ps 31 " + " ".join(f"{v:.3f}" for v in
-                                               figures["segment_delay_fine31_ps"])]
+             "segment_delay_ps 0 " + " ".join(f"{v:.3f}" for v in figures["fine0_ps"]),
+             "segment_delay_ps 31 " + " ".join(f"{v + fs:.3f}" for v, fs in
+                                               zip(figures["fine0_ps"], figures["full_scale_ps"]))]
     scalars = ["bias_start_factor", "bias_start_tau_ns", "fine_start_error_pct",
                "fine_settle_ratio", "detector_offset_ps", "detector_early_below_lock",
                "divider_ratio", "divider_delay_ps", "load_cycle", "code_latency_a"]
+    figures = dict(figures, code_latency_a=figures["code_latency"])
     for name in scalars:
         value = figures[name]
         lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.4f}")
@@ -226,56 +223,62 @@ def acquire_bench(folder):
 # Segment and carry runs
 
 def segment_schedule():
-    """Fine steps on tap 0 both ways, every tap at fine 0 with fine 31 at taps 0, 5, 10 and 15,
-    then one code at 50 and at 38 % input duty."""
+    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 5, 10 and 15, then one code at
+    50 and at 38 % input duty. The codes climb, so no jump down disables the selected tap's
+    cell, and each is held three cycles, so that it reaches two edges whether the bank takes it
+    one or two edges after the register."""
     schedule = [(0, 3), (31, 3), (0, 3)]
-    for tap in range(1, 16):
-        schedule.append((32 * tap, 2))
-        if tap in (5, 10, 15):
-            schedule.append((32 * tap + 31, 2))
+    for tap in (5, 10, 15):
+        schedule += [(32 * tap, 3), (32 * tap + 31, 3)]
     schedule += [(DUTY_CODE, 3), (DUTY_CODE, 3)]
     cycles = sum(count for _, count in schedule)
     return schedule, [0.5] * (cycles - 3) + [LOW_DUTY] * 3
 
 
 def carry_schedule():
-    """Fine steps on tap 0, then every carry up and down, one code a cycle."""
+    """Fine steps on tap 0, then every carry up and down, two cycles a code so that each code
+    reaches the bank whether it is taken one or two edges after the register loads it."""
     schedule = [(0, 3), (31, 3), (0, 3)]
     for tap in range(1, 16):
-        schedule += [(32 * tap - 1, 1), (32 * tap, 1), (32 * tap - 1, 1)]
+        schedule += [(32 * tap - 1, 2), (32 * tap, 2), (32 * tap - 1, 2)]
     return schedule
 
 
 def segment_run(corner, folder, schedule, duties=None):
     """Regulation run, then one segment into a next-segment load over the schedule."""
-    _, settled, cpu = blocks.run_regulation(corner, folder / "regulation")
+    regulation, settled, cpu = blocks.run_regulation(corner, folder / "regulation")
     text, rises, loads = blocks.master_deck(corner, settled, schedule, with_b=False,
                                             duties=duties)
     cpu += blocks.run_ngspice(text, folder / "segment", "segment")
     table = read_table(folder / "segment" / "run.dat")
-    taps = [blocks.TAP_NODE.format(segment="a", tap=k) for k in range(1, 16)]
-    edges = segment_post.Edges(table, corner.vdd, taps, blocks.DTC_IN_NODE.format(segment="a"),
-                               "a")
-    latency = segment_post.latency(edges, rises, loads, schedule, corner.period)
-    delays = segment_post.per_cycle(edges, rises, loads, schedule, corner.period, latency)
+    edges = blocks.master_edges(table, corner.vdd)
+    delays = segment_post.per_cycle(edges, rises, loads[0], corner.period)
     pulses = segment_post.short_pulses(table, corner.vdd,
                                        ["a", blocks.DTC_IN_NODE.format(segment="a")],
                                        rises[loads[0]], corner.period)
-    return table, edges, rises, loads, latency, delays, pulses, cpu
+    return regulation, settled, edges, rises, loads, delays, pulses, cpu
 
 
-def segment_bench(folder):
-    corner = corner_from_environment(SEGMENT_FREF)
+def segment_figures(corner, folder):
+    """The segment run over segment_schedule() and its figures, with the regulation's."""
     schedule, duties = segment_schedule()
-    _, edges, rises, loads, latency, delays, pulses, cpu = segment_run(corner, folder, schedule,
-                                                                       duties)
-    values = segment_post.settled(delays, schedule, loads, latency)
-    results = segment_post.range_figures(values, corner.period)
-
-    # split the code-0 delay and read the output duty on tap 0
+    regulation, settled, edges, rises, loads, delays, pulses, cpu = segment_run(
+        corner, folder, schedule, duties)
+    values, single = segment_post.settled(delays, schedule, loads)
     period = corner.period
-    code0 = edges.start(rises[loads[0] + latency + schedule[0][1] - 1], period)
-    fine31 = edges.start(rises[loads[1] + latency + schedule[1][1] - 1], period)
+
+    def last_edge(code):
+        index = [entry for entry, _ in schedule].index(code)
+        found = [n for n in sorted(delays) if delays[n][0] == code and
+                 loads[index] < n <= loads[index + 1] + 2]
+        if not found:
+            raise BenchError(f"no edge at code {code}")
+        return edges.start(rises[found[-1]], period)
+
+    # take the taps from an edge at code 480, where every cell runs
+    results = segment_post.range_figures(values, segment_post.tap_offsets(
+        edges, last_edge(480), period))
+    code0, fine31 = last_edge(0), last_edge(31)
     results["mux_delay_ps"], results["dtc_delay_ps"] = segment_post.code0_split(edges, code0,
                                                                                 period)
     results["duty_fine0_pct"] = segment_post.high_fraction(edges, code0, period)
@@ -283,7 +286,23 @@ def segment_bench(folder):
     at_half, at_low = values[DUTY_CODE]
     results["duty_shift_ps"] = abs(at_low - at_half) * 1e12
     results["short_pulses"] = pulses
-    results["code_latency"] = latency
+    results["single_edge_codes"] = single
+    results["unread_edges"] = sum(1 for code, _ in delays.values() if code < 0)
+    results["wrong_code_edges"] = segment_post.wrong_codes(delays, loads, schedule)
+    results["code_latency"] = segment_post.latency(delays, loads, schedule)
+    results.update(regulation)
+    return results, settled, cpu
+
+
+def segment_bench(folder):
+    corner = corner_from_environment(SEGMENT_FREF)
+    figures, _, cpu = segment_figures(corner, folder)
+    names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps", "step_spread_pct",
+             "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
+             "duty_fine0_pct", "duty_fine31_pct", "duty_shift_ps", "short_pulses",
+             "single_edge_codes", "unread_edges", "wrong_code_edges", "code_latency",
+             "fine_settled_error_pct"]
+    results = {name: figures[name] for name in names}
     results["cpu_s"] = cpu
     return results
 
@@ -291,9 +310,10 @@ def segment_bench(folder):
 def carry_bench(folder):
     corner = corner_from_environment(SEGMENT_FREF)
     schedule = carry_schedule()
-    _, _, _, loads, latency, delays, pulses, cpu = segment_run(corner, folder, schedule)
-    carries = {n: value for n, value in delays.items() if n >= loads[3] + latency}
+    _, _, _, _, loads, delays, pulses, cpu = segment_run(corner, folder, schedule)
+    carries = {n: value for n, value in delays.items() if n > loads[3]}
     results = segment_post.carry_figures(carries)
+    results["wrong_code_edges"] = segment_post.wrong_codes(delays, loads, schedule)
     results["short_pulses"] = pulses
     results["cpu_s"] = cpu
     return results

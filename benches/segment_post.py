@@ -10,15 +10,20 @@ FINE_STEPS = 32
 
 
 class Edges:
-    """Rising edges of a segment run: the input, each tap, the fine-stage input and the output."""
+    """Rising edges of a segment run: the input, each tap, the fine-stage input and the output,
+    and the bank's outputs, from which each edge's code is read."""
 
-    def __init__(self, table, vdd, taps, dtc_in, out, source="ref"):
+    def __init__(self, table, vdd, taps, dtc_in, out, source="ref", selects=(), fine=()):
         level, band = vdd / 2, 0.05 * vdd
 
         def rising(node):
             return crossings(table.time, table.column(f"v({node})"), level, "rise", band)
 
         self.path = table.path
+        self.vdd = vdd
+        self.time = table.time
+        self.selects = [table.column(f"v({node})") for node in selects]
+        self.fine = [table.column(f"v({node})") for node in fine]
         self.taps = [rising(source)] + [rising(node) for node in taps]
         self.dtc_in = rising(dtc_in)
         self.out = rising(out)
@@ -31,8 +36,25 @@ class Edges:
             raise MeasureError(f"{self.path}: no input edge near {ideal:.6g} s")
         return nearest
 
-    def delay(self, start, tap, period):
-        """Input to output delay of the edge that starts at start and passes the given tap.
+    def code(self, time):
+        """The code in the bank at the given time, or -1 while a select or fine bit is between
+        the rails (a fifth of the supply from either) or the selects are not one-hot."""
+        def level(wave):
+            value = np.interp(time, self.time, wave)
+            if value > 0.8 * self.vdd:
+                return 1
+            if value < 0.2 * self.vdd:
+                return 0
+            return None
+
+        selects = [level(wave) for wave in self.selects]
+        bits = [level(wave) for wave in self.fine]
+        if None in selects or None in bits or sum(selects) != 1:
+            return -1
+        return FINE_STEPS * selects.index(1) + sum(bit << n for n, bit in enumerate(bits))
+
+    def arrival(self, start, tap, period):
+        """Time at which the edge that starts at start reaches the given tap, or nan.
 
         Each tap edge is taken as the first after the one before it, so delays longer than a
         period are followed through the line.
@@ -45,58 +67,161 @@ class Edges:
             if not len(later):
                 return math.nan
             at = later[0]
+        return at
+
+    def delay(self, start, tap, period):
+        """Input to output delay of the edge that starts at start and passes the given tap."""
+        at = self.arrival(start, tap, period)
+        if math.isnan(at):
+            return math.nan
         later = self.out[(self.out > at) & (self.out <= at + period)]
         return later[0] - start if len(later) else math.nan
 
+    def edge_code(self, start, period, settle=5e-12):
+        """The code an edge used: the select as the edge reaches its tap, and the fine bits as
+        it reaches the fine stage. The bank may take a new code while an edge is still in the
+        line, so the code at the input edge is only the first guess."""
+        # take the first readable code of the period as the first guess
+        code = -1
+        for step in range(8):
+            code = self.code(start + step * period / 8)
+            if code >= 0:
+                break
+        for _ in range(3):
+            if code < 0:
+                return -1
+            at = self.arrival(start, code // FINE_STEPS, period)
+            if math.isnan(at):
+                return -1
+            seen = self.code(at - settle)
+            if seen >= 0 and seen // FINE_STEPS == code // FINE_STEPS:
+                break
+            code = seen
+        else:
+            return -1
+        later = self.dtc_in[(self.dtc_in > at) & (self.dtc_in <= at + period)]
+        if not len(later):
+            return -1
+        used = self.code(later[0] - settle)
+        return used if used // FINE_STEPS == code // FINE_STEPS else -1
 
-def per_cycle(edges, rises, loads, schedule, period, latency):
-    """Delay of every cycle, with the code that the cycle's edge carries."""
-    codes = {}
-    for (code, count), load in zip(schedule, loads):
-        for n in range(load + latency, load + latency + count):
-            codes[n] = code
+
+def per_cycle(edges, rises, first, period):
+    """Code and delay of every edge from cycle first on, each with the code it used. An edge
+    whose code can't be read has code -1 and no delay."""
     delays = {}
-    for n, code in sorted(codes.items()):
-        if n < len(rises):
-            delays[n] = (code, edges.delay(edges.start(rises[n], period), code // FINE_STEPS,
-                                           period))
+    for n in range(first, len(rises)):
+        if rises[n] > edges.time[-1] - period:
+            break
+        start = edges.start(rises[n], period)
+        code = edges.edge_code(start, period)
+        delay = edges.delay(start, code // FINE_STEPS, period) if code >= 0 else math.nan
+        delays[n] = (code, delay)
     return delays
 
 
-def latency(edges, rises, loads, schedule, period, first=1):
-    """Edges from the loading fall to the first edge with the new code, from two fine steps at
-    tap 0 (schedule entries first and first + 1, each after a different code)."""
+def wrong_codes(delays, loads, schedule, window=3):
+    """Edges whose code was never scheduled near them: neither a code loaded in the last
+    window cycles nor the one in place before those. Each is an edge with a wrong delay."""
+    count = 0
+    for n, (code, _) in delays.items():
+        if code < 0:
+            continue
+        recent = [entry for (entry, _), load in zip(schedule, loads) if n - window <= load <= n]
+        before = [entry for (entry, _), load in zip(schedule, loads) if load < n - window]
+        allowed = set(recent) | set(before[-1:])
+        count += code not in allowed
+    return count
+
+
+def latency(delays, loads, schedule):
+    """Edges from the loading fall to the first edge that carries the new code, for the second
+    and third scheduled codes; both must agree."""
     counts = []
-    for index in (first, first + 1):
-        (old, old_count), old_load = schedule[index - 1], loads[index - 1]
-        (new, count), load = schedule[index], loads[index]
-        if old // FINE_STEPS or new // FINE_STEPS:
-            raise MeasureError("the latency steps must stay on tap 0")
-        reference = {}
-        for code, cycle in ((old, load - 1), (new, load + count)):
-            reference[code] = edges.delay(edges.start(rises[cycle], period), 0, period)
-        for n in range(load, load + count + 1):
-            value = edges.delay(edges.start(rises[n], period), 0, period)
-            if abs(value - reference[new]) < abs(value - reference[old]):
-                counts.append(n - load)
-                break
-        else:
-            raise MeasureError(f"{edges.path}: the delay never takes code {new}")
+    for index in (1, 2):
+        code, load = schedule[index][0], loads[index]
+        later = [n for n in sorted(delays) if n > load and delays[n][0] == code]
+        if not later:
+            raise MeasureError(f"no edge carries code {code} after cycle {load}")
+        counts.append(later[0] - load)
     if counts[0] != counts[1]:
-        raise MeasureError(f"{edges.path}: the code latency differs up ({counts[0]}) and down "
-                           f"({counts[1]})")
+        raise MeasureError(f"the code latency differs up ({counts[0]}) and down ({counts[1]})")
     return counts[0]
 
 
-def settled(delays, schedule, loads, latency):
-    """The last edge of each scheduled code; a missing one fails."""
-    values = {}
-    for (code, count), load in zip(schedule, loads):
-        n = load + latency + count - 1
-        if n not in delays or math.isnan(delays[n][1]):
-            raise MeasureError(f"no settled edge at code {code}")
-        values.setdefault(code, []).append(delays[n][1])
-    return values
+def settled(delays, schedule, loads):
+    """One edge of each scheduled block with that block's code: the last edge that follows an
+    edge of the same code, or where the bank took the code for one edge only, that edge.
+    Returns the delays by code and the number of blocks that gave a single edge."""
+    values, single = {}, 0
+    bounds = list(loads) + [max(delays) + 1]
+    for (code, _), start, stop in zip(schedule, bounds, bounds[1:] + [bounds[-1]]):
+        found = [n for n in range(start + 1, stop + 3)
+                 if n in delays and delays[n][0] == code and math.isfinite(delays[n][1])]
+        if not found:
+            raise MeasureError(f"no edge at code {code}")
+        repeated = [n for n in found if n - 1 in found]
+        single += 0 if repeated else 1
+        values.setdefault(code, []).append(delays[(repeated or found)[-1]][1])
+    return values, single
+
+
+def tap_offsets(edges, start, period):
+    """Time from the input edge to each tap for the edge that starts at start."""
+    offsets = []
+    for tap in range(16):
+        at = edges.arrival(start, tap, period)
+        if math.isnan(at):
+            raise MeasureError(f"{edges.path}: tap {tap} did not switch after {start:.6g} s")
+        offsets.append(at - start)
+    return offsets
+
+
+def fine0_delays(values, offsets):
+    """Fine-0 delay of every tap: the line's own tap offsets added to the code-0 delay, with the
+    multiplexer's path difference, measured at the taps whose fine-0 code was run, interpolated
+    over the others."""
+    measured = sorted(code // FINE_STEPS for code in values if code % FINE_STEPS == 0)
+    if 0 not in measured or len(measured) < 2:
+        raise MeasureError(f"fine code 0 measured at taps {measured}; tap 0 and another are "
+                           "needed")
+    base = float(np.mean(values[0]))
+    residual = [float(np.mean(values[FINE_STEPS * k])) - base - offsets[k] for k in measured]
+    correction = np.interp(range(16), measured, residual)
+    return [base + offset + extra for offset, extra in zip(offsets, correction)], \
+        float(np.ptp(residual))
+
+
+def range_figures(values, offsets):
+    """Range, full scale and spans of a segment from its delays by code (in s) and the tap
+    offsets of an edge with every cell running."""
+    def need(code):
+        if code not in values:
+            raise MeasureError(f"no delay at code {code}")
+        return float(np.mean(values[code]))
+
+    fine0, spread = fine0_delays(values, offsets)
+    step = (need(480) - need(0)) / 15
+    if step <= 0:
+        raise MeasureError(f"mean coarse step {step * 1e12:.3f} ps is not positive")
+    taps = [k for k in range(16) if FINE_STEPS * k in values and FINE_STEPS * k + 31 in values]
+    if not taps:
+        raise MeasureError("no tap measured at both fine codes 0 and 31")
+    scales = {k: need(FINE_STEPS * k + 31) - need(FINE_STEPS * k) for k in taps}
+    steps = np.diff(fine0)
+    spans = [fine0[k + 3] - fine0[k] for k in range(13)]
+    return {
+        "delay_min_ps": need(0) * 1e12,
+        "delay_max_ps": need(511) * 1e12,
+        "fs_error_pct": 100 * (32 / 31 * np.mean(list(scales.values())) / step - 1),
+        "step_mean_ps": step * 1e12,
+        "step_spread_pct": 100 * float(np.ptp(steps) / step),
+        "stride_span_max_ps": 2 * max(spans) * 1e12,
+        "mux_path_spread_ps": spread * 1e12,
+        "fine0_ps": [value * 1e12 for value in fine0],
+        "full_scale_ps": [float(v) * 1e12 for v in np.interp(range(16), taps,
+                                                             [scales[k] for k in taps])],
+    }
 
 
 def short_pulses(table, vdd, nodes, start, period):
@@ -110,32 +235,6 @@ def short_pulses(table, vdd, nodes, start, period):
     return count
 
 
-def range_figures(values, period):
-    """Range, full scale and spans of a segment from its settled delays (in s, by code)."""
-    def need(code):
-        if code not in values:
-            raise MeasureError(f"no settled delay at code {code}")
-        return float(np.mean(values[code]))
-
-    fine0 = [need(FINE_STEPS * k) for k in range(16)]
-    steps = np.diff(fine0)
-    scales = [need(FINE_STEPS * k + 31) - need(FINE_STEPS * k)
-              for k in range(16) if FINE_STEPS * k + 31 in values]
-    if not scales:
-        raise MeasureError("no tap measured at both fine codes 0 and 31")
-    if np.mean(steps) <= 0:
-        raise MeasureError(f"mean coarse step {np.mean(steps) * 1e12:.3f} ps is not positive")
-    spans = [fine0[k + 3] - fine0[k] for k in range(13)]
-    return {
-        "delay_min_ps": fine0[0] * 1e12,
-        "delay_max_ps": need(511) * 1e12,
-        "fs_error_pct": 100 * (32 / 31 * np.mean(scales) / np.mean(steps) - 1),
-        "step_mean_ps": float(np.mean(steps)) * 1e12,
-        "step_spread_pct": 100 * float(np.ptp(steps) / np.mean(steps)),
-        "stride_span_max_ps": 2 * max(spans) * 1e12,
-    }
-
-
 def carry_figures(delays):
     """Carry steps in LSB, each direction on its own, from edges taken one code a cycle.
 
@@ -146,8 +245,8 @@ def carry_figures(delays):
     ordered = [delays[n] for n in sorted(delays)]
     up, down, fine31 = [], [], {}
     for (old, old_delay), (new, new_delay) in zip(ordered, ordered[1:]):
-        if math.isnan(old_delay) or math.isnan(new_delay):
-            raise MeasureError(f"no edge between codes {old} and {new}")
+        if old < 0 or new < 0 or math.isnan(old_delay) or math.isnan(new_delay):
+            continue
         if new % FINE_STEPS == 0 and new == old + 1:
             up.append(new_delay - old_delay)
         elif old % FINE_STEPS == 0 and new == old - 1:
@@ -168,6 +267,7 @@ def carry_figures(delays):
         "carry_up_min_lsb": float(up_lsb.min()), "carry_up_max_lsb": float(up_lsb.max()),
         "carry_down_min_lsb": float(down_lsb.min()), "carry_down_max_lsb": float(down_lsb.max()),
         "carries_up": len(up), "carries_down": len(down),
+        "unread_edges": sum(1 for code, delay in ordered if code < 0 or math.isnan(delay)),
     }
 
 

@@ -50,8 +50,19 @@ def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None):
         out += [(t + delay, 1), (t + D0 + tap * STEP + high * PERIOD, 0)]
     waves["dtc_in"] = logic_wave(0, dtc, VDD)
     waves["out"] = logic_wave(0, out, VDD)
+
+    # the bank holds each edge's code from 50 ps before that edge to 50 ps before the next
+    changes = [(t - 50 * PS, code) for t, code in zip(rises, applied)]
+    for k in range(16):
+        waves[f"s{k}"] = logic_wave(int(applied[0] // 32 == k),
+                                    [(t, int(code // 32 == k)) for t, code in changes], VDD)
+    for bit in range(5):
+        waves[f"d{bit}"] = logic_wave((applied[0] >> bit) & 1,
+                                      [(t, (code >> bit) & 1) for t, code in changes], VDD)
     table = table_of(waves, rises[-1] + 2 * PERIOD)
-    edges = segment_post.Edges(table, VDD, [f"t{k}" for k in range(1, 16)], "dtc_in", "out")
+    edges = segment_post.Edges(table, VDD, [f"t{k}" for k in range(1, 16)], "dtc_in", "out",
+                               selects=[f"s{k}" for k in range(16)],
+                               fine=[f"d{b}" for b in range(5)])
     return table, edges, rises
 
 
@@ -76,20 +87,59 @@ class DelayTest(unittest.TestCase):
         print(f"\n    code 511: {delay / PS:.2f} ps ", end="")
         self.assertAlmostEqual(delay / PS, 200 + 15 * 70 + 31 * 2.2, delta=0.3)
 
+    def test_codes_from_the_bank(self):
+        """reads each edge's code from the bank, one-hot selects and fine bits"""
+        codes = [0, 0, 31, 31, 64, 95, 511]
+        _, edges, rises = line_run(codes)
+        delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
+        self.assertEqual([delays[n][0] for n in range(1, 8)], codes)
+
+    def test_wrong_codes(self):
+        """counts an edge that carries a code scheduled nowhere near it, before or after"""
+        schedule = [(0, 3), (31, 3), (0, 3)]
+        loads = schedule_loads(schedule)
+        delays = {n: (code, 1e-10) for n, code in enumerate(codes_of(schedule))}
+        self.assertEqual(segment_post.wrong_codes(delays, loads, schedule), 0)
+        for n in (2, 7):
+            broken = dict(delays)
+            broken[n] = (32, 1e-10)
+            self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 1, n)
+
     def test_latency(self):
         """finds a latency of 1 and of 2 edges, up and down"""
         schedule = [(0, 3), (31, 3), (0, 3)]
         for latency in (1, 2):
             _, edges, rises = line_run(codes_of(schedule), latency=latency)
-            found = segment_post.latency(edges, rises, schedule_loads(schedule), schedule, PERIOD)
+            delays = segment_post.per_cycle(edges, rises, 0, PERIOD)
+            found = segment_post.latency(delays, schedule_loads(schedule), schedule)
             self.assertEqual(found, latency)
 
-    def test_latency_needs_tap_0(self):
-        """refuses latency steps off tap 0"""
-        schedule = [(32, 3), (63, 3), (32, 3)]
-        _, edges, rises = line_run(codes_of(schedule))
+    def test_latency_needs_the_new_code(self):
+        """fails when the bank never shows the scheduled code"""
+        schedule = [(0, 3), (31, 3), (0, 3)]
+        _, edges, rises = line_run([0] * 9)
+        delays = segment_post.per_cycle(edges, rises, 0, PERIOD)
         with self.assertRaises(MeasureError):
-            segment_post.latency(edges, rises, schedule_loads(schedule), schedule, PERIOD)
+            segment_post.latency(delays, schedule_loads(schedule), schedule)
+
+    def test_second_edge(self):
+        """takes the second edge of each block and fails a code held for one edge only"""
+        schedule = [(0, 2), (31, 3), (0, 2)]
+        _, edges, rises = line_run(codes_of(schedule), latency=1)
+        delays = segment_post.per_cycle(edges, rises, 0, PERIOD)
+        values, single = segment_post.settled(delays, schedule, schedule_loads(schedule))
+        self.assertEqual(len(values[0]), 2)
+        self.assertEqual(single, 0)
+        self.assertAlmostEqual(values[31][0] / PS, 200 + 31 * 2.2, delta=0.3)
+
+        # count a code that reached one edge only, and fail one that reached none
+        schedule = [(0, 2), (31, 1), (0, 2)]
+        _, edges, rises = line_run(codes_of(schedule), latency=1)
+        delays = segment_post.per_cycle(edges, rises, 0, PERIOD)
+        values, single = segment_post.settled(delays, schedule, schedule_loads(schedule))
+        self.assertEqual(single, 1)
+        with self.assertRaises(MeasureError):
+            segment_post.settled(delays, [(0, 2), (63, 1), (0, 2)], [0, 2, 3])
 
     def test_code0_split_and_duty(self):
         """splits code 0 into 100 ps and 100 ps, and reads 50 % and 40 % high times"""
@@ -105,37 +155,61 @@ class DelayTest(unittest.TestCase):
 
 
 class RangeTest(unittest.TestCase):
-    def values(self, steps, lsb=2.2 * PS):
-        fine0 = np.concatenate(([D0], D0 + np.cumsum(steps)))
-        values = {32 * k: [fine0[k]] for k in range(16)}
+    def values(self, steps, lsb=2.2 * PS, mux=None):
+        """Delays at fine codes 0 and 31 of taps 0, 5, 10 and 15, and the tap offsets of the
+        line; mux adds a path difference to the delay of each tap."""
+        offsets = np.concatenate(([0.0], np.cumsum(steps)))
+        mux = mux or [0.0] * 16
+        values = {}
         for k in (0, 5, 10, 15):
-            values[32 * k + 31] = [fine0[k] + 31 * lsb]
-        return values
+            values[32 * k] = [D0 + offsets[k] + mux[k]]
+            values[32 * k + 31] = [D0 + offsets[k] + mux[k] + 31 * lsb]
+        return values, list(offsets)
 
     def test_known_range(self):
         """gives 200 ps, 1,318.2 ps, a full scale error of -2.0 % and a stride span of 420 ps"""
         lsb = 0.98 * STEP * 31 / 32 / 31
-        figures = segment_post.range_figures(self.values([STEP] * 15, lsb), PERIOD)
-        print(f"\n    {figures} ", end="")
+        values, offsets = self.values([STEP] * 15, lsb)
+        figures = segment_post.range_figures(values, offsets)
+        print(f"\n    {figures['fs_error_pct']:.3f} % ", end="")
         self.assertAlmostEqual(figures["delay_min_ps"], 200.0, delta=1e-6)
         self.assertAlmostEqual(figures["delay_max_ps"], 200 + 15 * 70 + 31 * lsb / PS, delta=1e-6)
         self.assertAlmostEqual(figures["fs_error_pct"], -2.0, delta=1e-6)
         self.assertAlmostEqual(figures["stride_span_max_ps"], 420.0, delta=1e-6)
+        self.assertAlmostEqual(figures["mux_path_spread_ps"], 0.0, delta=1e-6)
 
     def test_stride_span_both_orders(self):
         """takes twice the widest three-tap span, first or last in the line"""
         for wide in (0, 14):
             steps = [STEP] * 15
             steps[wide] = 100 * PS
-            figures = segment_post.range_figures(self.values(steps), PERIOD)
+            figures = segment_post.range_figures(*self.values(steps))
             self.assertAlmostEqual(figures["stride_span_max_ps"], 2 * (100 + 140), delta=1e-6)
 
+    def test_multiplexer_path(self):
+        """adds a multiplexer path 6 ps longer at tap 15 into the fine-0 delays, linearly"""
+        mux = [0.0] * 16
+        mux[15] = 6 * PS
+        mux[10] = 4 * PS
+        values, offsets = self.values([STEP] * 15, mux=mux)
+        figures = segment_post.range_figures(values, offsets)
+        self.assertAlmostEqual(figures["mux_path_spread_ps"], 6.0, delta=1e-6)
+        self.assertAlmostEqual(figures["fine0_ps"][15] - figures["fine0_ps"][10], 352.0,
+                               delta=1e-6)
+        self.assertAlmostEqual(figures["fine0_ps"][12] - figures["fine0_ps"][10], 140.8,
+                               delta=1e-6)
+
     def test_missing_code(self):
-        """fails without code 511"""
-        values = self.values([STEP] * 15)
+        """fails without code 511 and without a second fine-0 tap"""
+        values, offsets = self.values([STEP] * 15)
         del values[511]
         with self.assertRaises(MeasureError):
-            segment_post.range_figures(values, PERIOD)
+            segment_post.range_figures(values, offsets)
+        values, offsets = self.values([STEP] * 15)
+        for code in (160, 320, 480):
+            del values[code]
+        with self.assertRaises(MeasureError):
+            segment_post.range_figures(values, offsets)
 
 
 class CarryTest(unittest.TestCase):
@@ -145,8 +219,8 @@ class CarryTest(unittest.TestCase):
             schedule += [(32 * tap - 1, 1), (32 * tap, 1), (32 * tap - 1, 1)]
         _, edges, rises = line_run(codes_of(schedule), carry_extra=extra)
         loads = schedule_loads(schedule)
-        delays = segment_post.per_cycle(edges, rises, loads, schedule, PERIOD, 1)
-        return segment_post.carry_figures({n: v for n, v in delays.items() if n >= loads[3] + 1})
+        return segment_post.carry_figures(segment_post.per_cycle(edges, rises, loads[3] + 1,
+                                                                 PERIOD))
 
     def test_carries(self):
         """gives a carry of 70 - 31 x 2.2 = 1.8 ps, 0.82 LSB, up and down"""
@@ -181,8 +255,14 @@ class CarryTest(unittest.TestCase):
         self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
         self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
 
-    def test_missing_edge(self):
-        """fails on a cycle with no output edge"""
+    def test_unread_edges(self):
+        """skips and counts edges whose code or delay can't be read, and fails with no carry"""
+        base = {0: (31, 100 * PS), 1: (32, 102 * PS), 2: (-1, float("nan")), 3: (31, 100 * PS),
+                4: (32, 102 * PS), 5: (31, 100 * PS), 6: (63, 170 * PS)}
+        figures = segment_post.carry_figures(base)
+        self.assertEqual(figures["unread_edges"], 1)
+        self.assertEqual(figures["carries_up"], 2)
+        self.assertEqual(figures["carries_down"], 1)
         with self.assertRaises(MeasureError):
             segment_post.carry_figures({0: (31, 1e-10), 1: (32, float("nan"))})
 
