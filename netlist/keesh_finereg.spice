@@ -20,9 +20,13 @@ cw_o31 o31 vss 10f ; 65 um to the pulse gate
 
 * Replica coarse cell
 * The measured cell (xcell) is driven by a cell and loads a cell, and each of its two nodes also
-* carries one pulse-gate input of the same size as a tap multiplexer input, as in a line.
+* carries one pulse-gate input of the same size as a tap multiplexer input, as in a line. The
+* cell that drives it is itself driven by a cell, so the edges at c1 and c2 have the same shape
+* and the two pulse-gate inputs see the same slope.
 xdc refgb ic vdd vss keesh_frinv
-xdrive ic c1 vbp vbn vdd vss keesh_cell
+xlead ic c0 vbp vbn vdd vss keesh_cell
+xdrive c0 c1 vbp vbn vdd vss keesh_cell
+cw_c0 c0 vss 3f ; 20 um cell to cell
 xcell c1 c2 vbp vbn vdd vss keesh_cell
 xload c2 c3 vbp vbn vdd vss keesh_cell
 cw_c1 c1 vss 3f ; 20 um tap wire, as in the line
