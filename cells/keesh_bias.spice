@@ -31,8 +31,8 @@ xkd vbp jn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, the starving gates of 52 cells add about 2.5 pF
 xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, the starving gates of 52 cells add about 6.5 pF
 
-* Copy the DTC discharge device for the vctrl preset
-xps vstart pg vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; seven core currents
-xds vstart vstart vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 as=0.406 ad=0.406 ps=3.38 pd=3.38 ; copy of the DTC discharge device, 0.86 V at tt, near the settled vctrl. Retune this width alone to move vstart (narrower is higher)
+* Preset vctrl from a diode that follows the discharge device over corners
+xps vstart pg vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58 ; about 2.75 core currents
+xds vstart vstart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; short diode at a low current, so vstart follows the settled vctrl's rise at ss and cold (0.86 V at tt, 0.91 V at ss -40 C, 0.84 V at ff 125 C)
 
 .ends keesh_bias

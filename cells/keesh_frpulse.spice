@@ -12,8 +12,7 @@ xtp tb stop vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps
 xtn tb stop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; same as xsn
 xcp t2 tb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xbp
 xcn t2 tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xbn
-xdp t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 as=0.957 ad=0.957 ps=7.18 pd=7.18 ; inverts the stop for the gate, loads t2 as the gate loads s2
-xdn t3 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 as=0.493 ad=0.493 ps=3.98 pd=3.98 ; half the pull-up
+
 
 * Window buffer
 * The window passes four inverters, one more than the stop edge, so it closes the gate after a
@@ -28,6 +27,22 @@ xgp e3 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=
 xgn e3 e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
 xhp e4 e3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fourth
 xhn e4 e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
+
+* Stale stop
+* A stop that is already high when the window opens is a late edge of the last window (code 31
+* at a very low vctrl trips after its window at ss -40 C) and is ignored, so the pulse runs to
+* the window's end and raises vctrl. A clocked inverter, open while the window is low, leaves
+* fresh high only when the stop was low as the window opened.
+xlp1 l1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; clock, open while en is low
+xlp2 fresh t2 l1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; data, the buffered stop, so the replica outputs keep their load
+xln2 fresh t2 l2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; data
+xln1 l2 eb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; clock
+xsl1 vdd s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; load only, matches the latch's data input on t2
+xsl2 vss s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; load only
+xdp1 t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 ; t3 is the nand of t2 and fresh, loads t2 as the gate loads s2
+xdp2 t3 fresh vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 ; holds t3 high for a stale stop
+xdn1 t3 t2 t4 vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38 ; series pull-down, next to the output
+xdn2 t4 fresh vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38 ; series pull-down
 
 * Gate
 xp1 pb e4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; parallel pull-up of the nand

@@ -20,15 +20,19 @@ At ss 125 C vctrl hardly moved from vstart, although the error calls for more cu
 
 ## Cause
 
-Not isolated. The replicas fire (both edges arrive inside the window), so the pump is the first
+The replicas fire (both edges arrive inside the window), so the pump is the first
 suspect. Each of its mirror diodes is a 32 um by 1 um pfet pair, about 0.6 pF of gate, switched
 between a 2.5 uA keep-alive and 160 uA during pulses of about 100 ps, far shorter than the
 mirrors' own settling. The charge that reaches the filter then depends on the large-signal
 settling of one mirror on the adding side and two on the removing side, which differs with the
 corner and temperature.
 
+The pump bench (benches/cp.sp, schematic, tt) confirmed it on this pump: a 120 ps adding pulse
+delivered 8.6 to 9.0 fC and a 240 ps pulse 8.0 to 8.5 fC, so the charge did not follow the
+pulse width.
+
 ## Fix
 
-Not fixed. The pump needs output switching with sources that stay on (dummy paths held at the
-output's voltage), so that the charge is set by the tail current and the pulse width alone, and
-the same change removes the keep-alive charge (design review E8).
+The pump now steers cascoded sources that stay on between out and a dummy held at out's voltage,
+and its keep-alive currents are gone (design review E8). See pump-rail-kick.md and
+pump-switch-dead-zone.md for the steps on the way, and pump-drive-overlap.md for what remains.
