@@ -1,17 +1,17 @@
 Keesh charge pump bench
 * Three pumps with out held at 0.6, 0.85 and 1.1 V by probe sources. The bias settles for 60 ns.
-* Then, one a nanosecond, each pump gets adding and removing pulses 80 and 160 ps wide from an
+* Then, one a nanosecond, each pump gets adding and removing pulses about 150 and 300 ps wide, as the pulse gates give them from an
 * inverter like the pulse gate's output, and the charge through each probe is integrated over
 * each pulse. The slope against the pulse width at the pump input is the current and the
-* intercept the pump's own time offset.
+* intercept the pump's own time offset. Two 2 ns pulses at the end give the steady currents.
 
 * Supplies
 vdd vdd 0 {vdd}
 
 * Pulses, one output inverter of the pulse gate for each pump input, sources inverted
-vup up_src 0 pwl(0 {vdd} 60.100n {vdd} 60.140n 0 60.180n 0 60.220n {vdd} 61.100n {vdd} 61.140n 0 61.180n 0 61.220n {vdd} 63.100n {vdd} 63.140n 0 63.260n 0 63.300n {vdd})
+vup up_src 0 pwl(0 {vdd} 60.100n {vdd} 60.140n 0 60.210n 0 60.250n {vdd} 61.100n {vdd} 61.140n 0 61.210n 0 61.250n {vdd} 63.100n {vdd} 63.140n 0 63.360n 0 63.400n {vdd} 65.100n {vdd} 65.140n 0 67.100n 0 67.140n {vdd})
 rup up_src up_in 200
-vdn dn_src 0 pwl(0 {vdd} 62.100n {vdd} 62.140n 0 62.180n 0 62.220n {vdd} 64.100n {vdd} 64.140n 0 64.260n 0 64.300n {vdd})
+vdn dn_src 0 pwl(0 {vdd} 62.100n {vdd} 62.140n 0 62.210n 0 62.250n {vdd} 64.100n {vdd} 64.140n 0 64.360n 0 64.400n {vdd} 68.100n {vdd} 68.140n 0 70.100n 0 70.140n {vdd})
 rdn dn_src dn_in 200
 xdup1 up_in up1 vdd 0 keesh_frpulse_out
 xdup2 up_in up2 vdd 0 keesh_frpulse_out
@@ -37,7 +37,7 @@ xon pulse pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 .csparam vhalf={vdd/2}
 
 .option method=trap klu
-.tran 1p 65n 0 5p
+.tran 1p 71n 0 5p
 
 .control
 run
@@ -81,6 +81,14 @@ echo "offset_rem_ps_1 = $&v_off_rem"
 echo "current_ratio_err_pct_1 = $&v_ratio"
 echo "loop_ratio_err_pct_1 = $&v_loop"
 echo "repeat_diff_fc_1 = $&v_first"
+meas tran iadd avg i(vo1) from=65.6n to=66.9n
+meas tran irem avg i(vo1) from=68.6n to=69.9n
+let v_dc = (-iadd / irem * 31 / 32 - 1) * 100
+let v_iadd = iadd * 1e6
+let v_irem = -irem * 1e6
+echo "i_add_dc_ua_1 = $&v_iadd"
+echo "i_rem_dc_ua_1 = $&v_irem"
+echo "dc_ratio_err_pct_1 = $&v_dc"
 
 * out at 0.85 V
 meas tran wa1 trig v(up2) val=$&vhalf rise=2 targ v(up2) val=$&vhalf fall=2
@@ -120,6 +128,14 @@ echo "offset_rem_ps_2 = $&v_off_rem"
 echo "current_ratio_err_pct_2 = $&v_ratio"
 echo "loop_ratio_err_pct_2 = $&v_loop"
 echo "repeat_diff_fc_2 = $&v_first"
+meas tran iadd avg i(vo2) from=65.6n to=66.9n
+meas tran irem avg i(vo2) from=68.6n to=69.9n
+let v_dc = (-iadd / irem * 31 / 32 - 1) * 100
+let v_iadd = iadd * 1e6
+let v_irem = -irem * 1e6
+echo "i_add_dc_ua_2 = $&v_iadd"
+echo "i_rem_dc_ua_2 = $&v_irem"
+echo "dc_ratio_err_pct_2 = $&v_dc"
 
 * out at 1.1 V
 meas tran wa1 trig v(up3) val=$&vhalf rise=2 targ v(up3) val=$&vhalf fall=2
@@ -159,5 +175,13 @@ echo "offset_rem_ps_3 = $&v_off_rem"
 echo "current_ratio_err_pct_3 = $&v_ratio"
 echo "loop_ratio_err_pct_3 = $&v_loop"
 echo "repeat_diff_fc_3 = $&v_first"
+meas tran iadd avg i(vo3) from=65.6n to=66.9n
+meas tran irem avg i(vo3) from=68.6n to=69.9n
+let v_dc = (-iadd / irem * 31 / 32 - 1) * 100
+let v_iadd = iadd * 1e6
+let v_irem = -irem * 1e6
+echo "i_add_dc_ua_3 = $&v_iadd"
+echo "i_rem_dc_ua_3 = $&v_irem"
+echo "dc_ratio_err_pct_3 = $&v_dc"
 .endc
 .end

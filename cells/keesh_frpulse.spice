@@ -27,18 +27,22 @@ xgp e3 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=
 xgn e3 e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
 xhp e4 e3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fourth
 xhn e4 e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
+xkp e5 e4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; complement of e4, clocks the stale-stop latch
+xkn e5 e4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
 
 * Stale stop
 * A stop that is already high when the window opens is a late edge of the last window (code 31
 * at a very low vctrl trips after its window at ss -40 C) and is ignored, so the pulse runs to
-* the window's end and raises vctrl. A clocked inverter, open while the window is low, leaves
-* fresh high only when the stop was low as the window opened.
-xlp1 l1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; clock, open while en is low
-xlp2 fresh t2 l1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; data, the buffered stop, so the replica outputs keep their load
-xln2 fresh t2 l2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; data
-xln1 l2 eb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; clock
-xsl1 vdd s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; load only, matches the latch's data input on t2
-xsl2 vss s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; load only
+* the window's end and raises vctrl. A clocked inverter, open while the gate's own window (e4) is
+* low, leaves fresh high only when the stop was low as that window opened. Clocked by the
+* window's input instead, it reopened while the gate was still open and fired a second pulse at
+* every window's end.
+xlp1 l1 e4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; clock, open while e4 is low; two in series must lift fresh well within the low phase at ss -40 C
+xlp2 fresh t2 l1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; data, the buffered stop, so the replica outputs keep their load
+xln2 fresh t2 l2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; data
+xln1 l2 e5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; clock
+xsl1 vdd s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; load only, matches the latch's data input on t2
+xsl2 vss s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; load only
 xdp1 t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 ; t3 is the nand of t2 and fresh, loads t2 as the gate loads s2
 xdp2 t3 fresh vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 as=0.4785 ad=0.4785 ps=3.88 pd=3.88 ; holds t3 high for a stale stop
 xdn1 t3 t2 t4 vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38 ; series pull-down, next to the output
