@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/keesh.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup test unit-test loop segment signoff plot clean
+.PHONY: all setup test unit-test loop segment signoff plot loop-acquire carry-sweep figures clean
 
 all: logic-so bench-so
 
@@ -24,20 +24,35 @@ test: setup logic-so unit-test logic-test
 unit-test: setup
 	$(PYTHON) -m unittest discover -s tests -v
 
-# the loop at the typical corner, 800 MHz
-loop: setup logic-so
+# the two-run loop at the typical corner, 800 MHz
+loop: setup logic-so model
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at fref=8e8 -j 1
 
 segment: setup
 	signoff sim $(SIGNOFF_CONFIG) segment --corner tt --at temp=27 -j 1
 
+# whole-core acquisition at tt, 800 MHz, to twelve held updates (about an hour of CPU)
+loop-acquire: setup logic-so model
+	signoff sim $(SIGNOFF_CONFIG) acquire --corner tt --at fref=8e8 -j 1 --out build/acquire
+
+# every carry at 400 and 556 MHz at each corner, outside CI
+carry-sweep: setup
+	signoff sim $(SIGNOFF_CONFIG) carry --corner tt,ss,ff --at fref=4e8,5.56e8 -j $(JOBS) \
+		--out build/carry-sweep
+
+# measured block figures of each corner for the logic bench (written to tests/cases)
+figures: setup model
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt,ss,ff -j 3 --out build/figures
+	$(PYTHON) scripts/copy_figures.py build/figures tests/cases
+
 # every check on every configuration
 signoff: setup logic-so
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
-# lock transient picture from the last loop run at tt
+# lock transient picture from the last acquisition run
 plot: setup
-	$(PYTHON) scripts/plot_lock.py build/signoff/keesh.sim.loop/spec/loop/tt_fref_800000000.0/loop_updates.csv --out doc/img/lock_transient_tt.png
+	$(PYTHON) scripts/plot_lock.py build/acquire/spec/acquire/tt_fref_800000000.0/loop_updates.csv \
+		--run "make loop-acquire, tt, 800 MHz, schematic" --out doc/img/lock_transient_tt.png
 
 clean:
 	rm -rf build

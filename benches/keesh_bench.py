@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -308,7 +309,8 @@ def segment_bench(folder):
 
 
 def carry_bench(folder):
-    corner = corner_from_environment(SEGMENT_FREF)
+    fref = os.environ.get("SIGNOFF_FREF")
+    corner = corner_from_environment(float(fref) if fref else SEGMENT_FREF)
     schedule = carry_schedule()
     _, _, _, _, loads, delays, pulses, cpu = segment_run(corner, folder, schedule)
     carries = {n: value for n, value in delays.items() if n > loads[3]}
