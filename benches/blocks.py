@@ -20,6 +20,10 @@ REPLICA_CELL_IN = "xfr.c1"
 REPLICA_CELL_OUT = "xfr.c2"
 FILTER_NODES = ["vctrl", "xfr.cpo"]
 
+# start the pump's switch latches reset: a plain first operating-point iteration overflowed in
+# the kit's resistor model at ss -40 C
+PUMP_NODESET = {"xfr.xcp.rq": 0.0, "xfr.xcp.rqb": 1.0, "xfr.xcp.aq": 0.0, "xfr.xcp.aqb": 1.0}
+
 
 @dataclass
 class Corner:
@@ -55,7 +59,7 @@ def deck(title, corner, body, stop, step="10p", save=None, supply=("vdd vdd 0 {v
     columns = " ".join(save or [])
     lines = [title, includes(corner.header, corner.netlist), "", *supply, ""]
     lines += body
-    lines += ["", ".option method=trap klu reltol=2e-3",
+    lines += ["", ".option method=trap klu reltol=2e-3 gminsteps=20",
               f".tran 2p {stop:.6g} 0 {step}", "", ".control", "run",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata run.dat {columns}", ".endc", ".end", ""]
@@ -92,7 +96,14 @@ def regulation(preset_points):
         instance("preset1", "keesh_inv", {"in": "vctrl_preset", "out": "preset_b", "vss": "0"}),
         instance("preset2", "keesh_inv", {"in": "preset_b", "out": "preset", "vss": "0"}),
         instance("fr", "keesh_finereg", ref="ref_aux", vss="0"),
+        pump_nodeset(),
     ]
+
+
+def pump_nodeset(prefix=""):
+    """The pump's latches at reset, each high node at the supply."""
+    return ".nodeset " + " ".join(f"v({prefix}{node})={{{value}*vdd}}"
+                                  for node, value in PUMP_NODESET.items())
 
 
 # Regulation run
@@ -208,7 +219,18 @@ def run_regulation(corner, folder):
     table = read_table(Path(folder) / "run.dat")
     figures = regulation_figures(table, corner.vdd, release)
     figures.update(divider_figures(table, corner.vdd))
+    figures["receiver_delay_ps"] = receiver_delay(table, corner)
     return figures, settled_voltages(table), cpu
+
+
+def receiver_delay(table, corner, start=0.4e-9):
+    """Pad clock to ref, on the last rising edge of the run."""
+    level = corner.vdd / 2
+    ref = crossings(table.time, table.column("v(ref)"), level, "rise", 0.05 * corner.vdd)
+    if not len(ref):
+        raise MeasureError(f"{table.path}: ref never rises")
+    cycles = round((ref[-1] - start) / corner.period)
+    return (ref[-1] - start - cycles * corner.period) * 1e12
 
 
 # Bias start-up run
@@ -301,12 +323,12 @@ def run_startup(corner, folder):
 DETECTOR_SWEEP_PS = 30
 
 
-def detector_deck(corner, start=0.4e-9, rx_delay=80e-12):
+def detector_deck(corner, rx_delay, start=0.4e-9):
     """Receiver, the detector's buffers and keesh_bbpd, with a master stand-in stepped each cycle.
 
-    The stand-in's rising edge comes half a period plus an offset after the pad clock and an
-    estimated receiver delay, the offset climbing from -30 to +30 ps in 1 ps steps and coming
-    back down, which covers the receiver's spread over the corners.
+    The stand-in's rising edge comes half a period plus an offset after the pad clock and the
+    receiver delay measured in the regulation run, the offset climbing from -30 to +30 ps in
+    1 ps steps and coming back down.
     """
     offsets = list(range(-DETECTOR_SWEEP_PS, DETECTOR_SWEEP_PS + 1))
     offsets = offsets + offsets[::-1]
@@ -373,8 +395,8 @@ def detector_figures(table, vdd, period):
             "detector_flip_width_ps": abs(highest_same - lowest_other) * 1e12}
 
 
-def run_detector(corner, folder):
-    cpu = run_ngspice(detector_deck(corner), folder, "detector")
+def run_detector(corner, rx_delay, folder):
+    cpu = run_ngspice(detector_deck(corner, rx_delay), folder, "detector")
     return detector_figures(read_table(Path(folder) / "run.dat"), corner.vdd, corner.period), cpu
 
 
@@ -471,7 +493,7 @@ def master_edges(table, vdd, segment="a", source="ref", out="a"):
 
 # Lock point run
 
-LOCK_SPAN = 3
+LOCK_SPAN = 5
 LOCK_HOLD = 3
 
 

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from blocks import UPDATE_CYCLES, deck
+from blocks import UPDATE_CYCLES, deck, pump_nodeset
 from decks import ROOT, BenchError, instance, pad_clock, pwl, run_ngspice
 
 COSIM = ROOT / "build" / "logic" / "keesh_cosim.so"
@@ -146,7 +146,8 @@ def core_deck(corner, settled, start_code, updates):
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
     ]
     body += [f"rcb{bit} code{bit} cb{bit} 1k" for bit in range(9)]
-    body += ["", "* Start with vctrl settled and the start code in the register and banks"]
+    body += ["", "* Start with vctrl settled and the start code in the register and banks",
+             pump_nodeset("xcore.")]
     body += settled.ic_lines("xcore.")
     values = code_ic(start_code, corner.vdd)
     body.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items()))

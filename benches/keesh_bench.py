@@ -44,7 +44,13 @@ def say(text):
 # Block figures for the model
 
 def measure_blocks(corner, folder):
-    """Run the block decks at this corner and return the model's figures and the settled state."""
+    """Run the block decks at this corner and return the model's figures and the settled state.
+
+    The blocks are measured at 800 MHz whatever the loop's frequency: the segment's delays, the
+    detector's offset, latencies in edges and settling in updates do not depend on it, and a
+    run at 400 MHz costs twice the CPU for the same edges.
+    """
+    corner = blocks.Corner(corner.header, corner.netlist, corner.vdd, SEGMENT_FREF, corner.name)
     figures, cpu = {}, 0.0
     startup, seconds = blocks.run_startup(corner, folder / "startup")
     figures.update(startup)
@@ -52,7 +58,8 @@ def measure_blocks(corner, folder):
     segment, settled, seconds = segment_figures(corner, folder)
     figures.update(segment)
     cpu += seconds
-    detector, seconds = blocks.run_detector(corner, folder / "detector")
+    detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
+                                            folder / "detector")
     figures.update(detector)
     cpu += seconds
     return figures, settled, cpu
@@ -60,8 +67,8 @@ def measure_blocks(corner, folder):
 
 def write_figures(figures, corner, path):
     """The model's figures file, every figure from this corner's block runs."""
-    lines = [f"# Block figures of the {corner.name} corner at {corner.fref / 1e6:.0f} MHz, "
-             "measured on transistors by benches/keesh_bench.py",
+    lines = [f"# Block figures of the {corner.name} corner measured at {SEGMENT_FREF / 1e6:.0f} MHz "
+             "on transistors by benches/keesh_bench.py",
              "keesh_model_figures 1", f"corner {corner.name}",
              "segment_delay_ps 0 " + " ".join(f"{v:.3f}" for v in figures["fine0_ps"]),
              "segment_delay_ps 31 " + " ".join(f"{v + fs:.3f}" for v, fs in
