@@ -100,6 +100,16 @@ def regulation(preset_points):
     ]
 
 
+def quiet_dtcs(names):
+    """Idle fine stages on vctrl, their input low and their precharge started on, so the ramp
+    of a stage that never runs is not left floating at the operating point."""
+    lines = [instance(name, "keesh_dtc", {"in": "0", "out": f"{name}_out", "d0": "0", "d1": "0",
+                                          "d2": "0", "d3": "0", "d4": "0", "vss": "0"})
+             for name in names]
+    return lines + [".nodeset " + " ".join(f"v(x{name}.pg)=0 v(x{name}.pk)={{vdd}}"
+                                           for name in names)]
+
+
 def pump_nodeset(prefix=""):
     """The pump's latches at reset, each high node at the supply."""
     return ".nodeset " + " ".join(f"v({prefix}{node})={{{value}*vdd}}"
@@ -117,9 +127,7 @@ def regulation_deck(corner, release_updates=2, updates=9):
     preset = [(0.0, "{vdd}"), (release - 30e-12, "{vdd}"), (release + 30e-12, "0")]
     body = clock + receiver_loads() + regulation(preset) + [
         "* The three segment fine stages load vctrl as in the core",
-        *[instance(f"dtc_load{n}", "keesh_dtc", {"in": "0", "out": f"dtc_load_out{n}",
-                                                 "d0": "0", "d1": "0", "d2": "0", "d3": "0",
-                                                 "d4": "0", "vss": "0"}) for n in range(3)]]
+        *quiet_dtcs([f"dtc_load{n}" for n in range(3)])]
     save = ["v(ref)", "v(clk_div)", "v(load)", "v(preset)", f"v({REPLICA_ZERO})", f"v({REPLICA_FULL})",
             f"v({REPLICA_CELL_IN})", f"v({REPLICA_CELL_OUT})"] + [f"v({n})" for n in FILTER_NODES]
     stop = rises[0] + (release_updates + updates) * update + corner.period / 2
@@ -462,14 +470,8 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
         ]
     else:
         body += [instance("b_in", "keesh_ibuf", {"in": "a", "out": "b_t0", "vss": "0"})]
-    body += ["* The slave's fine stage loads vctrl as in the core",
-             instance("dtc_load_s", "keesh_dtc", {"in": "0", "out": "dtc_load_out", "d0": "0",
-                                                  "d1": "0", "d2": "0", "d3": "0", "d4": "0",
-                                                  "vss": "0"})]
-    if not with_b:
-        body.append(instance("dtc_load_b", "keesh_dtc", {"in": "0", "out": "dtc_load_out_b",
-                                                         "d0": "0", "d1": "0", "d2": "0",
-                                                         "d3": "0", "d4": "0", "vss": "0"}))
+    body += ["* The other segments' fine stages load vctrl as in the core"]
+    body += quiet_dtcs(["dtc_load_s"] + ([] if with_b else ["dtc_load_b"]))
     body += settled.ic_lines()
     save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
     save += ["v(mout)", "v(early)", f"v({DTC_IN_NODE.format(segment='b')})"] if with_b else []

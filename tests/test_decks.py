@@ -36,6 +36,8 @@ class LogTest(unittest.TestCase):
         """passes a singular first try that gmin stepping then solved"""
         log = CLEAN_LOG + "Warning: singular matrix:  check nodes x1.a\nGmin stepping completed\n"
         self.assertEqual(decks.log_trouble(log, 0), [])
+        log = CLEAN_LOG + "Warning: singular matrix:  check node x.pg\nNote: Source stepping completed\n"
+        self.assertEqual(decks.log_trouble(log, 0), [])
         self.assertEqual(len(decks.log_trouble(CLEAN_LOG + "Warning: singular matrix\n", 0)), 1)
 
 
