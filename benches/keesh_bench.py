@@ -12,6 +12,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
+import block_cache  # noqa: E402
 import blocks  # noqa: E402
 import core_run  # noqa: E402
 import loop_analysis  # noqa: E402
@@ -48,20 +49,26 @@ def measure_blocks(corner, folder):
 
     The blocks are measured at 800 MHz whatever the loop's frequency: the segment's delays, the
     detector's offset, latencies in edges and settling in updates do not depend on it, and a
-    run at 400 MHz costs twice the CPU for the same edges.
+    run at 400 MHz costs twice the CPU for the same edges. The model and loop benches of one
+    corner share one set of block runs.
     """
     corner = blocks.Corner(corner.header, corner.netlist, corner.vdd, SEGMENT_FREF, corner.name)
-    figures, cpu = {}, 0.0
-    startup, seconds = blocks.run_startup(corner, folder / "startup")
-    figures.update(startup)
-    cpu += seconds
-    segment, settled, seconds = segment_figures(corner, folder)
-    figures.update(segment)
-    cpu += seconds
-    detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
-                                            folder / "detector")
-    figures.update(detector)
-    cpu += seconds
+
+    def compute(folder):
+        figures, cpu = {}, 0.0
+        startup, seconds = blocks.run_startup(corner, folder / "startup")
+        figures.update(startup)
+        cpu += seconds
+        segment, settled, seconds = segment_figures(corner, folder)
+        figures.update(segment)
+        cpu += seconds
+        detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
+                                                folder / "detector")
+        figures.update(detector)
+        cpu += seconds
+        return (figures, settled), cpu
+
+    (figures, settled), cpu, _ = block_cache.shared(corner, "blocks", folder, compute)
     return figures, settled, cpu
 
 
@@ -257,9 +264,20 @@ def carry_schedule():
     return schedule
 
 
+def regulation_run(corner, folder):
+    """The regulation run, shared by every bench of this corner at this clock."""
+    def compute(folder):
+        figures, settled, cpu = blocks.run_regulation(corner, folder)
+        return (figures, settled), cpu
+
+    (figures, settled), cpu, _ = block_cache.shared(corner, "regulation", folder / "regulation",
+                                                    compute)
+    return figures, settled, cpu
+
+
 def segment_run(corner, folder, schedule, duties=None):
     """Regulation run, then one segment into a next-segment load over the schedule."""
-    regulation, settled, cpu = blocks.run_regulation(corner, folder / "regulation")
+    regulation, settled, cpu = regulation_run(corner, folder)
     text, rises, loads = blocks.master_deck(corner, settled, schedule, with_b=False,
                                             duties=duties)
     cpu += blocks.run_ngspice(text, folder / "segment", "segment")
@@ -273,7 +291,17 @@ def segment_run(corner, folder, schedule, duties=None):
 
 
 def segment_figures(corner, folder):
-    """The segment run over segment_schedule() and its figures, with the regulation's."""
+    """The segment run over segment_schedule() and its figures, with the regulation's, shared
+    by every bench of this corner."""
+    def compute(folder):
+        results, settled, cpu = measured_segment(corner, folder)
+        return (results, settled), cpu
+
+    (results, settled), cpu, _ = block_cache.shared(corner, "segment", folder, compute)
+    return results, settled, cpu
+
+
+def measured_segment(corner, folder):
     schedule, duties = segment_schedule()
     regulation, settled, edges, rises, loads, delays, pulses, cpu = segment_run(
         corner, folder, schedule, duties)
