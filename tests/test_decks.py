@@ -40,6 +40,15 @@ class LogTest(unittest.TestCase):
         self.assertEqual(decks.log_trouble(log, 0), [])
         self.assertEqual(len(decks.log_trouble(CLEAN_LOG + "Warning: singular matrix\n", 0)), 1)
 
+    def test_transient_operating_point(self):
+        """passes a singular first try that the transient operating point then solved"""
+        log = (CLEAN_LOG + "Warning: singular matrix:  check node x.ramp\n"
+               "Warning: source stepping failed\nNote: Transient op started\n"
+               "Note: Transient op finished successfully\n")
+        self.assertEqual(decks.log_trouble(log, 0), [])
+        failed = log.replace("finished successfully", "failed")
+        self.assertEqual(len(decks.log_trouble(failed, 0)), 1)
+
 
 class InstanceTest(unittest.TestCase):
     def test_ports_by_name(self):
