@@ -19,6 +19,8 @@ REPLICA_FULL = "xfr.o31"
 REPLICA_CELL_IN = "xfr.c1"
 REPLICA_CELL_OUT = "xfr.c2"
 FILTER_NODES = ["vctrl", "xfr.cpo"]
+REPLICA_DTCS = ["xfr.xrep0", "xfr.xrep31"]
+SEGMENT_DTC = "x{segment}.xdtc"
 
 # start the pump's switch latches reset: a plain first operating-point iteration overflowed in
 # the kit's resistor model at ss -40 C
@@ -97,17 +99,26 @@ def regulation(preset_points):
         instance("preset2", "keesh_inv", {"in": "preset_b", "out": "preset", "vss": "0"}),
         instance("fr", "keesh_finereg", ref="ref_aux", vss="0"),
         pump_nodeset(),
+        rest_ramps(REPLICA_DTCS),
     ]
 
 
 def quiet_dtcs(names):
-    """Idle fine stages on vctrl, their input low and their precharge started on, so the ramp
-    of a stage that never runs is not left floating at the operating point."""
+    """Idle fine stages on vctrl, their input low."""
     lines = [instance(name, "keesh_dtc", {"in": "0", "out": f"{name}_out", "d0": "0", "d1": "0",
                                           "d2": "0", "d3": "0", "d4": "0", "vss": "0"})
              for name in names]
-    return lines + [".nodeset " + " ".join(f"v(x{name}.pg)=0 v(x{name}.pk)={{vdd}}"
-                                           for name in names)]
+    return lines + [rest_ramps([f"x{name}" for name in names])]
+
+
+def rest_ramps(paths):
+    """Fine stages at rest, their ramps precharged to the supply.
+
+    A resting ramp floats, held only by its capacitors, so its operating point is set by .ic.
+    Left to the solver it made gmin and source stepping fail, and the transient operating point
+    that followed cost minutes in the larger decks.
+    """
+    return ".ic " + " ".join(f"v({path}.ramp)={{vdd}}" for path in paths)
 
 
 def pump_nodeset(prefix=""):
@@ -472,6 +483,8 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
         body += [instance("b_in", "keesh_ibuf", {"in": "a", "out": "b_t0", "vss": "0"})]
     body += ["* The other segments' fine stages load vctrl as in the core"]
     body += quiet_dtcs(["dtc_load_s"] + ([] if with_b else ["dtc_load_b"]))
+    body += [rest_ramps([SEGMENT_DTC.format(segment=name)
+                         for name in (("a", "b") if with_b else ("a",))])]
     body += settled.ic_lines()
     save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
     save += ["v(mout)", "v(early)", f"v({DTC_IN_NODE.format(segment='b')})"] if with_b else []

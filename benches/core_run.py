@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from blocks import UPDATE_CYCLES, deck, pump_nodeset
+from blocks import (REPLICA_DTCS, SEGMENT_DTC, UPDATE_CYCLES, deck, pump_nodeset,
+                    rest_ramps)
 from decks import ROOT, BenchError, instance, pad_clock, pwl, run_ngspice
 from measure import MeasureError, window_mean
 
@@ -204,7 +205,9 @@ def core_deck(corner, settled, start_code, updates, split=False):
     ]
     body += [f"rcb{bit} code{bit} cb{bit} 1k" for bit in range(9)]
     body += ["", "* Start with vctrl settled and the start code in the register and banks",
-             pump_nodeset("xcore.")]
+             pump_nodeset("xcore."),
+             rest_ramps(["xcore." + SEGMENT_DTC.format(segment=name) for name in SEGMENTS] +
+                        ["xcore." + path for path in REPLICA_DTCS])]
     body += settled.ic_lines("xcore.")
     values = code_ic(start_code, corner.vdd)
     body.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items()))
