@@ -97,6 +97,12 @@ def boot_writes(code):
     return [None, None, (ADDR_CODE_HIGH, code >> 8), (ADDR_CODE_LOW, code & 0xFF)]
 
 
+def run_cycles(updates):
+    """Reference cycles of a core run of the given updates, with the boot and the first
+    register load ahead of them."""
+    return (updates + 2) * UPDATE_CYCLES
+
+
 def core_deck(corner, settled, start_code, updates, split=False):
     """The whole core with the logic in d_cosim, started at start_code with vctrl settled.
 
@@ -109,7 +115,7 @@ def core_deck(corner, settled, start_code, updates, split=False):
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; run 'make logic-so' first")
     period = corner.period
-    cycles = (updates + 2) * UPDATE_CYCLES
+    cycles = run_cycles(updates)
     clock, rises = pad_clock([(period, period / 2)] * cycles)
     boot = [BOOT_START + n * BOOT_SPACING for n in range(BOOT_EDGES)]
     handover = boot[-1] + BOOT_SPACING / 2

@@ -28,7 +28,11 @@ LOW_DUTY = 0.38
 START_BELOW = 3
 ACQUIRE_BELOW = 6
 TAIL_UPDATES = 2
-SPARE_UPDATES = 3
+SPARE_UPDATES = 1
+
+# The whole core costs about 11 s of CPU for each nanosecond simulated, so the loop bench's
+# core run is held to 120 ns (about 22 CPU minutes), which fits 88 reference cycles at 800 MHz.
+CORE_LIMIT_NS = 120
 
 
 def corner_from_environment(fref=None):
@@ -133,6 +137,24 @@ def model_bench(folder):
             "cpu_s": cpu}
 
 
+def core_length_ns(corner, tracked):
+    """Simulated time of the whole-core run for the model's run from the same start."""
+    if "first_reversal_updates" not in tracked:
+        raise BenchError("the model gives no first reversal, so the core run's length can't be set")
+    updates = int(tracked["first_reversal_updates"]) + TAIL_UPDATES + SPARE_UPDATES
+    return core_run.run_cycles(updates) * corner.period * 1e9
+
+
+def check_core_length(corner, tracked):
+    length = core_length_ns(corner, tracked)
+    if length > CORE_LIMIT_NS:
+        raise BenchError(f"the whole-core run at {corner.fref / 1e6:.0f} MHz would simulate "
+                         f"{length:.0f} ns to the model's first reversal plus "
+                         f"{TAIL_UPDATES + SPARE_UPDATES} updates, over the bench's "
+                         f"{CORE_LIMIT_NS} ns limit")
+    say(f"the whole-core run will simulate {length:.0f} ns")
+
+
 def loop_bench(folder):
     """The two-run form: the model's settling run from reset, and a whole-core run on
     transistors from three codes below the lock point to its first reversal plus two updates."""
@@ -149,6 +171,11 @@ def loop_bench(folder):
                          f"delay at code 0 is {2 * figures['segment_delay_fine0_ps'][0]:.1f} ps "
                          f"against half a period of {corner.period / 2 * 1e12:.1f} ps")
 
+    # give up before the transistor runs when the core run would pass its limit
+    planned = run_model(path, corner.fref, "--start-code",
+                        str(max(0, int(round(predicted)) - START_BELOW)))
+    check_core_length(corner, planned)
+
     # find where early flips on the transistors, then start three codes below it
     lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
     cpu += seconds
@@ -161,6 +188,7 @@ def loop_bench(folder):
         raise BenchError(f"the model started at code {start} gives no upward first step and "
                          "reversal")
     model_updates = int(tracked["first_reversal_updates"])
+    check_core_length(corner, tracked)
 
     # run the core to the model's first reversal plus two updates and a few spare
     data, start_time, seconds = core_run.run_core(
