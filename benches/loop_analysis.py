@@ -47,13 +47,19 @@ def build_record(table, supply="v(vdd_sense)"):
     return Record(str(table.path), edges, code, lock)
 
 
-def divider_counts(table, reference="v(ref)", supply="v(vdd_sense)"):
-    """Rising reference edges in each complete clk_div period."""
+def divider_counts(table, reference="v(ref)", supply="v(vdd_sense)", after=0.0):
+    """Rising reference edges in each complete clk_div period that starts after the given time.
+
+    A run starts the divider from whatever state its operating point gives, so the periods
+    before the run's start are left out.
+    """
     vdd = float(np.median(table.column(supply)))
     divided = crossings(table.time, table.column("v(clk_div)"), vdd / 2, "rise", 0.05 * vdd)
+    divided = divided[divided >= after]
     ref = crossings(table.time, table.column(reference), vdd / 2, "rise", 0.05 * vdd)
     if len(divided) < 2:
-        raise MeasureError(f"{table.path}: fewer than two clk_div edges, so no divider count")
+        raise MeasureError(f"{table.path}: fewer than two clk_div edges after {after:.6g} s, "
+                           "so no divider count")
     return np.diff(np.searchsorted(ref, divided))
 
 
@@ -132,7 +138,7 @@ def core_figures(table, start_time, start_code, lock_point, reference="v(ref)"):
     first tracking update still counts as the first step.
     """
     tracked = tracked_record(build_record(table), start_time, start_code)
-    counts = divider_counts(table, reference)
+    counts = divider_counts(table, reference, after=start_time)
     reversal = first_reversal(tracked, 0)
     figures = {
         "core_divider_count_ok": int(len(counts) > 0 and bool(np.all(counts == DIVIDE_RATIO))),

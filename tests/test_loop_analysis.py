@@ -163,6 +163,21 @@ class CoreRunTest(unittest.TestCase):
         self.assertEqual(status, 0, errors)
         self.assertEqual(figures["core_divider_count_ok"], 0)
 
+    def test_divider_start(self):
+        """leaves out the periods before the start, and still flags a wrong count after it"""
+        rises = np.array([0.73, 3.24, 9.49, 19.49, 29.49, 39.49]) * 1e-9
+        ref = np.arange(0.49e-9, 42e-9, REF)
+        waves = {"v(clk_div)": clock_wave(rises, rises + 1e-9, SUPPLY),
+                 "v(ref)": clock_wave(ref, ref + REF / 2, SUPPLY),
+                 "v(vdd_sense)": (np.array([0.0, 42e-9]), np.array([SUPPLY, SUPPLY]))}
+        write_wrdata(self.path, waves, 42e-9)
+        table = read_table(self.path)
+        self.assertEqual(list(divider_counts(table)), [2, 5, 8, 8, 8])
+        self.assertEqual(list(divider_counts(table, after=4e-9)), [8, 8, 8])
+        self.assertEqual(list(divider_counts(table, after=0.5e-9)), [2, 5, 8, 8, 8])
+        with self.assertRaises(MeasureError):
+            divider_counts(table, after=35e-9)
+
     def test_power_sign(self):
         """gives 7 mW for a delivering supply and fails for one that takes in power"""
         status, figures, errors = self.run_core(acquisition(), current=-4e-3)
