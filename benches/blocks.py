@@ -523,8 +523,9 @@ def lockpoint_figures(table, vdd, period, rises, loads, schedule):
     """The last code at which early is still 1, read on the detector's own output."""
     level, band = vdd / 2, 0.05 * vdd
     mout = crossings(table.time, table.column("v(mout)"), level, "rise", band)
+    ref = crossings(table.time, table.column("v(ref)"), level, "rise", band)
     early = table.column("v(early)")
-    decisions = []
+    decisions, delays = [], []
     for (code, count), load in zip(schedule, loads):
 
         # read early half a period after the master's last edge of this code
@@ -533,6 +534,12 @@ def lockpoint_figures(table, vdd, period, rises, loads, schedule):
         if len(edges) == 0:
             raise MeasureError(f"{table.path}: no master edge at code {code}")
         decisions.append((code, int(np.interp(edges[0] + period / 2, table.time, early) > level)))
+
+        # time the master from the ref edge before it
+        before = ref[ref < edges[0]]
+        if len(before) == 0:
+            raise MeasureError(f"{table.path}: no ref edge before the master's at code {code}")
+        delays.append((code, (edges[0] - before[-1]) * 1e12))
     ones = [code for code, value in decisions if value == 1]
     zeros = [code for code, value in decisions if value == 0]
     if not ones or not zeros:
@@ -541,7 +548,7 @@ def lockpoint_figures(table, vdd, period, rises, loads, schedule):
     if max(ones) > min(zeros):
         raise MeasureError(f"{table.path}: early is not monotonic over the codes ({decisions})")
     return {"lock_early_code": max(ones), "lock_point": max(ones) + 0.5,
-            "lock_decisions": decisions}
+            "lock_decisions": decisions, "master_delays_ps": delays}
 
 
 def run_lockpoint(corner, settled, predicted, folder):

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
@@ -70,22 +72,52 @@ def measure_blocks(corner, folder):
                                                 folder / "detector")
         figures.update(detector)
         cpu += seconds
+
+        # find the master's lock point with a first model run, then time the master there
+        first = folder / "figures_first.txt"
+        write_figures(dict(figures, master_offset_ps=0.0), corner, first,
+                      "master_offset_ps is not measured yet in this file, which only centres "
+                      "the lock-point run")
+        predicted = float(run_model(first, corner.fref)["lock_code"])
+        if not math.isfinite(predicted):
+            raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz: its "
+                             f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against "
+                             f"half a period of {corner.period / 2 * 1e12:.1f} ps")
+        lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+        cpu += seconds
+        figures["master_offset_ps"] = master_offset(figures, lock["master_delays_ps"])
+        figures["lockpoint"] = lock
         return (figures, settled), cpu
 
     (figures, settled), cpu, _ = block_cache.shared(corner, "blocks", folder, compute)
     return figures, settled, cpu
 
 
-def write_figures(figures, corner, path):
+def table_delay_ps(figures, code):
+    """A segment's delay at a code from the figures' table, as the model interpolates it."""
+    tap, fine = divmod(code, 32)
+    return figures["fine0_ps"][tap] + fine / 31 * figures["full_scale_ps"][tap]
+
+
+def master_offset(figures, delays):
+    """The master's measured delay minus two segments of the table, over the lock-point codes."""
+    if not delays:
+        raise BenchError("the lock-point run gave no master delay")
+    return float(np.mean([delay - 2 * table_delay_ps(figures, code) for code, delay in delays]))
+
+
+def write_figures(figures, corner, path, note=None):
     """The model's figures file, every figure from this corner's block runs."""
     lines = [f"# Block figures of the {corner.name} corner measured at {SEGMENT_FREF / 1e6:.0f} MHz "
              "on transistors by benches/keesh_bench.py",
+             *([f"# {note}"] if note else []),
              "keesh_model_figures 1", f"corner {corner.name}",
              "segment_delay_ps 0 " + " ".join(f"{v:.3f}" for v in figures["fine0_ps"]),
              "segment_delay_ps 31 " + " ".join(f"{v + fs:.3f}" for v, fs in
                                                zip(figures["fine0_ps"], figures["full_scale_ps"]))]
     scalars = ["bias_start_factor", "bias_start_tau_ns", "fine_start_error_pct",
                "fine_settle_ratio", "detector_offset_ps", "detector_early_below_lock",
+               "master_offset_ps",
                "divider_ratio", "divider_delay_ps", "load_cycle", "code_latency_a"]
     figures = dict(figures, code_latency_a=figures["code_latency"])
     for name in scalars:
@@ -137,6 +169,14 @@ def model_bench(folder):
             "cpu_s": cpu}
 
 
+def lock_point(corner, settled, predicted, figures, folder):
+    """Where early flips: the block runs' own lock-point run at 800 MHz, or a new one."""
+    if corner.fref == SEGMENT_FREF:
+        say("the lock point is the block runs' lock-point run at this clock")
+        return figures["lockpoint"], 0.0
+    return blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+
+
 def core_length_ns(corner, tracked):
     """Simulated time of the whole-core run for the model's run from the same start."""
     if "first_reversal_updates" not in tracked:
@@ -177,7 +217,7 @@ def loop_bench(folder):
     check_core_length(corner, planned)
 
     # find where early flips on the transistors, then start three codes below it
-    lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+    lock, seconds = lock_point(corner, settled, predicted, figures, folder)
     cpu += seconds
     start = lock["lock_early_code"] + 1 - START_BELOW
     say(f"the model predicts lock at code {predicted:.2f}; early flips above code "
@@ -234,7 +274,7 @@ def acquire_bench(folder):
     predicted = float(run_model(path, corner.fref)["lock_code"])
     if not math.isfinite(predicted):
         raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz")
-    lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+    lock, seconds = lock_point(corner, settled, predicted, figures, folder)
     cpu += seconds
     start = lock["lock_early_code"] + 1 - ACQUIRE_BELOW
     modelled = run_model(path, corner.fref, "--start-code", str(start))

@@ -102,7 +102,8 @@ double code_for_master_delay(const Figures& figures, double master_delay_ps) {
 }
 
 double lock_code(const Figures& figures, double fref_hz) {
-    return code_for_master_delay(figures, 0.5e12 / fref_hz + figures.detector_offset_ps);
+    return code_for_master_delay(
+        figures, 0.5e12 / fref_hz + figures.detector_offset_ps - figures.master_offset_ps);
 }
 
 }  // namespace keesh

@@ -23,6 +23,7 @@ const std::vector<std::string> SCALARS = {
     "fine_settle_ratio",
     "detector_offset_ps",
     "detector_early_below_lock",
+    "master_offset_ps",
     "divider_ratio",
     "divider_delay_ps",
     "load_cycle",
@@ -192,6 +193,7 @@ Figures parse_figures(std::istream& input, const std::string& source) {
     figures.fine_settle_ratio = real("fine_settle_ratio", 0.0, 0.999, "0 to 0.999");
     figures.detector_offset_ps = real("detector_offset_ps", -500.0, 500.0, "-500 to 500 ps");
     figures.detector_early_below_lock = whole("detector_early_below_lock", 0, 1, "0 or 1");
+    figures.master_offset_ps = real("master_offset_ps", -500.0, 500.0, "-500 to 500 ps");
     figures.divider_ratio = whole("divider_ratio", 2, 64, "2 to 64");
     if (figures.divider_ratio % 2)
         reader.fail(scalars.at("divider_ratio").number, "divider_ratio must be even");

@@ -36,6 +36,7 @@ struct Figures {
     double fine_settle_ratio = 0;
 
     double detector_offset_ps = 0;
+    double master_offset_ps = 0;
     int detector_early_below_lock = 0;
 
     int divider_ratio = 0;

@@ -106,7 +106,8 @@ void not_at_three_halves(const Case& test, const RunRecord& run, const RunRecord
     LockFigures lock = lock_figures(run, release_update(run));
     double period = 1e12 / test.options.fref_hz;
     double false_code = code_for_master_delay(effective_figures(test),
-                                              1.5 * period + test.figures.detector_offset_ps);
+                                              1.5 * period + test.figures.detector_offset_ps -
+                                                  test.figures.master_offset_ps);
     verdict.detail << ", 3T/2 code " << number(false_code, 2);
     verdict.require(lock.lock_update < 0 || std::isnan(false_code) ||
                         std::fabs(lock.tail_mean_code - false_code) > LOCK_CODE_TOLERANCE,
@@ -269,7 +270,8 @@ std::vector<Case> build_cases(const Corners& corners) {
         RunOptions boundary = run_at(800e6, 6);
         double master = 2 * Segment(entry.second).settled_delay_ps(STRIDE_BOUNDARY_CODE);
         boundary.delay_scale =
-            (0.5e12 / boundary.fref_hz + entry.second.detector_offset_ps) / master;
+            (0.5e12 / boundary.fref_hz + entry.second.detector_offset_ps -
+             entry.second.master_offset_ps) / master;
         cases.push_back({"stride_boundary_800_ss", entry.second, boundary, cold_start});
     }
     return cases;

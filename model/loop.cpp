@@ -135,8 +135,10 @@ class LoopModel {
             schedule(time_ps + divider_.delay_ps(), Kind::clk_fall, cycle);
     }
 
+    // B's own delay in the master differs from the table's by the master's measured offset
     void segment_b(double time_ps, long cycle) {
-        schedule(time_ps + delay_ps(SEGMENT_B, cycle, time_ps), Kind::master_rise, cycle);
+        schedule(time_ps + delay_ps(SEGMENT_B, cycle, time_ps) + figures_.master_offset_ps,
+                 Kind::master_rise, cycle);
     }
 
     void detect(double time_ps, long cycle) {

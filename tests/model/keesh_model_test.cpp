@@ -95,6 +95,7 @@ void test_figures_read() {
     near(figures.fine_settle_ratio, 0.6, 1e-12, "fine_settle_ratio");
     near(figures.detector_offset_ps, 1, 1e-12, "detector_offset_ps");
     check(figures.detector_early_below_lock == 1, "detector_early_below_lock");
+    near(figures.master_offset_ps, 0, 1e-12, "master_offset_ps");
     check(figures.divider_ratio == 8 && figures.load_cycle == 4, "divider figures");
     near(figures.divider_delay_ps, 50, 1e-12, "divider_delay_ps");
     check(figures.code_latency_a == 1 && figures.code_latency_b == 3 &&
@@ -416,6 +417,10 @@ void test_lock_code() {
     near(lock_code(figures, 800e6), (312.5 - 145) / 58 * 32, 1e-9, "lock code at 800 MHz");
     near(lock_code(figures, 400e6), (625.0 - 145) / 58 * 32, 1e-9, "lock code at 400 MHz");
     check(std::isnan(code_for_master_delay(figures, 100)), "below code 0 has no code");
+
+    // a master 11.6 ps slower than two table segments locks 3.2 codes lower
+    figures.master_offset_ps = 11.6;
+    near(lock_code(figures, 800e6), (312.5 - 145 - 5.8) / 58 * 32, 1e-9, "master offset");
     check(std::isnan(code_for_master_delay(figures, 5000)), "beyond code 511 has no code");
 }
 
@@ -433,6 +438,20 @@ void test_closed_loop_lock() {
         check(lock.lock_held, label + ": lock held");
         near(lock.tail_mean_code, lock_code(figures, fref), 1.0, label + ": locks at the code");
     }
+}
+
+void test_closed_loop_master_offset() {
+    Figures figures = corner("linear");
+    figures.master_offset_ps = 11.6;
+    RunOptions options;
+    options.fref_hz = 800e6;
+    options.stop_ns = 4000;
+    RunRecord record = run_loop(figures, options);
+    LockFigures lock = lock_figures(record, first_update_after(record, record.release_ns));
+    check(lock.lock_held, "master offset: lock held");
+    near(lock.tail_mean_code, lock_code(figures, 800e6), 1.0, "master offset: locks lower");
+    check(lock_code(figures, 800e6) < lock_code(corner("linear"), 800e6) - 3,
+          "master offset: the lock code moves down");
 }
 
 void test_closed_loop_latency() {
@@ -741,6 +760,7 @@ int main(int argc, char** argv) {
         {"lock figures", test_lock_figures},
         {"first reversal and first step", test_reversal},
         {"predicted lock code", test_lock_code},
+        {"closed loop with a master offset", test_closed_loop_master_offset},
         {"closed loop locks at the known code", test_closed_loop_lock},
         {"closed loop latency", test_closed_loop_latency},
         {"closed loop with the detector sign swapped", test_closed_loop_sign},

@@ -1,0 +1,37 @@
+# Master offset tests
+
+import unittest
+
+import test_measure  # noqa: F401  (puts benches on the path)
+
+import keesh_bench  # noqa: E402
+from decks import BenchError  # noqa: E402
+
+FIGURES = {"fine0_ps": [100.0, 160.0, 220.0], "full_scale_ps": [62.0, 62.0, 62.0]}
+
+
+class MasterOffsetTest(unittest.TestCase):
+    def test_table(self):
+        """interpolates the table as the model does, by tap and fine code"""
+        print("master offset: table delays")
+        self.assertAlmostEqual(keesh_bench.table_delay_ps(FIGURES, 0), 100.0)
+        self.assertAlmostEqual(keesh_bench.table_delay_ps(FIGURES, 31), 162.0)
+        self.assertAlmostEqual(keesh_bench.table_delay_ps(FIGURES, 33), 162.0)
+        self.assertAlmostEqual(keesh_bench.table_delay_ps(FIGURES, 64 + 31), 282.0)
+
+    def test_offset_sign(self):
+        """gives +6 ps for a master slower than two table segments and -6 ps for a faster one"""
+        print("master offset: both signs")
+        self.assertAlmostEqual(keesh_bench.master_offset(FIGURES, [(33, 330.0), (34, 334.0)]),
+                               6.0)
+        self.assertAlmostEqual(keesh_bench.master_offset(FIGURES, [(33, 318.0), (34, 322.0)]),
+                               -6.0)
+
+    def test_no_delays(self):
+        """fails when the lock-point run timed no master edge"""
+        with self.assertRaises(BenchError):
+            keesh_bench.master_offset(FIGURES, [])
+
+
+if __name__ == "__main__":
+    unittest.main()
