@@ -85,7 +85,10 @@ def measure_blocks(corner, folder):
                              f"half a period of {corner.period / 2 * 1e12:.1f} ps")
         lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
         cpu += seconds
-        figures["master_offset_ps"] = master_offset(figures, lock["master_delays_ps"])
+        # take the two codes either side of the flip, since the table is least exact at a carry
+        near = [(code, delay) for code, delay in lock["master_delays_ps"]
+                if code in (lock["lock_early_code"], lock["lock_early_code"] + 1)]
+        figures["master_offset_ps"] = master_offset(figures, near)
         figures["lockpoint"] = lock
         return (figures, settled), cpu
 
