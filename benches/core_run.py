@@ -2,12 +2,9 @@
 
 from pathlib import Path
 
-import numpy as np
-
 from blocks import (REPLICA_DTCS, SEGMENT_DTC, UPDATE_CYCLES, deck, pump_nodeset,
                     rest_ramps)
 from decks import ROOT, BenchError, instance, pad_clock, pwl, run_ngspice
-from measure import MeasureError, window_mean
 
 COSIM = ROOT / "build" / "logic" / "keesh_cosim.so"
 ADDR_CODE_LOW = 10
@@ -46,52 +43,6 @@ def code_ic(code, vdd):
     return values
 
 
-def split_core(text):
-    """keesh_core_split: the core's subcircuit with each instance's vdd on a port of its own
-    (vdd_<instance>), and the instance names in order."""
-    lines = text.splitlines()
-    head = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt keesh_core ")]
-    if len(head) != 1:
-        raise BenchError("no single .subckt keesh_core line to split")
-    end = next((n for n in range(head[0], len(lines))
-                if lines[n].lower().startswith(".ends")), None)
-    if end is None:
-        raise BenchError("keesh_core has no .ends")
-    names, body = [], []
-    for line in lines[head[0] + 1:end]:
-        tokens = line.split()
-        if line.startswith("+"):
-            raise BenchError("keesh_core has a continued line, which the split does not read")
-        if tokens and tokens[0].lower().startswith("x"):
-            if tokens[:-1].count("vdd") != 1:
-                raise BenchError(f"{tokens[0]} has {tokens[:-1].count('vdd')} vdd ports")
-            names.append(tokens[0])
-            line = " ".join(f"vdd_{tokens[0]}" if token == "vdd" else token for token in tokens)
-        elif "vdd" in tokens:
-            raise BenchError(f"{tokens[0]} joins vdd outside an instance")
-        body.append(line)
-    ports = lines[head[0]].split()[2:]
-    ports = [port for port in ports if port != "vdd"]
-    ports[-1:-1] = [f"vdd_{name}" for name in names]
-    return "\n".join([".subckt keesh_core_split " + " ".join(ports), *body,
-                      ".ends keesh_core_split"]), names
-
-
-def block_powers(table, names, start, stop, supply="v(vdd_sense)", total="i(vdd)"):
-    """Mean power into each block's supply port over [start, stop], in mW, checked against the
-    total that the core's supply delivers."""
-    powers = {}
-    for name in names:
-        powers[name] = 1e3 * window_mean(table.time, -table.column(supply) *
-                                         table.column(f"i(v{name})"), start, stop)
-    whole = 1e3 * window_mean(table.time, -table.column(supply) * table.column(total),
-                              start, stop)
-    if not np.isclose(sum(powers.values()), whole, rtol=0.01, atol=1e-3):
-        raise MeasureError(f"{table.path}: the blocks take {sum(powers.values()):.3f} mW but the "
-                           f"supply delivers {whole:.3f} mW")
-    return powers
-
-
 def boot_writes(code):
     """Register writes of the boot edges: two edges of reset synchroniser, then code high and low."""
     return [None, None, (ADDR_CODE_HIGH, code >> 8), (ADDR_CODE_LOW, code & 0xFF)]
@@ -103,7 +54,7 @@ def run_cycles(updates):
     return (updates + 2) * UPDATE_CYCLES
 
 
-def core_deck(corner, settled, start_code, updates, split=False):
+def core_deck(corner, settled, start_code, updates):
     """The whole core with the logic in d_cosim, started at start_code with vctrl settled.
 
     The logic takes four quick boot edges from the bench before the core's clk_div reaches it:
@@ -140,22 +91,14 @@ def core_deck(corner, settled, start_code, updates, split=False):
             level = "{vdd}" if levels.get(name, 0) else "0"
             points += [(setup - 20e-12, "0"), (setup + 20e-12, level),
                        (hold - 20e-12, level), (hold + 20e-12, "0")]
-    nets = {"ck_p": "ck_p", "ck_n": "ck_n", "vctrl_preset": "preset_in", "early": "early",
-            "clk_div": "clk_div", "ck90": "ck90", "vdd": "vdd_sense", "vss": "0",
-            **{f"cb{bit}": f"cb{bit}" for bit in range(9)}}
     body = list(clock)
-    if split:
-        text, names = split_core((ROOT / "netlist" / "keesh_core.spice").read_text())
-        ports = text.splitlines()[0].split()[2:]
-        nets.pop("vdd")
-        nets.update({f"vdd_{name}": f"vdd_{name}" for name in names})
-        body += ["", "* Core with a supply port for each block", text,
-                 "xcore " + " ".join(nets[port] for port in ports) + " keesh_core_split"]
-        body += [f"v{name} vdd_{name} vdd_sense 0" for name in names]
-    else:
-        names = []
-        body += ["", "* Core", instance("core", "keesh_core", nets)]
     body += [
+        "",
+        "* Core",
+        instance("core", "keesh_core", {"ck_p": "ck_p", "ck_n": "ck_n", "vctrl_preset": "preset_in",
+                                        "early": "early", "clk_div": "clk_div", "ck90": "ck90",
+                                        "vdd": "vdd_sense", "vss": "0",
+                                        **{f"cb{bit}": f"cb{bit}" for bit in range(9)}}),
         "vpreset preset_in_src 0 0",
         "rpreset preset_in_src preset_in 1k",
         "",
@@ -218,14 +161,13 @@ def core_deck(corner, settled, start_code, updates, split=False):
     values = code_ic(start_code, corner.vdd)
     body.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items()))
     save = ["v(xcore.ref)", "v(clk_div)", "v(lock)", "v(early)", "v(vdd_sense)", "i(vdd)"]
-    save += [f"i(v{name})" for name in names]
     save += [f"v(code{bit})" for bit in range(9)]
     stop = rises[-1]
     supply = ["* Core supply, measured for the power figure", "vdd vdd_sense 0 {vdd}"]
     return deck("Keesh loop on transistors", corner, body, stop, save=save, supply=supply), boot
 
 
-def run_core(corner, settled, start_code, updates, folder, split=False):
-    text, boot = core_deck(corner, settled, start_code, updates, split)
+def run_core(corner, settled, start_code, updates, folder):
+    text, boot = core_deck(corner, settled, start_code, updates)
     cpu = run_ngspice(text, folder, "core")
     return Path(folder) / "run.dat", boot[-1], cpu

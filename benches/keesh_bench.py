@@ -290,7 +290,7 @@ def acquire_bench(folder):
     say(f"early flips above code {lock['lock_early_code']}; the core starts at code {start} "
         f"and runs {updates} updates")
     data, start_time, seconds = core_run.run_core(corner, settled, start, updates,
-                                                  folder / "core", split=True)
+                                                  folder / "core")
     cpu += seconds
     table = read_table(data, ["v(clk_div)", "v(xcore.ref)", "v(lock)", "v(vdd_sense)",
                               "i(vdd)"] + loop_analysis.CODE_BITS)
@@ -299,11 +299,6 @@ def acquire_bench(folder):
     loop_analysis.write_record(tracked, folder / "loop_updates.csv")
     results = loop_analysis.held_figures(tracked, 0)
     results.update(core)
-
-    # share of each block over the same window as power_mw
-    _, names = core_run.split_core((ROOT / "netlist" / "keesh_core.spice").read_text())
-    shares = core_run.block_powers(table, names, tracked.time[1], float(table.time[-1]))
-    results.update({f"power_{name}_mw": value for name, value in shares.items()})
     results["lock_point"] = lock["lock_point"]
     results["start_code"] = start
     results["cpu_s"] = cpu
