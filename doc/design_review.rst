@@ -151,7 +151,7 @@ After the first closed loop
      - serious
      - Cell enables held off past the selected tap plus one, the ramp stopped at the trip,
        replicas and pump run only in update cycles.
-     - The loop bench prints power_mw at tt, 800 MHz, and `make loop-acquire` each block's share.
+     - The loop bench prints power_mw at tt, 800 MHz. Each block's share is not measured yet.
    * - E5
      - Lock on a rail and on an early that toggles every cycle.
      - serious
@@ -234,3 +234,43 @@ Review of the changed plan
      - The transistor run starts below the lock point and lasts to its first reversal plus two
        updates.
      - The loop bench at 400 MHz prints the divider's count and the first step's sign.
+
+Departures from the changed plan
+--------------------------------
+
+One reviewer with no part in the design read the specification, the plan and a list of the places
+where the built design departs from it (the logic's lock window, gap and search rules, the
+multiplexer's sense output and the bank clocks, the regulation's pulse timing, and the loop bench's
+start, length and model figures). The reviewer ran an Icarus probe of the logic at latencies 3 to
+7, single-cell runs of the bank clock, register latch and multiplexer at ss -40 °C, tt and ff
+-40 °C, and a deck of the pulse window and pump, and reported two faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A regulation in which four pulses start together on one window opened the window 74 to
+       134 ps after the lead cell's output, after two of the four stop edges, so the code-0 and c1
+       pulses never formed. Stepping vctrl at tt, 800 MHz moved the pump's net charge to zero at a
+       full scale of 37 ps against a target of 63 ps (-41 %).
+     - serious
+     - That version was not merged. See the regulation's failure notes for the design in the
+       netlist.
+     - The segment bench's fs_error_pct at nine points.
+   * - Q2
+     - The loop bench at tt, 800 MHz stopped at its 30-minute limit inside the lock-point run.
+       With the planned transistor run of about 104 reference cycles it would need over 46
+       minutes, and every 400 MHz run twice the simulated time.
+     - serious
+     - Resting fine stages start with their ramps at the supply, so the operating point converges
+       (failure note "Loop bench stuck in its operating point"). The lock-point run at 800 MHz is one of the
+       block runs that the benches of a corner share, the transistor run keeps one spare update,
+       and a run that would simulate more than 120 ns is not started.
+     - The CPU table in the README. The 400 MHz transistor runs stay over the limit (see
+       signoff/pending).
