@@ -1,7 +1,8 @@
 Keesh bank clock bench
-* The bank clocks from the multiplexer's sense, with 20 select latches and five fine-bit latches
-* and their wires. Preset holds the bank open for the first 0.5 ns. The input stops low after 5.7 ns,
-* and the bank must then stay closed.
+* The bank clocks from the multiplexer's sense, with 21 first-rank latches (selects and fine bits),
+* five second-rank latches and their wires. Preset holds the bank open for the first 0.5 ns.
+* stable falls just before the fourth edge and rises 50 ps after it, so that capture must wait
+* for stable. The input stops low after 5.7 ns, and the bank must then stay closed.
 
 vdd vdd 0 {vdd}
 
@@ -10,7 +11,9 @@ vin src 0 pwl(0 0 1.25n 0 1.31n {vdd} 1.875n {vdd} 1.935n 0 2.5n 0 2.56n {vdd} 3
 + 3.185n 0 3.75n 0 3.81n {vdd} 4.375n {vdd} 4.435n 0 5n 0 5.06n {vdd} 5.625n {vdd} 5.685n 0)
 rin src in 200
 vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0)
-xbck in hold 0 ck ckd vdd 0 keesh_bankck
+vstable stable_src 0 pwl(0 {vdd} 4.9n {vdd} 4.96n 0 5.04n 0 5.1n {vdd})
+rstable stable_src stable 200
+xbck in hold stable ck ckd vdd 0 keesh_bankck
 cw_ck ck 0 25f
 cw_ckd ckd 0 10f
 
@@ -40,9 +43,10 @@ xr16 vdd ck q16 vdd 0 keesh_rtff
 xr17 0 ck q17 vdd 0 keesh_rtff
 xr18 vdd ck q18 vdd 0 keesh_rtff
 xr19 0 ck q19 vdd 0 keesh_rtff
+xr20 vdd ck q20 vdd 0 keesh_rtff
 
-* Fine-bit latches on the later clock
-vf0 f0 0 pwl(0 0 2.9n 0 2.96n {vdd})
+* Second rank on the later clock
+vf0 f0 0 pwl(0 0 3.65n 0 3.71n {vdd})
 xf0 f0 ckd p0 vdd 0 keesh_rtff
 cw_p0 p0 0 3f
 xf1 0 ckd p1 vdd 0 keesh_rtff
@@ -60,6 +64,7 @@ xf4 vdd ckd p4 vdd 0 keesh_rtff
 .meas tran select_on_delay trig v(ck) val={vdd/2} rise=1 td=3.6n targ v(q0) val={vdd/2} rise=1 td=3.6n
 .meas tran select_off_delay trig v(ck) val={vdd/2} rise=1 td=4.8n targ v(q0) val={vdd/2} fall=1 td=4.8n
 .meas tran fine_on_delay trig v(in) val={vdd/2} rise=3 targ v(p0) val={vdd/2} rise=1 td=3.6n
+.meas tran wait_delay trig v(stable) val={vdd/2} rise=1 targ v(ck) val={vdd/2} rise=1 td=5n
 .meas tran closed_ck_max max v(ck) from=6.5n to=12n
 
 .control

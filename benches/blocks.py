@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import BenchError, code_drivers, includes, instance, pad_clock, pwl, run_ngspice
+from decks import EDGE, BenchError, code_drivers, includes, instance, pad_clock, pwl, run_ngspice
 import segment_post
 from measure import MeasureError, crossings, read_table
 
@@ -421,7 +421,7 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
     """Receiver, code path, segment A (and B with the detector), bias, divider and regulation.
 
     schedule is a list of (code, cycles); each code reaches the code register on the falling
-    ref edge of its first cycle, which loads every cycle here. The regulation starts settled.
+    ref edge of its first cycle, the only one that loads it. The regulation starts settled.
     duties, where given, holds the pad clock's duty of each scheduled cycle (0.5 otherwise).
     Returns the deck, the ideal ref rises and the cycle at which each code is loaded.
     """
@@ -442,10 +442,26 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
         changes.append((rises[cycle] + min(shape[cycle], 0.5) * period / 2, code))
         loads.append(cycle)
         cycle += count
+
+    # mark the first falling edge and each scheduled code's first one, as the divider's load does
+    spans = [[0.0, rises[1] + period / 4]]
+    for cycle in loads:
+        start, stop = rises[cycle] + period / 4, rises[cycle + 1] + period / 4
+        if start <= spans[-1][1] + EDGE:
+            spans[-1][1] = stop
+        else:
+            spans.append([start, stop])
+    marks = [(0.0, "{vdd}")]
+    for start, stop in spans:
+        if start > 0:
+            marks += [(start - EDGE / 2, "0"), (start + EDGE / 2, "{vdd}")]
+        marks += [(stop - EDGE / 2, "{vdd}"), (stop + EDGE / 2, "0")]
     body = clock + receiver_loads(("s",)) + regulation(
         [(0.0, "0")]) + code_drivers(changes) + [
-        "* Code register and decoder, loading every cycle",
-        instance("code", "keesh_codepath", ref="ref_aux", load="vdd", vss="0"),
+        "* Code register and decoder, loading once for each scheduled code",
+        f"vcode_load code_load_src 0 {pwl(marks)}",
+        "rcode_load code_load_src code_load 1k",
+        instance("code", "keesh_codepath", ref="ref_aux", load="code_load", vss="0"),
         "* Hold the banks open for the first 2 ns so they start from one select",
         "vbank_hold bank_hold_src 0 pwl(0 {vdd} 2n {vdd} 2.06n 0)",
         "rbank_hold bank_hold_src bank_hold 1k",
@@ -473,12 +489,42 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
     body += ["* The other segments' fine stages load vctrl as in the core"]
     body += quiet_dtcs(["dtc_load_s"] + ([] if with_b else ["dtc_load_b"]))
     body += settled.ic_lines()
+    body.append(code_nodeset(first_code, ("a", "b") if with_b else ("a",)))
     save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
     save += ["v(mout)", "v(early)", f"v({DTC_IN_NODE.format(segment='b')})"] if with_b else []
     save += [f"v({TAP_NODE.format(segment='a', tap=k)})" for k in range(1, 16)]
     save += [f"v({node})" for node in bank_nodes("a")]
     stop = rises[-1] + period
     return deck("Keesh master run", corner, body, stop, save=save), rises, loads
+
+
+def code_nodeset(code, segments):
+    """Levels of the code register and of each segment's bank for the given code, as a
+    .nodeset. The bank latches hold their levels with keepers, and without these the operating
+    point fell back to its transient form, which drops the .ic on vctrl."""
+    tap, fine = code // FINE_STEPS, code % FINE_STEPS
+    levels = {}
+    for k in range(16):
+        level = int(k == tap)
+        levels[f"sd{k}"], levels[f"xcode.xreg_s{k}.mid"] = level, 1 - level
+    for bit in range(5):
+        level = (fine >> bit) & 1
+        levels[f"fd{bit}"], levels[f"xcode.xreg_f{bit}.mid"] = level, 1 - level
+    for bit in range(5, 9):
+        level = 1 - ((code >> bit) & 1)
+        levels[f"xcode.r{bit}"], levels[f"xcode.xreg_t{bit}.mid"] = level, 1 - level
+    for segment in segments:
+        latches = [(SELECT_NODE.format(segment=segment, tap=k), k, int(k == tap))
+                   for k in range(16)]
+        for bit in range(5):
+            level = (fine >> bit) & 1
+            latches += [(f"x{segment}.xcoarse.f{bit}", 16 + bit, level),
+                        (FINE_NODE.format(segment=segment, bit=bit), 21 + bit, level)]
+        for node, latch, level in latches:
+            levels[node] = level
+            levels[f"x{segment}.xcoarse.xr{latch}.mid"] = 1 - level
+            levels[f"x{segment}.xcoarse.xr{latch}.qk"] = 1 - level
+    return ".nodeset " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels.items())
 
 
 def bank_nodes(segment):

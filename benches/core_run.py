@@ -16,23 +16,37 @@ BOOT_START = 3e-9
 BOOT_SPACING = 0.5e-9
 SEGMENTS = ("a", "b", "s")
 
-# nodes that hold the code in the core: the code register (inverted code) and each bank
-REGISTER_NODE = "xcore.xcode.creg{bit}"
-REGISTER_MID = "xcore.xcode.xcreg{bit}.mid"
+# nodes that hold the code in the core: the code register and each bank's two ranks
+REGISTER_SELECT = "xcore.sd{tap}"
+REGISTER_FINE = "xcore.fd{bit}"
+REGISTER_TAP = "xcore.xcode.r{bit}"
+REGISTER_MID = "xcore.xcode.xreg_{name}.mid"
 SELECT_NODE = "xcore.x{segment}.xcoarse.s{tap}"
 SELECT_MID = "xcore.x{segment}.xcoarse.xr{tap}.mid"
+FIRST_FINE_NODE = "xcore.x{segment}.xcoarse.f{bit}"
 FINE_NODE = "xcore.x{segment}.d{bit}"
 FINE_MID = "xcore.x{segment}.xcoarse.xr{latch}.mid"
+SECOND_RANK = 21
 
 
 def code_ic(code, vdd):
     """Initial levels of the code register and of every bank for the given code."""
     values = {}
-    for bit in range(9):
-        inverted = 0.0 if (code >> bit) & 1 else vdd
-        values[REGISTER_NODE.format(bit=bit)] = inverted
-        values[REGISTER_MID.format(bit=bit)] = vdd - inverted
     tap, fine = code // 32, code % 32
+
+    # register: selects, fine bits and the inverted tap bits for the enables
+    def hold(node, mid, level):
+        values[node] = level
+        values[REGISTER_MID.format(name=mid)] = vdd - level
+
+    for k in range(16):
+        hold(REGISTER_SELECT.format(tap=k), f"s{k}", vdd if k == tap else 0.0)
+    for bit in range(5):
+        hold(REGISTER_FINE.format(bit=bit), f"f{bit}", vdd if (fine >> bit) & 1 else 0.0)
+    for bit in range(5, 9):
+        hold(REGISTER_TAP.format(bit=bit), f"t{bit}", 0.0 if (code >> bit) & 1 else vdd)
+
+    # banks
     for segment in SEGMENTS:
         for k in range(16):
             level = vdd if k == tap else 0.0
@@ -40,8 +54,10 @@ def code_ic(code, vdd):
             values[SELECT_MID.format(segment=segment, tap=k)] = vdd - level
         for bit in range(5):
             level = vdd if (fine >> bit) & 1 else 0.0
-            values[FINE_NODE.format(segment=segment, bit=bit)] = level
+            values[FIRST_FINE_NODE.format(segment=segment, bit=bit)] = level
             values[FINE_MID.format(segment=segment, latch=16 + bit)] = vdd - level
+            values[FINE_NODE.format(segment=segment, bit=bit)] = level
+            values[FINE_MID.format(segment=segment, latch=SECOND_RANK + bit)] = vdd - level
     return values
 
 

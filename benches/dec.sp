@@ -1,25 +1,22 @@
 Keesh decoder bench
-* Four tap codes in turn through the bench's inverters, as the code register holds them, then a
-* jump down from tap 15 to tap 2. Each window prints how many selects are high (1 expected), the
-* selected tap, and how many cell enables are high (the tap, at most 15, expected). The step from
-* tap 5 to tap 10 flips every bit; the new select should rise before the old one falls.
+* Four tap codes in turn from the bench, then a jump down from tap 15 to tap 2. The decoder sits
+* ahead of the code register, so r5..r8 are tied to n5..n8 here. Each window prints how many
+* selects are high (1 expected), the selected tap, and how many cell enables are high (the tap,
+* at most 15, expected).
 
 vdd vdd 0 {vdd}
 vc5 c5_src 0 pwl(0 {0} 2n {0} 2.06n {vdd} 4n {vdd} 4.06n {0} 6n {0} 6.06n {vdd} 8n {vdd} 8.06n {0})
 rc5 c5_src c5 1k
-xi5 c5 cn5 vdd 0 keesh_inv
 vc6 c6_src 0 pwl(0 {0} 2n {0} 2.06n {0} 4n {0} 4.06n {vdd} 6n {vdd} 6.06n {vdd})
 rc6 c6_src c6 1k
-xi6 c6 cn6 vdd 0 keesh_inv
 vc7 c7_src 0 pwl(0 {0} 2n {0} 2.06n {vdd} 4n {vdd} 4.06n {0} 6n {0} 6.06n {vdd} 8n {vdd} 8.06n {0})
 rc7 c7_src c7 1k
-xi7 c7 cn7 vdd 0 keesh_inv
 vc8 c8_src 0 pwl(0 {0} 2n {0} 2.06n {0} 4n {0} 4.06n {vdd} 6n {vdd} 6.06n {vdd} 8n {vdd} 8.06n {0})
 rc8 c8_src c8 1k
-xi8 c8 cn8 vdd 0 keesh_inv
 
-* Fine bits at 0, so their inverted bits are high
-xdec vdd vdd vdd vdd vdd cn5 cn6 cn7 cn8 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 f0 f1 f2 f3 f4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdd 0 keesh_dec
+* Decoder, enables fed straight from its own inverted bits
+xdec c5 c6 c7 c8 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 n5 n6 n7 n8 n5 n6 n7 n8
++ e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdd 0 keesh_dec
 
 .option method=trap klu
 .tran 5p 60n 0 20p
@@ -161,8 +158,8 @@ xdec vdd vdd vdd vdd vdd cn5 cn6 cn7 cn8 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s
 .meas tran selected_tap15 param='(0*(w3s0 > vdd/2)+1*(w3s1 > vdd/2)+2*(w3s2 > vdd/2)+3*(w3s3 > vdd/2)+4*(w3s4 > vdd/2)+5*(w3s5 > vdd/2)+6*(w3s6 > vdd/2)+7*(w3s7 > vdd/2)+8*(w3s8 > vdd/2)+9*(w3s9 > vdd/2)+10*(w3s10 > vdd/2)+11*(w3s11 > vdd/2)+12*(w3s12 > vdd/2)+13*(w3s13 > vdd/2)+14*(w3s14 > vdd/2)+15*(w3s15 > vdd/2))'
 .meas tran enables_tap15 param='((w3e2 > vdd/2)+(w3e3 > vdd/2)+(w3e4 > vdd/2)+(w3e5 > vdd/2)+(w3e6 > vdd/2)+(w3e7 > vdd/2)+(w3e8 > vdd/2)+(w3e9 > vdd/2)+(w3e10 > vdd/2)+(w3e11 > vdd/2)+(w3e12 > vdd/2)+(w3e13 > vdd/2)+(w3e14 > vdd/2)+(w3e15 > vdd/2)+(w3e16 > vdd/2))'
 
-.meas tran select_overlap trig v(s10) val={vdd/2} rise=1 targ v(s5) val={vdd/2} fall=1
 .meas tran new_select_delay trig v(c5) val={vdd/2} fall=1 targ v(s10) val={vdd/2} rise=1
+.meas tran old_select_delay trig v(c5) val={vdd/2} fall=1 targ v(s5) val={vdd/2} fall=1
 .meas tran enable_fall_time trig v(c8) val={vdd/2} fall=1 targ v(e16) val={vdd/4} fall=1
 .meas tran w4s2 avg v(s2) from=58n to=59n
 .meas tran w4s15 avg v(s15) from=58n to=59n

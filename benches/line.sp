@@ -1,10 +1,11 @@
 Keesh line bench
-* Receiver, bias, one coarse line with its multiplexer, bank and decoder, and a replica cell as the
-* fine regulation has it. The code holds each tap for two cycles, sweeps down and up one tap a
+* Receiver, bias, one coarse line with its multiplexer, bank and code path, and a replica cell as
+* the fine regulation has it. The code holds each tap for two cycles, sweeps down and up one tap a
 * cycle, and rests at taps 0 and 15 while the input duty steps from 50 % to 38 % and 62 %.
 * line_post.py forms the figures from line.dat.
 
 .include $ROOT/netlist/keesh_segment.spice
+.include $ROOT/netlist/keesh_codepath.spice
 
 .param tref=1.25n
 .param settle=20n
@@ -48,7 +49,7 @@ xbias vbp vbn vstart vdd 0 keesh_bias
 cw_vbp vbp 0 60f ; 400 um over the three lines
 cw_vbn vbn 0 60f
 
-* Release the preset after 3 ns; until then the bank follows the decoder
+* Release the preset after 3 ns; until then the bank follows the code register
 vpreset_n preset_n_src 0 pwl(0 0 3n 0 3.06n {vdd})
 rpreset_n preset_n_src preset_n 1k
 xpreset preset_n preset vdrv 0 keesh_inv
@@ -90,7 +91,7 @@ cw_t16 t16 0 1f
 
 * Multiplexer into a fine-stage input
 * The fine stage's input is its discharge switch and a small inverter, about 12 fF in all.
-xmux line_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 mux_out sense none vdd_mux 0 keesh_tapmux
+xmux line_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 mux_out sense vdd_mux 0 keesh_tapmux
 cw_mux_out mux_out 0 5f ; 30 um to the fine stage
 xfsw 0 mux_out 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fine-stage discharge switch
 xfp fine_b mux_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fine-stage input inverter
@@ -98,7 +99,7 @@ xfn fine_b mux_out 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175
 cfine mux_out 0 5f ; the rest of the fine-stage input, its wiring and the switch's overlap
 
 * Bank
-xbck sense preset none bck bckd vdd_bank 0 keesh_bankck
+xbck sense preset stable bck bckd vdd_bank 0 keesh_bankck
 cw_bck bck 0 25f
 cw_bckd bckd 0 10f
 xr0 sd0 bck s0 vdd_bank 0 keesh_rtff
@@ -117,11 +118,16 @@ xr12 sd12 bck s12 vdd_bank 0 keesh_rtff
 xr13 sd13 bck s13 vdd_bank 0 keesh_rtff
 xr14 sd14 bck s14 vdd_bank 0 keesh_rtff
 xr15 sd15 bck s15 vdd_bank 0 keesh_rtff
-xr16 fd0 bckd d0 vdd_bank 0 keesh_rtff
-xr17 fd1 bckd d1 vdd_bank 0 keesh_rtff
-xr18 fd2 bckd d2 vdd_bank 0 keesh_rtff
-xr19 fd3 bckd d3 vdd_bank 0 keesh_rtff
-xr20 fd4 bckd d4 vdd_bank 0 keesh_rtff
+xr16 fd0 bck f0 vdd_bank 0 keesh_rtff
+xr17 fd1 bck f1 vdd_bank 0 keesh_rtff
+xr18 fd2 bck f2 vdd_bank 0 keesh_rtff
+xr19 fd3 bck f3 vdd_bank 0 keesh_rtff
+xr20 fd4 bck f4 vdd_bank 0 keesh_rtff
+xr21 f0 bckd d0 vdd_bank 0 keesh_rtff
+xr22 f1 bckd d1 vdd_bank 0 keesh_rtff
+xr23 f2 bckd d2 vdd_bank 0 keesh_rtff
+xr24 f3 bckd d3 vdd_bank 0 keesh_rtff
+xr25 f4 bckd d4 vdd_bank 0 keesh_rtff
 cw_s0 s0 0 3f
 cw_s1 s1 0 3f
 cw_s2 s2 0 3f
@@ -153,7 +159,7 @@ cw_rep_c1 rep_c1 0 3f
 cw_rep_c2 rep_c2 0 3f
 xrpulse vdd rep_c1 rep_c2 rep_pulse vdd 0 keesh_frpulse
 
-* Code schedule, stepped on the falling pad clock
+* Code schedule, stepped on the rising pad clock
 vrun run 0 pwl(0 0 {settle - 0.3*tref} 0 {settle - 0.3*tref + 60p} {vdd})
 asched_in [ckp_src run] [sched_clk sched_run] sched_in
 .model sched_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -172,19 +178,10 @@ rc6 c6_src c6 1k
 rc7 c7_src c7 1k
 rc8 c8_src c8 1k
 
-* Code bits through inverters: the decoder takes the code inverted, as the code register holds it
-xcode0 c0 cn0 vdrv 0 keesh_inv
-xcode1 c1 cn1 vdrv 0 keesh_inv
-xcode2 c2 cn2 vdrv 0 keesh_inv
-xcode3 c3 cn3 vdrv 0 keesh_inv
-xcode4 c4 cn4 vdrv 0 keesh_inv
-xcode5 c5 cn5 vdrv 0 keesh_inv
-xcode6 c6 cn6 vdrv 0 keesh_inv
-xcode7 c7 cn7 vdrv 0 keesh_inv
-xcode8 c8 cn8 vdrv 0 keesh_inv
-xdec cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8
+* Code register and decoder, loading every cycle
+xcode c0 c1 c2 c3 c4 c5 c6 c7 c8 ref_aux vdrv
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4
-+ e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdrv 0 keesh_dec
++ e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 stable vdrv 0 keesh_codepath
 
 .csparam tref_value={tref}
 .csparam settle_value={settle}
@@ -199,7 +196,7 @@ run
 echo "line: writing line.dat"
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(line_in) v(mux_out) v(sense) v(vbp) v(vbn) v(d0) v(xmux.g0) v(xmux.g1) v(xmux.g2) v(xmux.g3) v(s7) v(s8) v(none) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(rep_c1) v(rep_c2) v(c5) v(c6) v(c7) v(c8) v(bck) i(vdd_line) i(vdd_mux) i(vdd_bank)
+wrdata line.dat v(line_in) v(mux_out) v(sense) v(vbp) v(vbn) v(d0) v(xmux.g0) v(xmux.g1) v(xmux.g2) v(xmux.g3) v(s7) v(s8) v(stable) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(rep_c1) v(rep_c2) v(c5) v(c6) v(c7) v(c8) v(bck) i(vdd_line) i(vdd_mux) i(vdd_bank)
 echo "tref $&tref_value" > line.par
 echo "vdd $&vdd_value" >> line.par
 echo "settle $&settle_value" >> line.par

@@ -1,11 +1,11 @@
 // Line bench code schedule
 `timescale 1ns / 1ps
 
-// The code changes on each falling pad clock edge once run is high, as the code register does on
-// a falling ref edge. Each tap is held for two cycles, then the tap sweeps down one tap a cycle,
-// rests at tap 0 while the bench changes the input duty, sweeps up and rests at tap 15. The code
-// only steps at 50 % input duty. In the sweeps the fine code is 31 at odd taps and 0 at even
-// ones, so every step moves every fine bit.
+// The code changes on each rising pad clock edge once run is high, so it is steady before the
+// code register loads on the falling ref edge. Each tap is held for two cycles, then the tap
+// sweeps down one tap a cycle, rests at tap 0 while the bench changes the input duty, sweeps up
+// and rests at tap 15. The code only steps at 50 % input duty. In the sweeps the fine code is 31
+// at odd taps and 0 at even ones, so every step moves every fine bit.
 module line_sched (
     input  logic [1:0] inputs,
     output logic [8:0] outputs
@@ -24,7 +24,7 @@ module line_sched (
 
     logic [7:0] index;
 
-    always_ff @(negedge clk)
+    always_ff @(posedge clk)
         if (!run)              index <= 8'd0;
         else if (index < LAST) index <= index + 8'd1;
 

@@ -17,13 +17,13 @@ xa2 a1 ta vdd vbp vbn vdd 0 keesh_cell
 xa3 ta a3 vdd vbp vbn vdd 0 keesh_cell
 cw_a1 a1 0 3f
 cw_ta ta 0 3f
-xm5 0 0 0 0 0 ta 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 out5 sense5 none5 vdd 0 keesh_tapmux
+xm5 0 0 0 0 0 ta 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 out5 sense5 vdd 0 keesh_tapmux
 cw5 out5 0 5f
 xfsw5 0 out5 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fine-stage switch
 xfp5 fb5 out5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fine-stage inverter
 xfn5 fb5 out5 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 cf5 out5 0 5f
-xbk5 sense5 0 none5 bck5 bckd5 vdd 0 keesh_bankck
+xbk5 sense5 0 vdd bck5 bckd5 vdd 0 keesh_bankck
 
 * Tap 13 selected
 xb1 a0 b1 vdd vbp vbn vdd 0 keesh_cell
@@ -31,13 +31,13 @@ xb2 b1 tb vdd vbp vbn vdd 0 keesh_cell
 xb3 tb b3 vdd vbp vbn vdd 0 keesh_cell
 cw_b1 b1 0 3f
 cw_tb tb 0 3f
-xm13 0 0 0 0 0 0 0 0 0 0 0 0 0 tb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 out13 sense13 none13 vdd 0 keesh_tapmux
+xm13 0 0 0 0 0 0 0 0 0 0 0 0 0 tb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 out13 sense13 vdd 0 keesh_tapmux
 cw13 out13 0 5f
 xfsw13 0 out13 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fine-stage switch
 xfp13 fb13 out13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fine-stage inverter
 xfn13 fb13 out13 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 cf13 out13 0 5f
-xbk13 sense13 0 none13 bck13 bckd13 vdd 0 keesh_bankck
+xbk13 sense13 0 vdd bck13 bckd13 vdd 0 keesh_bankck
 
 .option method=trap klu
 .tran 2p 8n 0 10p

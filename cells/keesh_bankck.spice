@@ -1,43 +1,70 @@
 * Bank clock pulse
-.subckt keesh_bankck in hold none ck ckd vdd vss
+.subckt keesh_bankck in hold stable ck ckd vdd vss
 
-* Set the pulse width
-* w3 follows in inverted, three small inverters later, so the pulse is high from the rise of in
-* for about 100 ps at tt. The same three inverters re-arm the gate, so sense may be low for as
-* little as about 150 ps at ss, cold.
+* Open the capture window
+* w3 falls about 100 ps (tt) after in rises. A capture starts only inside this window, so a bank
+* that waits for stable still moves its selects while the old and the new tap are both high.
 xpw1 w1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; small, a light load on sense
 xnw1 w1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpw2 w2 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xnw2 w2 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpw3 w3 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; re-arms the gate below
-xnw3 w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; ends the pulse through the gate's series nfet
+xpw2 w2 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, sets the window
+xnw2 w2 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; re-arms the window at once when in falls
+xpw3 w3 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnw3 w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* Gate the pulse, or hold the bank open
-* ckb = not((in and w3) or hold or none). While hold is high the bank is transparent and takes the
-* decoder's output, so it starts from one select whatever its power-up state. none holds it open
-* the same way when a capture has left it with no select.
-xpg1 ckb_up in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; parallel pull-up of the and
-xpg2 ckb_up w3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; ends the pulse
-xph ckb_hn hold ckb_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; in series with the pulse end, so wider
-xpn ckb none ckb_hn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as xph
-xng1 ckb in ckb_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; starts the pulse, next to the output
-xng2 ckb_mid w3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; equal to xng1, in series
-xnh ckb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; static, holds ckb low during preset
-xnn ckb none vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; holds ckb low with no select
+* Fire once for each rise of in
+* fired is set by the bank clock two small inverters after it rises (rst) and cleared when in
+* falls, so a started pulse always runs its full width and a second one can't start in the same
+* high phase. Without the inverters the pulse ended before the bank clock reached 1.4 V at ss,
+* 125 C, and a select was left at mid-rail.
+xpf1 firedb in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; clears fired within a short low phase of in, against the pulse gate's load
+xpf2 firedb rst fb_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpf3 fb_m fired vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnf1 firedb in fb_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xnf2 fb_n rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; ends the pulse
+xnf3 fb_n fired vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeps fired set
+xpfi fired firedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnfi fired firedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* Drive the selects' latches
-xpd ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 20 latch clocks and 30 fF of wire, rising edge opens the bank
-xnd ck ckb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; closing edge
+* Start the pulse, or hold it
+* ckb = not(firedb and ((in and w3 and stable) or ck)). The ck branch holds the pulse once it
+* has started, so stable or the window falling can't cut it short and leave a latch between
+* the rails.
+xni ckb in n_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; in last, next to the output
+xnw n_a w3 n_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; four in series, so wide
+xns n_b stable n_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnk ckb ck n_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds the pulse
+xnf n_c firedb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpf ckb firedb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; ends the pulse, with the fired loop it sets the width
+xpi v in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; restores ckb when no pulse has started
+xpw v w3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xps v stable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpk ckb ck v vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Drive the fine bits' latches later
-* The fine stage's plates follow the fine bits until its ramp trips, so the bits must not move
-* during the ramp that starts with this rising edge. A copy of the pulse about 150 ps later
-* moves them after the trip and still half a period before the next rising edge.
-xpd1 d1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; small, so the pulse keeps its width
-xnd1 d1 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; as strong as the nfet, so the copy keeps the width of the pulse
-xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xcd d2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 25 fF, sets the delay with the small inverter
+* Drive the first rank, or hold the bank open
+* While hold is high the bank is transparent and takes the register's output, so it starts from
+* one select whatever its power-up state.
+xih holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; static
+xinh holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpd ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 21 latch clocks and 25 fF of wire, rising edge opens the bank
+xpdh ck holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; static, holds the bank open during preset
+xnd ck ckb ck_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; closing edge, nfet pair in series
+xndh ck_n holdb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* Delay the pulse's end
+xpr1 r1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; small delay stage
+xnr1 r1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpr2 rst r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnr2 rst r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Drive the fine bits' second rank after the pulse
+* The fine stage's plates follow the fine bits until its ramp trips, so the second rank opens
+* when the pulse has ended, about 200 ps (tt) after the tap's rise and after the trip, and
+* closes when in falls. The first rank is closed all that time.
+xpd1 d1 firedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; small delay stage
+xnd1 d1 firedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpd2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; as strong as the pfet, the closing edge
+xcd d2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; about 15 fF, holds the second rank shut until well after the trip
 xpd3 ckd d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; five latch clocks and 15 fF of wire
 xnd3 ckd d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half the pull-up
 

@@ -1,13 +1,47 @@
-* Code register clock gate
-.subckt keesh_ckgate ref load gck vdd vss
+* Code register clock and stable flag
+.subckt keesh_ckgate ref load gck stable vdd vss
 
-* invert load
+* Invert load
 xpi loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; small, load settles well before the falling ref edge
 xni loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
 
-* gate the low phase of ref
-xpa mid loadb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; series pair into 40 fF, placed at the rail as it stays on through the pulse
-xpb gck ref mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; series pair, ref device at the output for the quicker rise
-xna gck ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; ends gck on the rising ref edge, ahead of load falling
-xnb gck loadb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; holds gck low outside load
-.ends
+* Gate the low phase of ref
+xpa g_m loadb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series pair
+xpb g ref g_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; ref device at the output for the quicker rise
+xna g ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; ends the window on the rising ref edge
+xnb g loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds g low outside load
+
+* Delay the register clock behind stable
+* The register opens two inverters after stable falls, so a bank pulse still running is cut
+* before the code moves.
+xpc1 gckb g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; drives the output stage
+xnc1 gckb g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpc2 gck gckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 25 latch clocks and 20 fF of wire
+xnc2 gck gckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; half the pull-up
+
+* Copy the slowest register bit
+* A register latch whose output rises on every clock, loaded like a select route. Its mid node
+* is raised and its output cleared while gck is low, so it repeats the rising edge of a select
+* that turns on, the latest edge of the register.
+xrp0 rmid gck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; raises mid while gck is low
+xrp1 rmid vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; the latch's own pfet, held off
+xrn1c rmid gck rmid_x vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; as in keesh_codelatch
+xrn1d rmid_x vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrp2 rq rmid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xrn2 rq gckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; clears the copy while gck is low
+xrn2m vss rmid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; the latch's own nfet gate on mid
+cw_rq rq vss 30f ; a select route
+xrl1 vdd rq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three bank latch inputs
+xrl2 vss rq vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
+
+* Flag a settled code
+* stable = not(g and not rq). It falls with g, before the register opens, and rises once the
+* copy has settled and one more inverter has passed.
+xps rqb rq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; margin after the copy's edge
+xns rqb rq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpf1 stable g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; three banks and 30 fF of wire
+xpf2 stable rqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the rising edge ends the wait
+xnf1 stable g stable_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pair, falls with g
+xnf2 stable_n rqb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+.ends keesh_ckgate

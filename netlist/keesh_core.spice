@@ -12,11 +12,11 @@ xdummy1 refb dummy1 vdd vss keesh_ibuf
 xdummy2 refb dummy2 vdd vss keesh_ibuf
 
 * Master and slave
-xa ref a sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vctrl vbp vbn vdd vss keesh_segment
+xa ref a sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset stable vctrl vbp vbn vdd vss keesh_segment
 cw_a a vss 10f ; A's output to B's input
-xb a mout sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vctrl vbp vbn vdd vss keesh_segment
+xb a mout sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset stable vctrl vbp vbn vdd vss keesh_segment
 cw_mout mout vss 10f
-xs ref s sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vctrl vbp vbn vdd vss keesh_segment
+xs ref s sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset stable vctrl vbp vbn vdd vss keesh_segment
 cw_s s vss 10f
 
 * Output buffers and the sampler load
@@ -37,7 +37,7 @@ cw_early early vss 5f
 xdiv ref_aux clk_div load vdd vss keesh_div8
 cw_clk_div clk_div vss 10f ; to the logic and the regulation
 cw_load load vss 10f
-xcode cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 ref_aux load sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdd vss keesh_codepath
+xcode cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 ref_aux load sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 stable vdd vss keesh_codepath
 
 * Bias and fine regulation
 xbias vbp vbn vstart vdd vss keesh_bias

@@ -1,7 +1,7 @@
 * Delay segment
 
 * Coarse line, tap multiplexer and retiming bank
-.subckt keesh_coarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vbp vbn vdd vss
+.subckt keesh_coarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset stable vbp vbn vdd vss
 
 * Coarse line
 * The segment input drives the first cell and the tap-0 devices of the multiplexer directly, so
@@ -44,15 +44,17 @@ cw_t15 t15 vss 3f
 cw_t16 t16 vss 1f
 
 * Select the tap
-xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dtc_in sense none vdd vss keesh_tapmux
+xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dtc_in sense vdd vss keesh_tapmux
 
 * Retime the code
-* The selects are taken just after the selected tap rises, while the old and the new tap of a
-* one-tap step are both high, and the fine bits about 200 ps later, after the fine stage's ramp
-* has tripped. While preset is high both clocks stay high, so the bank follows the decoder.
-xbck sense preset none bck bckd vdd vss keesh_bankck
-cw_bck bck vss 25f ; 160 um along the selects' latches
-cw_bckd bckd vss 10f ; the fine bits' latches
+* The first rank takes the selects and the fine bits together, just after the selected tap
+* rises, and starts only while stable is high, so both always come from one register state. The
+* second rank copies the fine bits after the fine stage's ramp has tripped. While preset is high
+* the first rank stays open and the second opens on every edge, so the bank follows the code
+* register.
+xbck sense preset stable bck bckd vdd vss keesh_bankck
+cw_bck bck vss 25f ; 160 um along the first rank
+cw_bckd bckd vss 10f ; the second rank
 xr0 sd0 bck s0 vdd vss keesh_rtff
 xr1 sd1 bck s1 vdd vss keesh_rtff
 xr2 sd2 bck s2 vdd vss keesh_rtff
@@ -69,11 +71,16 @@ xr12 sd12 bck s12 vdd vss keesh_rtff
 xr13 sd13 bck s13 vdd vss keesh_rtff
 xr14 sd14 bck s14 vdd vss keesh_rtff
 xr15 sd15 bck s15 vdd vss keesh_rtff
-xr16 fd0 bckd d0 vdd vss keesh_rtff
-xr17 fd1 bckd d1 vdd vss keesh_rtff
-xr18 fd2 bckd d2 vdd vss keesh_rtff
-xr19 fd3 bckd d3 vdd vss keesh_rtff
-xr20 fd4 bckd d4 vdd vss keesh_rtff
+xr16 fd0 bck f0 vdd vss keesh_rtff
+xr17 fd1 bck f1 vdd vss keesh_rtff
+xr18 fd2 bck f2 vdd vss keesh_rtff
+xr19 fd3 bck f3 vdd vss keesh_rtff
+xr20 fd4 bck f4 vdd vss keesh_rtff
+xr21 f0 bckd d0 vdd vss keesh_rtff
+xr22 f1 bckd d1 vdd vss keesh_rtff
+xr23 f2 bckd d2 vdd vss keesh_rtff
+xr24 f3 bckd d3 vdd vss keesh_rtff
+xr25 f4 bckd d4 vdd vss keesh_rtff
 
 * Add the select routes, about 20 um each
 cw_s0 s0 vss 3f
@@ -95,8 +102,8 @@ cw_s15 s15 vss 3f
 .ends keesh_coarse
 
 * Segment: the coarse part and the fine stage
-.subckt keesh_segment in out sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vctrl vbp vbn vdd vss
-xcoarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset vbp vbn vdd vss keesh_coarse
+.subckt keesh_segment in out sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset stable vctrl vbp vbn vdd vss
+xcoarse in dtc_in sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 d0 d1 d2 d3 d4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 preset stable vbp vbn vdd vss keesh_coarse
 cw_dtc_in dtc_in vss 5f ; 30 um from the multiplexer to the fine stage
 xdtc dtc_in out d0 d1 d2 d3 d4 vctrl vdd vss keesh_dtc
 cw_d0 d0 vss 3f ; fine bits, about 20 um each
