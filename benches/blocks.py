@@ -488,7 +488,7 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
         body += [instance("b_in", "keesh_ibuf", {"in": "a", "out": "b_t0", "vss": "0"})]
     body += ["* The other segments' fine stages load vctrl as in the core"]
     body += quiet_dtcs(["dtc_load_s"] + ([] if with_b else ["dtc_load_b"]))
-    body += settled.ic_lines()
+    body += settled.ic_lines() + settled_hold(settled)
     body.append(code_nodeset(first_code, ("a", "b") if with_b else ("a",)))
     save = ["v(ref)", "v(a)", f"v({DTC_IN_NODE.format(segment='a')})"]
     save += ["v(mout)", "v(early)", f"v({DTC_IN_NODE.format(segment='b')})"] if with_b else []
@@ -498,10 +498,26 @@ def master_deck(corner, settled, schedule, with_b=True, duties=None):
     return deck("Keesh master run", corner, body, stop, save=save), rises, loads
 
 
+def settled_hold(settled, release=0.3e-9):
+    """Switches that hold the settled regulation nodes for the first 0.3 ns.
+
+    Where gmin and source stepping both fail, ngspice finds the operating point in its
+    transient form, which ignores .ic, and vctrl started at 0.14 V instead of 0.876 V at tt.
+    """
+    if not settled.voltages:
+        return []
+    lines = ["* Hold the settled regulation nodes through the operating point",
+             f"vsettled_hold settled_hold 0 pwl(0 1 {release:.6g} 1 {release + EDGE:.6g} 0)",
+             ".model settled_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    for n, (node, value) in enumerate(settled.voltages.items()):
+        lines += [f"vsettled{n} settled{n} 0 {value:.6f}",
+                  f"ssettled{n} settled{n} {node} settled_hold 0 settled_switch"]
+    return lines
+
+
 def code_nodeset(code, segments):
     """Levels of the code register and of each segment's bank for the given code, as a
-    .nodeset. The bank latches hold their levels with keepers, and without these the operating
-    point fell back to its transient form, which drops the .ic on vctrl."""
+    .nodeset, which lets the operating point of the master deck converge at tt."""
     tap, fine = code // FINE_STEPS, code % FINE_STEPS
     levels = {}
     for k in range(16):

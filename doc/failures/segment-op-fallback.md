@@ -16,5 +16,6 @@ in its transient form, which ignores the .ic lines. vctrl started at 0.14 V inst
 ## Fix
 
 The master deck sets the code register and every bank latch (q, mid and the keeper node) to the
-first scheduled code with a .nodeset. The operating point of the carry deck at tt then converges
-at the first try, with vctrl at 0.876 V.
+first scheduled code with a .nodeset. At tt the operating point then converges at the first try.
+At ss, 125 C it still falls back to the transient form, so the deck also holds vctrl and xfr.cpo
+at their settled values through switches that open 0.3 ns into the run.
