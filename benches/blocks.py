@@ -18,7 +18,7 @@ REPLICA_ZERO = "xfr.o0"
 REPLICA_FULL = "xfr.o31"
 REPLICA_CELL_IN = "xfr.c1"
 REPLICA_CELL_OUT = "xfr.c2"
-FILTER_NODES = ["vctrl", "xfr.cpo"]
+FILTER_NODES = ["vctrl", "xfr.cpo", "xfr.hold", "xfr.xcp.md", "xfr.xcp.gz"]
 
 
 @dataclass

@@ -48,10 +48,8 @@ xseg_s_dtc 0 seg_s_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
 .csparam vdd_v={vdd}
 .csparam tstop_v={tstop}
 
-* Start the pump's switch latches reset, and step gmin: the operating point's first plain
-* iteration overflowed in the kit's resistor model at ss -40 C
-.nodeset v(xfr.xcp.rq)=0 v(xfr.xcp.rqb)={vdd} v(xfr.xcp.aq)=0 v(xfr.xcp.aqb)={vdd}
-
+* Step gmin, because the operating point's first plain iteration overflowed in the kit's
+* resistor model at ss -40 C
 .option method=trap klu reltol=2e-3 gminsteps=20
 .tran 2p {tstop} 0 10p
 

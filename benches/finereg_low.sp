@@ -1,6 +1,7 @@
 Keesh fine regulation low-start bench
-* The regulation bench with the preset holding vctrl at 0 V instead of vstart, then 24 updates.
-* The bench body is in finereg_body.sp.
+* The regulation bench with the filter starting at 0 V instead of vstart, then 24 updates.
+* vstart is the filter's and the pump's reference, so the preset stays off and the filter
+* nodes start from an initial condition instead. The bench body is in finereg_body.sp.
 
 .include $ROOT/netlist/keesh_finereg.spice
 
@@ -10,8 +11,10 @@ Keesh fine regulation low-start bench
 .param nupd=24
 .param tstop={trelease + (8*nupd + 4)*tref}
 
-* Regulation under test, preset to 0 V
-xfr ref_aux clk_div load preset vbp vbn 0 vctrl vdd_fr 0 keesh_finereg
+* Regulation under test, preset off, filter at 0 V
+xfr ref_aux clk_div load preset_off vbp vbn vstart vctrl vdd_fr 0 keesh_finereg
+vpreset_off preset_off 0 0
+.ic v(xfr.cpo)=0 v(xfr.hold)=0 v(vctrl)=0
 
 .include $ROOT/benches/finereg_body.sp
 .end

@@ -1,12 +1,15 @@
 Keesh sampled loop filter bench
-* Three filters with vctrl near 0.6, 0.85 and 1.1 V. Each integrating node starts 50 mV above its
-* hold, and load closes the share switch for one 800 MHz period through the divider's load
-* driver size. The residual left between the two nodes is printed as a fraction of the step.
+* Three filters with the hold node near 0.80, 0.85 and 0.90 V. Each integrating node starts 50 mV
+* above its hold, and load closes the share switch for one 800 MHz period through the divider's
+* load driver size. The residual left between the two nodes is printed as a fraction of the step,
+* and vctrl's distance from vstart plus four times hold's distance from it.
 
 .param tshare=1.25n
 
-* Supplies
+* Supplies and the bias line
 vdd vdd 0 {vdd}
+xbias vbp vbn vstart vdd 0 keesh_bias
+cw_vbn vbn 0 60f
 
 * Share pulse through a gate like the divider's load output
 vphi phi_src 0 pwl(0 0 1n 0 1.06n {vdd} {1n + tshare} {vdd} {1.06n + tshare} 0)
@@ -15,26 +18,38 @@ xphi1 phi_in phib vdd 0 keesh_inv
 xphi2 phib phi vdd 0 keesh_inv
 cw_phi phi 0 10f
 
-* Filters, vctrl loaded by the wire to five DTCs
-xslf1 in1 out1 phi vdd 0 keesh_slf
-xslf2 in2 out2 phi vdd 0 keesh_slf
-xslf3 in3 out3 phi vdd 0 keesh_slf
+* Filters, vctrl loaded by the wire and the five DTCs' gate filters
+xslf1 in1 hold1 out1 phi vstart vbn vdd 0 keesh_slf
+xslf2 in2 hold2 out2 phi vstart vbn vdd 0 keesh_slf
+xslf3 in3 hold3 out3 phi vstart vbn vdd 0 keesh_slf
 cw_out1 out1 0 60f
 cw_out2 out2 0 60f
 cw_out3 out3 0 60f
-.ic v(in1)=0.65 v(out1)=0.6 v(in2)=0.9 v(out2)=0.85 v(in3)=1.15 v(out3)=1.1
+rl1 out1 l1 600
+rl2 out2 l2 600
+rl3 out3 l3 600
+cl1 l1 0 4p
+cl2 l2 0 4p
+cl3 l3 0 4p
+.ic v(in1)=0.85 v(hold1)=0.8 v(in2)=0.9 v(hold2)=0.85 v(in3)=0.95 v(hold3)=0.9
 
 .option method=trap
-.tran 1p 4n uic
+.tran 2p 30n
 
 .control
 run
 echo "run done"
-let r1 = (v(in1) - v(out1)) / 0.05 * 100
-let r2 = (v(in2) - v(out2)) / 0.05 * 100
-let r3 = (v(in3) - v(out3)) / 0.05 * 100
-meas tran residual_pct_06 find r1 at=3.5n
+let r1 = (v(in1) - v(hold1)) / 0.05 * 100
+let r2 = (v(in2) - v(hold2)) / 0.05 * 100
+let r3 = (v(in3) - v(hold3)) / 0.05 * 100
+let f1 = (v(out1) - v(vstart) - 4 * (v(hold1) - v(vstart))) * 1000
+let f2 = (v(out2) - v(vstart) - 4 * (v(hold2) - v(vstart))) * 1000
+let f3 = (v(out3) - v(vstart) - 4 * (v(hold3) - v(vstart))) * 1000
+meas tran residual_pct_080 find r1 at=3.5n
 meas tran residual_pct_085 find r2 at=3.5n
-meas tran residual_pct_11 find r3 at=3.5n
+meas tran residual_pct_090 find r3 at=3.5n
+meas tran amp_error_mv_080 find f1 at=29n
+meas tran amp_error_mv_085 find f2 at=29n
+meas tran amp_error_mv_090 find f3 at=29n
 .endc
 .end

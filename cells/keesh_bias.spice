@@ -33,6 +33,6 @@ xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, the starving gate
 
 * Preset vctrl from a diode that follows the discharge device over corners
 xps vstart pg vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58 ; about 2.75 core currents
-xds vstart vstart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; short diode at a low current, so vstart follows the settled vctrl's rise at ss and cold (0.86 V at tt, 0.91 V at ss -40 C, 0.84 V at ff 125 C)
+xds vstart vstart vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; short diode at a low current, so vstart follows the settled vctrl over corners (0.79 V at tt, 0.85 V at ss -40 C, 0.75 V at ff 125 C)
 
 .ends keesh_bias
