@@ -108,7 +108,10 @@ def regulation_deck(corner, release_updates=2, updates=9):
         "* The three segment fine stages load vctrl as in the core",
         *[instance(f"dtc_load{n}", "keesh_dtc", {"in": "0", "out": f"dtc_load_out{n}",
                                                  "d0": "0", "d1": "0", "d2": "0", "d3": "0",
-                                                 "d4": "0", "vss": "0"}) for n in range(3)]]
+                                                 "d4": "0", "vss": "0"}) for n in range(3)],
+        "* Start the filter near its level: from an unset amplifier output the first",
+        "* iteration of the operating point overflows in the kit's resistor model at ss -40 C",
+        ".nodeset v(vctrl)=0.85 v(xfr.hold)=0.82 v(xfr.cpo)=0.82"]
     save = ["v(ref)", "v(clk_div)", "v(load)", "v(preset)", f"v({REPLICA_ZERO})", f"v({REPLICA_FULL})",
             f"v({REPLICA_CELL_IN})", f"v({REPLICA_CELL_OUT})"] + [f"v({n})" for n in FILTER_NODES]
     stop = rises[0] + (release_updates + updates) * update + corner.period / 2

@@ -48,8 +48,9 @@ xseg_s_dtc 0 seg_s_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
 .csparam vdd_v={vdd}
 .csparam tstop_v={tstop}
 
-* Step gmin, because the operating point's first plain iteration overflowed in the kit's
-* resistor model at ss -40 C
+* Start the filter near its level and step gmin, because the operating point's first plain
+* iteration overflowed in the kit's resistor model at ss -40 C
+.nodeset v(vctrl)=0.85 v(xfr.hold)=0.82 v(xfr.cpo)=0.82
 .option method=trap klu reltol=2e-3 gminsteps=20
 .tran 2p {tstop} 0 10p
 

@@ -28,14 +28,20 @@ longer switches a 0.3 V difference still leaves about 9 % in the settled full sc
 
 ## Fix
 
-The removing pulses now land on md, a node with out's capacitance that an amplifier holds at
-vstart, the level that out and the filter's hold stay near. The amplifier drives the mirror's
+The removing pulses now land on md, a node with out's capacitance that an amplifier holds near
+a filtered copy of vstart, the level that the filter's hold stays near. The amplifier drives the mirror's
 gates, and equal keep-alive currents into md and out keep the mirror conducting between pulses,
 so the mirror copies them out of out and they cancel. The switches are w=2 l=0.5. With equal
 pulses on both halves, out on 200 fF and 1 Mohm, the net charge settled at 0.016 fC an update
 against 36 fC through each half.
 
-Two ways of holding md failed first. Referred to out, the amplifier had no hold on md at all,
+The mirror's lag leaves out about 20 mV under hold for most of an update, while md sits at its
+reference. The amplifier's pair is therefore unequal (the reference side twice as wide), so md
+settles about that far under the filtered vstart. With it the regulation bench settled at
++0.4 % at tt instead of -2.3 %.
+
+Three ways of holding md failed first. Referred to out, the amplifier had no hold on md at all,
 because the copy pulls from out the same charge as the input takes from md. Referred to hold,
 every step of hold was copied out of out a second time, which added to the loop's own step
-and made it ring.
+and made it ring. Referred to out through a 20 ns filter, with md's capacitor halved, the
+regulation bench overshot to -13 % at tt.

@@ -18,7 +18,13 @@ out swinging beyond the switches' range.
 
 ## Fix
 
-The filter drives vctrl through an amplifier with a gain of about four around vstart, set by a
-resistor divider with a capacitor across each resistor for the amplifier's stability. vstart
-was retuned for the 65 ps cell at the same time (diode w=1 l=0.15, 0.79 V at tt, 0.85 V at ss
--40 C, 0.75 V at ff 125 C), so the loop starts close to its settled point.
+The filter drives vctrl through an amplifier with a gain of two around a filtered vstart, set
+by a resistor divider with a capacitor across each resistor for the amplifier's stability. Its
+tail is four bias currents, because with one it slewed vctrl by only 6 to 10 mV an update into
+the DTC gate filters. vstart was retuned for the 65 ps cell at the same time (diode w=1
+l=0.15, 0.79 V at tt, 0.85 V at ss -40 C, 0.75 V at ff 125 C), so the loop starts close to its
+settled point.
+
+A gain of four was tried first. In the regulation bench at ss -40 C the loop then overshot from
++4.8 % at the release to -14 % after seven updates and came back by about 0.5 % an update;
+with a gain of two it went from +7.2 % to -6.8 % and stayed there.
