@@ -45,7 +45,7 @@ xpd2 win c2 dn2 dn2n vdd vss keesh_frpulse
 * Pump and filter
 xcp up1 up1n up2 up2n dn1 dn1n dn2 dn2n cpo basef vbn vdd vss keesh_cp
 xslf cpo hold vctrl load vstart basef vbn vdd vss keesh_slf
-xpre preset vstart cpo hold vdd vss keesh_frpreset
+xpre preset vstart hold hold vdd vss keesh_frpreset
 cw_vctrl vctrl vss 60f ; 400 um to five DTCs
 
 .ends keesh_finereg

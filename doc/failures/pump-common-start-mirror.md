@@ -29,9 +29,9 @@ longer switches a 0.3 V difference still leaves about 9 % in the settled full sc
 ## Fix
 
 The removing pulses now land on md, a node with out's capacitance that an amplifier holds near
-a filtered copy of vstart, the level that the filter's hold stays near. The amplifier drives the mirror's
-gates, and equal keep-alive currents into md and out keep the mirror conducting between pulses,
-so the mirror copies them out of out and they cancel. The switches are w=2 l=0.5. With equal
+a filtered copy of vstart, the level that the filter's hold stays near. The amplifier drives
+the mirror's gates, and equal keep-alive currents into md and out keep the mirror conducting
+between pulses, so the mirror copies them out of out and they cancel. The switches are w=2 l=0.5. With equal
 pulses on both halves, out on 200 fF and 1 Mohm, the net charge settled at 0.016 fC an update
 against 36 fC through each half.
 
