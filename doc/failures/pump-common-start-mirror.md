@@ -36,9 +36,10 @@ pulses on both halves, out on 200 fF and 1 Mohm, the net charge settled at 0.016
 against 36 fC through each half.
 
 The mirror's lag leaves out about 20 mV under hold for most of an update, while md sits at its
-reference. The amplifier's pair is therefore unequal (the reference side twice as wide), so md
-settles about that far under the filtered vstart. With it the regulation bench settled at
-+0.4 % at tt instead of -2.3 %.
+reference. The amplifier's pair is therefore unequal, so md settles under the filtered vstart.
+With the reference side twice as wide the regulation bench settled at +0.4 % at tt instead of
+-2.3 %. It is one and a half times as wide, because the segment's full scale sits about 3 %
+above the replica's (see replica-line-offset.md).
 
 Three ways of holding md failed first. Referred to out, the amplifier had no hold on md at all,
 because the copy pulls from out the same charge as the input takes from md. Referred to hold,
