@@ -18,13 +18,9 @@ REPLICA_ZERO = "xfr.o0"
 REPLICA_FULL = "xfr.o31"
 REPLICA_CELL_IN = "xfr.c1"
 REPLICA_CELL_OUT = "xfr.c2"
-FILTER_NODES = ["vctrl", "xfr.cpo"]
+FILTER_NODES = ["vctrl", "xfr.cpo", "xfr.hold", "xfr.xcp.md", "xfr.xcp.gz"]
 REPLICA_DTCS = ["xfr.xrep0", "xfr.xrep31"]
 SEGMENT_DTC = "x{segment}.xdtc"
-
-# start the pump's switch latches reset: a plain first operating-point iteration overflowed in
-# the kit's resistor model at ss -40 C
-PUMP_NODESET = {"xfr.xcp.rq": 0.0, "xfr.xcp.rqb": 1.0, "xfr.xcp.aq": 0.0, "xfr.xcp.aqb": 1.0}
 
 
 @dataclass
@@ -98,7 +94,6 @@ def regulation(preset_points):
         instance("preset1", "keesh_inv", {"in": "vctrl_preset", "out": "preset_b", "vss": "0"}),
         instance("preset2", "keesh_inv", {"in": "preset_b", "out": "preset", "vss": "0"}),
         instance("fr", "keesh_finereg", ref="ref_aux", vss="0"),
-        pump_nodeset(),
         rest_ramps(REPLICA_DTCS),
     ]
 
@@ -121,12 +116,6 @@ def rest_ramps(paths):
     return ".ic " + " ".join(f"v({path}.ramp)={{vdd}}" for path in paths)
 
 
-def pump_nodeset(prefix=""):
-    """The pump's latches at reset, each high node at the supply."""
-    return ".nodeset " + " ".join(f"v({prefix}{node})={{{value}*vdd}}"
-                                  for node, value in PUMP_NODESET.items())
-
-
 # Regulation run
 
 def regulation_deck(corner, release_updates=2, updates=9):
@@ -138,7 +127,10 @@ def regulation_deck(corner, release_updates=2, updates=9):
     preset = [(0.0, "{vdd}"), (release - 30e-12, "{vdd}"), (release + 30e-12, "0")]
     body = clock + receiver_loads() + regulation(preset) + [
         "* The three segment fine stages load vctrl as in the core",
-        *quiet_dtcs([f"dtc_load{n}" for n in range(3)])]
+        *quiet_dtcs([f"dtc_load{n}" for n in range(3)]),
+        "* Start the filter near its level: from an unset amplifier output the first",
+        "* iteration of the operating point overflows in the kit's resistor model at ss -40 C",
+        ".nodeset v(vctrl)=0.85 v(xfr.hold)=0.82 v(xfr.cpo)=0.82"]
     save = ["v(ref)", "v(clk_div)", "v(load)", "v(preset)", f"v({REPLICA_ZERO})", f"v({REPLICA_FULL})",
             f"v({REPLICA_CELL_IN})", f"v({REPLICA_CELL_OUT})"] + [f"v({n})" for n in FILTER_NODES]
     stop = rises[0] + (release_updates + updates) * update + corner.period / 2

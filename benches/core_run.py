@@ -2,8 +2,7 @@
 
 from pathlib import Path
 
-from blocks import (REPLICA_DTCS, SEGMENT_DTC, UPDATE_CYCLES, deck, pump_nodeset,
-                    rest_ramps)
+from blocks import REPLICA_DTCS, SEGMENT_DTC, UPDATE_CYCLES, deck, rest_ramps
 from decks import ROOT, BenchError, instance, pad_clock, pwl, run_ngspice
 
 COSIM = ROOT / "build" / "logic" / "keesh_cosim.so"
@@ -170,7 +169,6 @@ def core_deck(corner, settled, start_code, updates):
     ]
     body += [f"rcb{bit} code{bit} cb{bit} 1k" for bit in range(9)]
     body += ["", "* Start with vctrl settled and the start code in the register and banks",
-             pump_nodeset("xcore."),
              rest_ramps(["xcore." + SEGMENT_DTC.format(segment=name) for name in SEGMENTS] +
                         ["xcore." + path for path in REPLICA_DTCS])]
     body += settled.ic_lines("xcore.")
