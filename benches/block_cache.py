@@ -22,9 +22,11 @@ def corner_key(corner, name):
     supply, the cells, the netlists above them, the bench scripts and the run's clock."""
     digest = hashlib.sha256()
 
-    # drop the header's fref, because every block deck takes its period from the bench
-    header = Path(corner.header).read_text()
-    digest.update(re.sub(r"^\.param\s+fref\s*=.*$", "", header, flags=re.M | re.I).encode())
+    # drop the header's comments, which name the run, and its fref, because every block deck
+    # takes its period from the bench
+    header = [line for line in Path(corner.header).read_text().splitlines()
+              if not line.startswith("*") and not re.match(r"\.param\s+fref\s*=", line, re.I)]
+    digest.update("\n".join(header).encode())
 
     # drop comment lines, which name the bench that wrote the cells file
     cells = Path(corner.netlist).read_text()

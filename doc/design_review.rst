@@ -260,8 +260,9 @@ start, length and model figures). The reviewer ran an Icarus probe of the logic 
        pulses never formed. Stepping vctrl at tt, 800 MHz moved the pump's net charge to zero at a
        full scale of 37 ps against a target of 63 ps (-41 %).
      - serious
-     - That version was not merged. See the regulation's failure notes for the design in the
-       netlist.
+     - The window cell (keesh_frwin) now opens on the gated reference, ahead of every stop edge,
+       and the removing pulses land on a held node of the reworked pump (failure note "Pulse
+       window opened after the stop edges").
      - The segment bench's fs_error_pct at nine points.
    * - Q2
      - The loop bench at tt, 800 MHz stopped at its 30-minute limit inside the lock-point run.

@@ -10,7 +10,7 @@ import test_measure  # noqa: F401  (puts benches on the path)
 import block_cache  # noqa: E402
 from blocks import Corner  # noqa: E402
 
-HEADER = ".include models.spice\n.temp 27\n.param vdd=1.8\n.param fref=800000000.0\n"
+HEADER = "* tt fref=800000000.0\n.include models.spice\n.temp 27\n.param vdd=1.8\n.param fref=800000000.0\n"
 CELLS = "* The cells of bench loop\n.subckt keesh_inv in out vdd vss\n.ends keesh_inv\n"
 
 
@@ -27,7 +27,8 @@ class KeyTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as one, tempfile.TemporaryDirectory() as two:
             first = block_cache.corner_key(self.corner(one), "segment")
             second = block_cache.corner_key(
-                self.corner(two, HEADER.replace("800000000.0", "400000000.0"),
+                self.corner(two, HEADER.replace("800000000.0", "400000000.0")
+                            .replace("* tt fref=400000000.0", "* tt temp=27"),
                             CELLS.replace("loop", "model")), "segment")
         self.assertEqual(first, second)
 
