@@ -594,18 +594,29 @@ def lockpoint_figures(table, vdd, period, rises, loads, schedule):
         if len(before) == 0:
             raise MeasureError(f"{table.path}: no ref edge before the master's at code {code}")
         delays.append((code, (edges[0] - before[-1]) * 1e12))
+    figures = {"lock_decisions": decisions, "master_delays_ps": delays}
     ones = [code for code, value in decisions if value == 1]
     zeros = [code for code, value in decisions if value == 0]
     if not ones or not zeros:
-        raise MeasureError(f"{table.path}: early does not flip between codes "
-                           f"{schedule[0][0]} and {schedule[-1][0]} ({decisions})")
+        figures["no_lock_point"] = (f"{table.path}: early does not flip between codes "
+                                    f"{schedule[0][0]} and {schedule[-1][0]} ({decisions})")
+        return figures
     if max(ones) > min(zeros):
         raise MeasureError(f"{table.path}: early is not monotonic over the codes ({decisions})")
-    return {"lock_early_code": max(ones), "lock_point": max(ones) + 0.5,
-            "lock_decisions": decisions, "master_delays_ps": delays}
+    figures.update({"lock_early_code": max(ones), "lock_point": max(ones) + 0.5})
+    return figures
+
+
+def require_lock_point(figures):
+    """The lock-point figures, or the reason that the sweep found no lock point."""
+    if "lock_early_code" not in figures:
+        raise MeasureError(figures["no_lock_point"])
+    return figures
 
 
 def run_lockpoint(corner, settled, predicted, folder):
+    """The master and detector over the codes around the predicted lock code; a sweep in which
+    early never flips still times the master."""
     schedule = lockpoint_schedule(predicted)
     text, rises, loads = master_deck(corner, settled, schedule)
     cpu = run_ngspice(text, folder, "lockpoint")

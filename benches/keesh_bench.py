@@ -80,15 +80,14 @@ def measure_blocks(corner, folder):
                       "the lock-point run")
         predicted = float(run_model(first, corner.fref)["lock_code"])
         if not math.isfinite(predicted):
-            raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz: its "
-                             f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against "
-                             f"half a period of {corner.period / 2 * 1e12:.1f} ps")
+            say(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz in the table: its "
+                f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against half a period "
+                f"of {corner.period / 2 * 1e12:.1f} ps, so the master is timed from code 0")
+            predicted = 0.0
         lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
         cpu += seconds
-        # take the two codes either side of the flip, since the table is least exact at a carry
-        near = [(code, delay) for code, delay in lock["master_delays_ps"]
-                if code in (lock["lock_early_code"], lock["lock_early_code"] + 1)]
-        figures["master_offset_ps"] = master_offset(figures, near)
+        figures["master_offset_ps"] = master_offset(
+            figures, near_lock(lock, corner.period * 1e12 / 2 + figures["detector_offset_ps"]))
         figures["lockpoint"] = lock
         return (figures, settled), cpu
 
@@ -100,6 +99,16 @@ def table_delay_ps(figures, code):
     """A segment's delay at a code from the figures' table, as the model interpolates it."""
     tap, fine = divmod(code, 32)
     return figures["fine0_ps"][tap] + fine / 31 * figures["full_scale_ps"][tap]
+
+
+def near_lock(lock, target_ps):
+    """The master's delays at the two codes either side of the flip, since the table is least
+    exact at a carry, or at the two codes nearest the lock delay where early never flips."""
+    delays = lock["master_delays_ps"]
+    if "lock_early_code" in lock:
+        return [(code, delay) for code, delay in delays
+                if code in (lock["lock_early_code"], lock["lock_early_code"] + 1)]
+    return sorted(delays, key=lambda entry: abs(entry[1] - target_ps))[:2]
 
 
 def master_offset(figures, delays):
@@ -176,8 +185,9 @@ def lock_point(corner, settled, predicted, figures, folder):
     """Where early flips: the block runs' own lock-point run at 800 MHz, or a new one."""
     if corner.fref == SEGMENT_FREF:
         say("the lock point is the block runs' lock-point run at this clock")
-        return figures["lockpoint"], 0.0
-    return blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+        return blocks.require_lock_point(figures["lockpoint"]), 0.0
+    lock, cpu = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+    return blocks.require_lock_point(lock), cpu
 
 
 def core_length_ns(corner, tracked):
@@ -190,7 +200,7 @@ def core_length_ns(corner, tracked):
 
 def check_core_length(corner, tracked):
     length = core_length_ns(corner, tracked)
-    if length > CORE_LIMIT_NS:
+    if length > CORE_LIMIT_NS + 1e-6:
         raise BenchError(f"the whole-core run at {corner.fref / 1e6:.0f} MHz would simulate "
                          f"{length:.0f} ns to the model's first reversal plus "
                          f"{TAIL_UPDATES + SPARE_UPDATES} updates, over the bench's "
@@ -216,7 +226,7 @@ def loop_bench(folder):
 
     # give up before the transistor runs when the core run would pass its limit
     planned = run_model(path, corner.fref, "--start-code",
-                        str(max(0, int(round(predicted)) - START_BELOW)))
+                        str(max(0, math.floor(predicted) + 1 - START_BELOW)))
     check_core_length(corner, planned)
 
     # find where early flips on the transistors, then start three codes below it

@@ -27,6 +27,17 @@ class MasterOffsetTest(unittest.TestCase):
         self.assertAlmostEqual(keesh_bench.master_offset(FIGURES, [(33, 318.0), (34, 322.0)]),
                                -6.0)
 
+    def test_near_the_flip(self):
+        """takes the codes either side of the flip, or the two nearest the lock delay"""
+        delays = [(30, 600.0), (31, 604.0), (32, 620.0), (33, 624.0), (34, 628.0)]
+        flipped = {"lock_early_code": 33, "master_delays_ps": delays}
+        self.assertEqual(keesh_bench.near_lock(flipped, 700.0), [(33, 624.0), (34, 628.0)])
+        unflipped = {"master_delays_ps": delays, "no_lock_point": "no flip"}
+        self.assertEqual(sorted(keesh_bench.near_lock(unflipped, 603.0)),
+                         [(30, 600.0), (31, 604.0)])
+        self.assertEqual(sorted(keesh_bench.near_lock(unflipped, 627.0)),
+                         [(33, 624.0), (34, 628.0)])
+
     def test_no_delays(self):
         """fails when the lock-point run timed no master edge"""
         with self.assertRaises(BenchError):
