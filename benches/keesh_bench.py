@@ -221,7 +221,7 @@ def loop_bench(folder):
     predicted = float(from_reset["lock_code"])
     if not math.isfinite(predicted):
         raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz: its "
-                         f"delay at code 0 is {2 * figures['segment_delay_fine0_ps'][0]:.1f} ps "
+                         f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps "
                          f"against half a period of {corner.period / 2 * 1e12:.1f} ps")
 
     # give up before the transistor runs when the core run would pass its limit

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "build" / "model" / "keesh_logic_bench"
 RESET = ROOT / "benches" / "logic_reset.py"
-FIGURES = {corner: ROOT / "tests" / "cases" / f"figures_{corner}.txt"
+FIGURES = {corner: ROOT / "tests" / "cases" / f"figures_measured_{corner}.txt"
            for corner in ("tt", "ss", "ff")}
 BENCH_TIMEOUT_S = 300
 RESET_TIMEOUT_S = 300

@@ -170,8 +170,9 @@ and a case that fails is printed as FAIL with its reasons. The bench exits with 
 case ran to a verdict, pass or fail, and 1 when a figures file can't be read or a case could not
 run (that case also counts as a failure).
 
-`python3 benches/logic.py` runs the built bench on the three synthetic figures files (or on those
-given with `--tt`, `--ss` and `--ff`), then the logic's reset test, and prints `failures`, `cases`
+`python3 benches/logic.py` runs the built bench on the measured figures files
+tests/cases/figures_measured_tt.txt, figures_measured_ss.txt and figures_measured_ff.txt (or on
+those given with `--tt`, `--ss` and `--ff`), then the logic's reset test, and prints `failures`, `cases`
 and `reset_unknown_outputs` for signoff's bench logic. It builds nothing. It echoes the programs'
 lines as they run, and exits with status 1 when a program is missing, fails, crashes or times out,
 or prints counts that don't agree with its case lines. tests/test_logic_bench.py checks it with
@@ -223,25 +224,16 @@ test as it runs and exits with status 1 on any failure.
 
 ## Results with today's logic
 
-`make logic-bench` runs 35 cases in about 0.1 s of CPU with the logic's reset values, and all 35
-pass. The lock times at 400 MHz, from reset release to the rise of lock, are these:
+The measured figures files are copied by scripts/copy_figures.py from the model bench's runs in the
+CI run of commit 3ff1a9a (schematic, every block measured at 800 MHz). `python3 benches/logic.py`
+runs the 35 cases on them in about 0.1 s of CPU, and 28 pass. The 7 that fail all run the ss
+corner at 800 MHz: cold_start_800_ss, latency_3_ss, latency_4_ss, latency_5_ss,
+frequency_step_ss, reset_while_locked_ss and cold_start_800_ss_slow_bias. The measured ss table has
+no lock point at 800 MHz, because two segments at code 0 (297 to 315 ps each at ss in the segment
+bench) already exceed half a period with the detector's offset, so the search ends in cal_fail.
+These are misses of the segment's code-0 delay, not of the logic, and stay in the bench as listed
+misses (tests/test_logic_bench.py names them). stride_boundary_800_ss passes because it scales the
+ss table to put the lock at code 98.
 
-| Corner | Lock code | Lock time, L = 3 (bench) | L = 4 | L = 5 |
-|---|---|---|---|---|
-| tt | 265.01 | 1.70 us | 1.80 us | 3.06 us |
-| ss | 158.63 | 1.62 us | 1.58 us | 2.88 us |
-| ff | 391.74 | 1.70 us | 1.76 us | 3.26 us |
-
-The columns for L = 4 and 5 come from `keesh_model --fref 400e6 --stop-us 12 --extra-latency 1`
-and `2` on the same figures. At L = 5 the default search wait of 4 is short, and the lock comes
-after the search wait has grown to 5 and the search has run again.
-
-The noisy-rail cases draw their wrong decisions from a fixed seed. Run with 400 other seeds each
-(1001 to 1400), the cases at 0 passed every time at every corner. The case at 511, whose three
-corners see the same decisions, failed with 14 seeds, in 13 because no search had failed by the end
-of the 8 us run and in 1 because four wrong decisions in a row made two fitting runs and locked.
-With the logic before the present rules, the same seeds failed the case at 511 with 288 (72 %)
-and the cases at 0 with 79 to 112 (20 to 28 %), mostly by locking, so the pass of both at the
-bench's own seeds was luck.
-
-These figures come from synthetic figures files, not from transistor measurements.
+The lock times at 400 MHz from reset release, on the measured figures, are 1.62 us (tt), 1.46 us
+(ss) and 1.70 us (ff). With the synthetic figures all 35 cases pass.
