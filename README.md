@@ -94,8 +94,8 @@ which CI prints.
 ## Run time
 
 The whole core has 2,682 MOSFETs and 222 kit capacitors and resistors, besides the estimated
-wire capacitors. On this machine (Intel Xeon at 2.0 GHz, one ngspice thread a run) it costs about
-8 s of CPU for each simulated nanosecond at 800 MHz (about 10 s a reference cycle), and expanding
+wire capacitors. On this machine (Intel Xeon at 2.0 GHz, one ngspice thread a run) it costs 8 s (tt) to
+14 s (ff) of CPU for each simulated nanosecond at 800 MHz (10 to 17 s a reference cycle), and expanding
 the kit's subcircuits costs about 100 s at the start of every large run. The benches of one corner
 share their regulation, segment and lock-point runs (benches/block_cache.py), so whichever bench
 of a corner comes first pays for them.
@@ -109,7 +109,7 @@ The CPU of each bench in the CI run of commit 3ff1a9a:
 | model (startup, detector and lock-point runs, then the model) | 3 | 304 to 532 s | 21 min |
 | loop at 800 MHz (whole core) | 3 | 896 s at tt, 1,529 s at ff; ss stops with no lock point | 40 min |
 | loop at 400 MHz | 3 | stops before any transistor run (over 120 ns of core) | under 1 min |
-| logic | 1 | under 1 s | |
+| logic (model cases and Icarus reset test) | 1 | not printed | |
 
 The whole CI run took 153 minutes of CPU and 42 minutes of wall time on 8 cores. The ff loop run
 ended 30 s inside its 30-minute limit, and its whole-core run alone took over the 20 CPU minutes
