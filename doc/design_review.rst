@@ -49,7 +49,7 @@ First reading
        same level, the tap select is one-hot, and the code register loads on a falling ref edge.
      - The carry bench steps the code across every carry in both directions at 800 MHz at each
        corner and counts pulses shorter than T/4 and edges with a wrong code. The same sweep at
-       400 and 556 MHz is the make target carry-sweep, which has not been run yet.
+       400 and 556 MHz is the make target carry-sweep, whose run is recorded in the README.
    * - D4
      - ref carried about 65 fF against about 5 fF on refb, and A drove a heavier input than B and
        S, for -20 to -37 ps of phase error at ss before mismatch.

@@ -131,8 +131,20 @@ doc/img/lock_transient_tt.png shows its code and lock flag.
 
 ![Lock transient](doc/img/lock_transient_tt.png)
 
-`make carry-sweep` (the carry bench at 400 and 556 MHz at every corner) was not run. The carry
-bench at 800 MHz is in CI.
+`make carry-sweep` (the carry bench at 400 and 556 MHz at every corner, schematic) was run on
+commit b7e5010. Every carry up and down was read at 556 MHz at every corner and at 400 MHz at ss,
+with no edge of a wrong code and no pulse under a quarter period. The carry steps were below the
+800 MHz rows' 0 to 2 LSB at the lower clocks, so the fine full scale runs long there against the
+coarse step:
+
+| Clock | Corner | Steps up (LSB) | Steps down (LSB) | CPU |
+|---|---|---|---|---|
+| 556 MHz | tt | -1.75 to -0.02 | -0.21 to 0.53 | 1,114 s |
+| 556 MHz | ss | -1.90 to -0.07 | -1.58 to -0.42 | 1,061 s |
+| 556 MHz | ff | -1.21 to 0.32 | 0.19 to 1.14 | 1,205 s |
+| 400 MHz | ss | -2.33 to -0.64 | -0.30 to 0.20 | 1,403 s |
+
+The runs at 400 MHz at tt and ff did not finish within the carry bench's 25-minute limit.
 
 ## Getting started
 
