@@ -32,8 +32,8 @@ ACQUIRE_BELOW = 6
 TAIL_UPDATES = 2
 SPARE_UPDATES = 1
 
-# The whole core costs about 11 s of CPU for each nanosecond simulated, so the loop bench's
-# core run is held to 120 ns (about 22 CPU minutes), which fits 88 reference cycles at 800 MHz.
+# The whole core costs 8 (tt) to 14 (ff) s of CPU for each nanosecond simulated, so the loop
+# bench's core run is held to 120 ns, which fits 88 reference cycles at 800 MHz.
 CORE_LIMIT_NS = 120
 
 

@@ -417,39 +417,36 @@ void test_lock_code() {
     near(lock_code(figures, 800e6), (312.5 - 145) / 58 * 32, 1e-9, "lock code at 800 MHz");
     near(lock_code(figures, 400e6), (625.0 - 145) / 58 * 32, 1e-9, "lock code at 400 MHz");
     check(std::isnan(code_for_master_delay(figures, 100)), "below code 0 has no code");
+    check(std::isnan(code_for_master_delay(figures, 5000)), "beyond code 511 has no code");
 
     // a master 11.6 ps slower than two table segments locks 3.2 codes lower
     figures.master_offset_ps = 11.6;
     near(lock_code(figures, 800e6), (312.5 - 145 - 5.8) / 58 * 32, 1e-9, "master offset");
-    check(std::isnan(code_for_master_delay(figures, 5000)), "beyond code 511 has no code");
 }
 
 // Closed loop
 
+void check_lock_from_reset(const Figures& figures, double fref, double stop_ns,
+                           const std::string& label) {
+    RunOptions options;
+    options.fref_hz = fref;
+    options.stop_ns = stop_ns;
+    RunRecord record = run_loop(figures, options);
+    LockFigures lock = lock_figures(record, first_update_after(record, record.release_ns));
+    check(lock.lock_held, label + ": lock held");
+    near(lock.tail_mean_code, lock_code(figures, fref), 1.0, label + ": locks at the code");
+}
+
 void test_closed_loop_lock() {
     Figures figures = corner("linear");
-    for (double fref : {800e6, 400e6}) {
-        RunOptions options;
-        options.fref_hz = fref;
-        options.stop_ns = fref > 500e6 ? 4000 : 9000;
-        RunRecord record = run_loop(figures, options);
-        LockFigures lock = lock_figures(record, first_update_after(record, record.release_ns));
-        std::string label = fref > 500e6 ? "800 MHz" : "400 MHz";
-        check(lock.lock_held, label + ": lock held");
-        near(lock.tail_mean_code, lock_code(figures, fref), 1.0, label + ": locks at the code");
-    }
+    check_lock_from_reset(figures, 800e6, 4000, "800 MHz");
+    check_lock_from_reset(figures, 400e6, 9000, "400 MHz");
 }
 
 void test_closed_loop_master_offset() {
     Figures figures = corner("linear");
     figures.master_offset_ps = 11.6;
-    RunOptions options;
-    options.fref_hz = 800e6;
-    options.stop_ns = 4000;
-    RunRecord record = run_loop(figures, options);
-    LockFigures lock = lock_figures(record, first_update_after(record, record.release_ns));
-    check(lock.lock_held, "master offset: lock held");
-    near(lock.tail_mean_code, lock_code(figures, 800e6), 1.0, "master offset: locks lower");
+    check_lock_from_reset(figures, 800e6, 4000, "master offset");
     check(lock_code(figures, 800e6) < lock_code(corner("linear"), 800e6) - 3,
           "master offset: the lock code moves down");
 }
