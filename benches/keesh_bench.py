@@ -247,9 +247,14 @@ def check_core_length(corner, tracked, limit_ns=CORE_LIMIT_NS):
     say(f"the whole-core run will simulate {length:.0f} ns")
 
 
-def loop_bench(folder, limit_ns=CORE_LIMIT_NS):
+def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
     """The two-run form: the model's settling run from reset, and a whole-core run on
-    transistors from three codes below the lock point to its first reversal plus two updates."""
+    transistors from three codes below the lock point to its first reversal plus two updates.
+
+    With plan_early the run's length is checked once before the lock-point run too, on the
+    model's lock point from the 800 MHz table, to save that run's CPU when the core run can't be
+    made; the length is always checked again after the lock-point run.
+    """
     corner = corner_from_environment()
     figures, settled, cpu = measure_blocks(corner, folder)
     path = folder / "figures.txt"
@@ -264,9 +269,10 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS):
                          f"against half a period of {corner.period / 2 * 1e12:.1f} ps")
 
     # give up before the transistor runs when the core run would pass its limit
-    planned = run_model(path, corner.fref, "--start-code",
-                        str(max(0, math.floor(predicted) + 1 - START_BELOW)))
-    check_core_length(corner, planned, limit_ns)
+    if plan_early:
+        planned = run_model(path, corner.fref, "--start-code",
+                            str(max(0, math.floor(predicted) + 1 - START_BELOW)))
+        check_core_length(corner, planned, limit_ns)
 
     # find where early flips on the transistors, then start three codes below it
     lock, seconds = lock_point(corner, settled, predicted, figures, folder)
@@ -325,8 +331,13 @@ def core_figures(data, start_time, start, lock_point):
 
 def long_loop_bench(folder):
     """The loop bench with room for the 400 MHz whole-core runs (a recorded run, too long for
-    CI)."""
-    return loop_bench(folder, limit_ns=LONG_LIMIT_NS)
+    CI).
+
+    Its length is checked only after the lock-point run: at 400 MHz the model's lock point from
+    the 800 MHz table lay 9 (tt) and 7 (ff) codes above the flip and planned 390 and 350 ns
+    runs, where the model anchored at the flip planned 210 ns at tt.
+    """
+    return loop_bench(folder, limit_ns=LONG_LIMIT_NS, plan_early=False)
 
 
 def anchor_at_clock(figures, corner, lock, path):
