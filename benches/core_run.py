@@ -83,8 +83,8 @@ def core_deck(corner, settled, start_code, updates, core="keesh_core"):
         instance("core", "keesh_core", {"ck_p": "ck_p", "ck_n": "ck_n", "vctrl_preset": "preset_in",
                                         "early": "early", "clk_div": "clk_div", "ck90": "ck90",
                                         "vdd": "vdd_sense", "vss": "0",
-                                        **{f"cb{bit}": f"cb{bit}" for bit in range(9)}}
-                 ).rsplit(" ", 1)[0] + f" {core}",
+                                        **{f"cb{bit}": f"cb{bit}" for bit in range(9)}},
+                 placed=core),
         "vpreset preset_in_src 0 0",
         "rpreset preset_in_src preset_in 1k",
         "",

@@ -95,14 +95,17 @@ def subckt_ports(cell):
     raise BenchError(f"no .subckt {cell} in cells/ or netlist/")
 
 
-def instance(name, cell, nets=None, **more):
-    """An instance line that joins each port to the net of the same name unless nets says."""
+def instance(name, cell, nets=None, placed=None, **more):
+    """An instance line that joins each port to the net of the same name unless nets says.
+
+    placed names the subcircuit put there when it is not cell but has cell's ports.
+    """
     nets = dict(nets or {}, **more)
     ports = subckt_ports(cell)
     unknown = sorted(set(nets) - set(ports))
     if unknown:
         raise BenchError(f"{cell} has no port {', '.join(unknown)}")
-    return f"x{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}"
+    return f"x{name} " + " ".join(nets.get(port, port) for port in ports) + f" {placed or cell}"
 
 
 # Stimulus

@@ -247,13 +247,24 @@ def check_core_length(corner, tracked, limit_ns=CORE_LIMIT_NS):
     say(f"the whole-core run will simulate {length:.0f} ns")
 
 
-def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
-    """The two-run form: the model's settling run from reset, and a whole-core run on
-    transistors from three codes below the lock point to its first reversal plus two updates.
+class Plan:
+    """The block figures, the model settled from reset, the transistors' lock point and the
+    whole-core run's start code: what the loop, acquire and power-shares benches plan from."""
 
-    With plan_early the run's length is checked once before the lock-point run too, on the
-    model's lock point from the 800 MHz table, to save that run's CPU when the core run can't be
-    made; the length is always checked again after the lock-point run.
+    def __init__(self, corner, figures, settled, path, from_reset, predicted, lock, start, cpu):
+        self.corner, self.figures, self.settled, self.path = corner, figures, settled, path
+        self.from_reset, self.predicted, self.lock, self.start = from_reset, predicted, lock, start
+        self.cpu = cpu
+
+
+def plan_core_run(folder, below, limit_ns=CORE_LIMIT_NS, plan_early=True):
+    """Measure the blocks, settle the model from reset, find where early flips on the transistors
+    and start the whole-core run `below` codes under the flip.
+
+    With plan_early the run's length is checked once before the lock-point run, on the model's
+    lock point from the 800 MHz table, to save that run's CPU when the core run can't be made;
+    each bench checks the length again on the model's run from the start code. Away from 800 MHz
+    the model's master offset is moved to this clock's flip and the model settled again.
     """
     corner = corner_from_environment()
     figures, settled, cpu = measure_blocks(corner, folder)
@@ -274,14 +285,22 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
                             str(max(0, math.floor(predicted) + 1 - START_BELOW)))
         check_core_length(corner, planned, limit_ns)
 
-    # find where early flips on the transistors, then start three codes below it
+    # find where early flips on the transistors, then start below it
     lock, seconds = lock_point(corner, settled, predicted, figures, folder)
     cpu += seconds
     if corner.fref != SEGMENT_FREF:
         from_reset = anchor_at_clock(figures, corner, lock, path)
-    start = lock["lock_early_code"] + 1 - START_BELOW
+    start = lock["lock_early_code"] + 1 - below
     say(f"the model predicts lock at code {predicted:.2f}; early flips above code "
-        f"{lock['lock_early_code']} on the transistors, so both runs start at code {start}")
+        f"{lock['lock_early_code']} on the transistors, so the runs start at code {start}")
+    return Plan(corner, figures, settled, path, from_reset, predicted, lock, start, cpu)
+
+
+def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
+    """The two-run form: the model's settling run from reset, and a whole-core run on
+    transistors from three codes below the lock point to its first reversal plus two updates."""
+    plan = plan_core_run(folder, START_BELOW, limit_ns, plan_early)
+    corner, path, start, lock, cpu = plan.corner, plan.path, plan.start, plan.lock, plan.cpu
     trace = folder / "model_trace.csv"
     tracked = run_model(path, corner.fref, "--start-code", str(start), "--trace", str(trace))
     if int(tracked.get("first_step", 0)) != 1 or "first_reversal_updates" not in tracked:
@@ -292,7 +311,7 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
 
     # run the core to the model's first reversal plus two updates and a few spare
     data, start_time, seconds = core_run.run_core(
-        corner, settled, start, model_updates + TAIL_UPDATES + SPARE_UPDATES, folder / "core")
+        corner, plan.settled, start, model_updates + TAIL_UPDATES + SPARE_UPDATES, folder / "core")
     cpu += seconds
     tracked, core = core_figures(data, start_time, start, lock["lock_point"])
     loop_analysis.write_record(tracked, folder / "loop_updates.csv")
@@ -300,7 +319,7 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
     # compare the model and the transistors from the same start
     update = blocks.UPDATE_CYCLES * corner.period * 1e9
     model_ns = (model_updates - 1) * update
-    held = int(from_reset["lock_held"]) == 1 and core["core_divider_count_ok"] == 1 and \
+    held = int(plan.from_reset["lock_held"]) == 1 and core["core_divider_count_ok"] == 1 and \
         core["core_first_step"] == 1
     say("lock_held: the model's settling run from reset (figures.txt) and the whole-core run "
         "(core/core.sp, its divider count and first step)")
@@ -311,10 +330,10 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
         "agreement_pct": loop_analysis.agreement_pct(model_ns, core["core_first_reversal_ns"]),
         "power_mw": core["power_mw"],
         "code_error": core["code_error"],
-        "model_lock_held": int(from_reset["lock_held"]),
+        "model_lock_held": int(plan.from_reset["lock_held"]),
         "model_first_reversal_ns": model_ns,
         "lock_point": lock["lock_point"],
-        "predicted_lock_code": predicted,
+        "predicted_lock_code": plan.predicted,
     }
     results.update({name: value for name, value in core.items() if name != "power_mw"})
     results["cpu_s"] = cpu
@@ -358,16 +377,8 @@ def anchor_at_clock(figures, corner, lock, path):
 def acquire_bench(folder):
     """Whole-core acquisition on transistors from six codes below the lock point, through the
     lock flag to twelve held updates (a recorded run, too long for CI)."""
-    corner = corner_from_environment()
-    figures, settled, cpu = measure_blocks(corner, folder)
-    path = folder / "figures.txt"
-    write_figures(figures, corner, path)
-    predicted = float(run_model(path, corner.fref)["lock_code"])
-    if not math.isfinite(predicted):
-        raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz")
-    lock, seconds = lock_point(corner, settled, predicted, figures, folder)
-    cpu += seconds
-    start = lock["lock_early_code"] + 1 - ACQUIRE_BELOW
+    plan = plan_core_run(folder, ACQUIRE_BELOW, plan_early=False)
+    corner, path, start, lock, cpu = plan.corner, plan.path, plan.start, plan.lock, plan.cpu
     modelled = run_model(path, corner.fref, "--start-code", str(start))
     if int(modelled["lock_held"]) != 1:
         raise BenchError(f"the model started at code {start} does not lock, so the run's "
@@ -377,7 +388,7 @@ def acquire_bench(folder):
     updates = int(modelled["lock_update"]) + loop_analysis.HELD_UPDATES + SPARE_UPDATES
     say(f"early flips above code {lock['lock_early_code']}; the core starts at code {start} "
         f"and runs {updates} updates")
-    data, start_time, seconds = core_run.run_core(corner, settled, start, updates,
+    data, start_time, seconds = core_run.run_core(corner, plan.settled, start, updates,
                                                   folder / "core")
     cpu += seconds
     tracked, core = core_figures(data, start_time, start, lock["lock_point"])

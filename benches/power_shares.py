@@ -203,19 +203,9 @@ def with_ammeters(text, copy_path, instances):
 def shares_bench(folder):
     """The loop bench's core run, from three codes below the lock point, on a copy of the core
     with an ammeter on each instance's supply."""
-    corner = keesh_bench.corner_from_environment()
-    figures, settled, cpu = keesh_bench.measure_blocks(corner, folder)
-    path = folder / "figures.txt"
-    keesh_bench.write_figures(figures, corner, path)
-
-    # plan the core run as the loop bench does
-    predicted = float(keesh_bench.run_model(path, corner.fref)["lock_code"])
-    if not math.isfinite(predicted):
-        raise BenchError(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz")
-    lock, seconds = keesh_bench.lock_point(corner, settled, predicted, figures, folder)
-    cpu += seconds
-    start = lock["lock_early_code"] + 1 - keesh_bench.START_BELOW
-    tracked = keesh_bench.run_model(path, corner.fref, "--start-code", str(start))
+    plan = keesh_bench.plan_core_run(folder, keesh_bench.START_BELOW)
+    corner, start, lock, cpu = plan.corner, plan.start, plan.lock, plan.cpu
+    tracked = keesh_bench.run_model(plan.path, corner.fref, "--start-code", str(start))
     keesh_bench.check_core_length(corner, tracked)
     updates = int(tracked["first_reversal_updates"]) + keesh_bench.TAIL_UPDATES + \
         keesh_bench.SPARE_UPDATES
@@ -232,7 +222,7 @@ def shares_bench(folder):
     say(f"{len(instances)} instances of {CORE.name} on ammeters in {copy_path}")
 
     # run the core and read the shares over power_mw's window
-    deck, boot = core_run.core_deck(corner, settled, start, updates, core=COPY_NAME)
+    deck, boot = core_run.core_deck(corner, plan.settled, start, updates, core=COPY_NAME)
     cpu += run_ngspice(with_ammeters(deck, copy_path, instances), run, "core")
     columns = ["v(clk_div)", "v(logic_clk)", "v(xcore.ref)", "v(lock)", "v(vdd_sense)", "i(vdd)"]
     table = read_table(run / "run.dat", columns + loop_analysis.CODE_BITS +
