@@ -47,7 +47,7 @@ loop-400: setup logic-so model
 
 # every carry at 400 and 556 MHz at each corner, outside CI
 carry-sweep: setup
-	signoff sim $(SIGNOFF_CONFIG) carry --corner tt,ss,ff --at fref=4e8,5.56e8 -j $(JOBS) \
+	signoff sim $(SIGNOFF_CONFIG) carry_long --corner tt,ss,ff --at fref=4e8,5.56e8 -j $(JOBS) \
 		--out build/carry-sweep
 
 # measured block figures of each corner for the logic bench (written to tests/cases)
