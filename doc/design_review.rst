@@ -100,7 +100,8 @@ First reading
        segments, so a ten-cycle transistor run shows no correction.
      - minor
      - The transistor run lasts to the first reversal plus two updates (see P5).
-     - The loop bench at 400 MHz.
+     - The loop bench at 400 MHz, run by `make loop-400` (recorded in the README; over a CI
+       run's 20 minutes).
    * - R1
      - Cold start at 800 MHz, ss, with a bias start-up of 0.3 µs: a bias wait of 16 clk_div cycles
        lasts only 0.16 µs, so the search starts while the cells are slow, and the loop can settle
@@ -234,7 +235,8 @@ Review of the changed plan
      - minor
      - The transistor run starts below the lock point and lasts to its first reversal plus two
        updates.
-     - The loop bench at 400 MHz prints the divider's count and the first step's sign.
+     - The loop bench at 400 MHz prints the divider's count and the first step's sign; its run by
+       `make loop-400` on commit 6d6a737 (README) stepped up first and counted 8 at every corner.
 
 Departures from the changed plan
 --------------------------------

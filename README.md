@@ -77,7 +77,8 @@ Notes on the rows that gave no single figure:
 - lock_every_corner and first_step_upward: lock_held was 1 and the first step +1 at tt and ff,
   800 MHz. At ss the master has no lock point at 800 MHz (two segments at code 0 already exceed
   half a period), and at 400 MHz the whole-core run would simulate 210 ns at every corner, over
-  the loop bench's 120 ns limit, so no transistor run was made.
+  the loop bench's 120 ns limit, so no transistor run was made in CI. `make loop-400` (below)
+  made the 400 MHz runs at every corner on commit 6d6a737: each held, with its first step +1.
 - model_agreement: 0 % at tt and at ff. The model and the whole core each took 50 ns from the
   first tracking update to the first reversal, both turning at the same code (37 at tt, 76 at
   ff). The ss run stopped for the missing lock point above.
@@ -138,19 +139,21 @@ doc/img/lock_transient_tt.png shows its code and lock flag.
 ![Lock transient](doc/img/lock_transient_tt.png)
 
 `make carry-sweep` (the carry bench at 400 and 556 MHz at every corner, schematic) was run on
-commit b7e5010. Every carry up and down was read at 556 MHz at every corner and at 400 MHz at ss,
-with no edge of a wrong code and no pulse under a quarter period. The carry steps were below the
-800 MHz rows' 0 to 2 LSB at the lower clocks, so the fine full scale runs long there against the
-coarse step:
+commit b7e5010; its runs at 400 MHz at tt and ff did not finish within the carry bench's 25-minute
+limit, so the target now has its own bench entry with 60 minutes, and those two were run again on
+commit f120475 (the netlists are the same as at b7e5010). Every carry up and down was read at
+every clock and corner, with no edge of a wrong code and no pulse under a quarter period. The carry
+steps up were below the 800 MHz rows' 0 to 2 LSB at the lower clocks, so the fine full scale runs
+long there against the coarse step:
 
-| Clock | Corner | Steps up (LSB) | Steps down (LSB) | CPU |
-|---|---|---|---|---|
-| 556 MHz | tt | -1.75 to -0.02 | -0.21 to 0.53 | 1,114 s |
-| 556 MHz | ss | -1.90 to -0.07 | -1.58 to -0.42 | 1,061 s |
-| 556 MHz | ff | -1.21 to 0.32 | 0.19 to 1.14 | 1,205 s |
-| 400 MHz | ss | -2.33 to -0.64 | -0.30 to 0.20 | 1,403 s |
-
-The runs at 400 MHz at tt and ff did not finish within the carry bench's 25-minute limit.
+| Clock | Corner | Commit | Steps up (LSB) | Steps down (LSB) | CPU |
+|---|---|---|---|---|---|
+| 556 MHz | tt | b7e5010 | -1.75 to -0.02 | -0.21 to 0.53 | 1,114 s |
+| 556 MHz | ss | b7e5010 | -1.90 to -0.07 | -1.58 to -0.42 | 1,061 s |
+| 556 MHz | ff | b7e5010 | -1.21 to 0.32 | 0.19 to 1.14 | 1,205 s |
+| 400 MHz | tt | f120475 | -2.07 to -0.72 | 0.41 to 1.43 | 1,111 s |
+| 400 MHz | ss | b7e5010 | -2.33 to -0.64 | -0.30 to 0.20 | 1,403 s |
+| 400 MHz | ff | f120475 | -0.90 to 0.34 | 1.14 to 2.29 | 1,152 s |
 
 `make power-shares` (each block's share of the core's power, schematic, tt, 800 MHz) was run on
 commit 8a0698c. It repeats the loop bench's whole-core run from code 32, three codes below the
@@ -180,35 +183,38 @@ for 100 ns of the whole core (896 s for the same core run without the sources in
 The ck90 buffer takes 0.672 mW of the buffers' share, because it drives the sampler load. The
 preset is held low through the run, so its inverters only leak.
 
-`make loop-400` (the loop bench at 400 MHz with room for its whole-core run, schematic) was first
-run on commit f460b0d. The model's lock code, from the 800 MHz table and the master offset set at
-the 800 MHz flip, was 9 codes above the flip of early at tt (186 against a flip between codes 177
-and 178) and 7 above it at ff (270.6 against 263 and 264), so the first lock-point run found no
-flip and a second one, centred where a line through the master's delays reaches the threshold,
-found it. Started three codes below the flip, the model then climbed to its own lock point, and
-the planned whole-core runs came to 390 ns (tt) and 350 ns (ff), over the bench's 300 ns, so
-neither was made. At ss the flip was between codes 112 and 113, one code from the model's 111.2.
-The ss whole-core run (190 ns, 1,379 s of CPU, 2,791 s in all) stepped down twice on its first
-decisions, which read early before the detector had run (failure note "First decisions taken
-before the detector had run"), then climbed one code an update to 116 at the end of the run.
-Early first read low late in the update that took code 114, and the run ended before the turn. It
-drew 4.94 mW. Its divider count failed on a short first period before tracking, which the bench
-now leaves out by counting from the first tracking update.
-
-The run was repeated at tt on commit c83d513, which sets the model's master offset at the loop's
-own clock (17.25 ps at 400 MHz against -21.02 ps at 800 MHz). The second lock-point run again put
-the flip between codes 177 and 178, and the model from code 175 then turned after 100 ns, so the
-whole-core run was made: 210 ns and 1,447 s of CPU (3,676 s in all). It stepped down twice on the
-same early boot-edge reads as at ss, then climbed one code an update to 181 at the end of the run
-without turning, and drew 5.47 mW. Its divider counted 8 at every update. The boot edges now wait
-2.4 reference periods (commit b637cf0), which has not been run at 400 MHz yet.
-
 Note that the copy's operating point needs gmin stepping and puts the bank clocks of segments A
 and B in other states than the core's (A's near mid-rail). In two runs of the bench's core deck cut
 to 10 ns, with and without the sources (schematic, tt, 800 MHz), the supply power agreed within
 0.1 % from 2 ns on, long before the window opens. A third such run, of the earlier form with a
 supply port for each block fed at the top level, also ran to 10 ns, so the stop at the first time
 step once seen with that form was not reproduced on this core.
+
+`make loop-400` (the loop bench at 400 MHz with room for its whole-core run, schematic) was run on
+commit 6d6a737 at every corner. The blocks are measured at 800 MHz, so the model's lock code from
+that table was 9 codes above the flip of early at tt and 7 at ff; the first lock-point run at
+400 MHz found no flip there, and a second one, centred where a line through the master's delays
+reaches the threshold, found it. The model's master offset is then set at that flip, the model
+settles from reset again, and both runs start three codes below the flip:
+
+| Corner | Flip of early | Start | lock_held | First step | First reversal, model / core | agreement_pct | code_error | power_mw | Core CPU | Bench CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 177 / 178 | 175 | 1 | +1 | 100 / 100 ns | 0 | 0.7 | 5.47 | 993 s | 2,851 s |
+| ss | 112 / 113 | 110 | 1 | +1 | 100 / 100 ns | 0 | -0.1 | 4.96 | 1,200 s | 2,324 s |
+| ff | 263 / 264 | 261 | 1 | +1 | 100 / 100 ns | 0 | -0.1 | 6.29 | 1,063 s | 3,250 s |
+
+Each whole-core run simulated 210 ns (ten updates after the first tracking update), climbed one
+code an update to 180, 115 and 266, turned after six updates as the model did, and then stayed
+about the flip: its mean code from the reversal on was 178.2, 112.4 and 263.4 against flips at
+177.5, 112.5 and 263.5 (code_error). The divider counted 8 at every update. Each bench took 39 to
+54 minutes of CPU: 600 to 840 s of block runs at 800 MHz (the 800 MHz lock-point run among them),
+523 s (ss) and 1,139 to 1,346 s (tt, ff) of lock-point runs at 400 MHz, and the core run. The core
+run alone takes 17 to 20 minutes, so with its lock-point run each corner is over a CI run's 20
+minutes, and CI makes no 400 MHz whole-core run (signoff/pending).
+
+Earlier runs of the target, on commits f460b0d (ss) and c83d513 (tt), stepped down twice on their
+first decisions, which read early before the detector had run (failure note "First decisions taken
+before the detector had run"); commit b637cf0 starts the boot edges 2.4 reference periods in.
 
 ## Getting started
 

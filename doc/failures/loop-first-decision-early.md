@@ -21,4 +21,6 @@ handover.
 The boot edges start 2.4 reference periods into the run (3 ns at 800 MHz, as before, and 6 ns at
 400 MHz), the logic's clock is armed after clk_div's first fall after the handover, and the
 divider is counted from the first tracking update. The 800 MHz core deck is unchanged by the
-first of these. The fix has not been run at 400 MHz yet.
+first of these. `make loop-400` on commit 6d6a737 ran the whole core at 400 MHz at tt, ss and ff
+with it: every first step went up one code, the divider counted 8 at every update, and each run
+turned six updates in, as the model did.
