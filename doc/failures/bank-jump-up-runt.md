@@ -18,3 +18,14 @@ the multiplexer delay.
 
 None yet. A jump of more than about four taps up needs its capture after the new tap has risen,
 for example from the new tap's own group node, or in the low phase where both taps are low.
+
+## Seen again
+
+In the segment bench of the CI run of commit ff60c3e (schematic, 800 MHz) the jump from tap 0 to
+tap 5 gave a 173 ps low pulse at the segment output at tt, -40 C: the code register enabled cells
+2 to 6 while the input was high and the bank took the code about 150 ps later in the same cycle,
+so tap 5's first high phase was a 250 ps start-up pulse. At ff the jump down from tap 15 to tap 2
+(13 taps, about half a period) gave a 109 ps low pulse at -40 C and 28 ps at the fine-stage input
+at 27 C: the bank switched 340 ps after tap 15 rose, when tap 2 had already fallen. The logic's
+search moves at most three taps at a time, but a restart from code 0 after loss of lock is a jump
+down of many taps. Still no fix.
