@@ -27,5 +27,5 @@ tap 5 gave a 173 ps low pulse at the segment output at tt, -40 C: the code regis
 so tap 5's first high phase was a 250 ps start-up pulse. At ff the jump down from tap 15 to tap 2
 (13 taps, about half a period) gave a 109 ps low pulse at -40 C and 28 ps at the fine-stage input
 at 27 C: the bank switched 340 ps after tap 15 rose, when tap 2 had already fallen. The logic's
-search climbs three taps at a time at its default stride, but a restart from code 0 after loss of lock is a jump
-down of many taps. Still no fix.
+search climbs three taps at a time at its default stride, but a restart from code 0 after loss of
+lock is a jump down of many taps. Still no fix.
