@@ -32,8 +32,8 @@ one coarse cell. The loop logic is SystemVerilog, clocked at the reference divid
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/keesh.toml` on commit c83d513
-(2026-12-21), whose report is build/signoff/keesh/report.json, and was generated from it by
+Every figure below comes from the CI run of `signoff run signoff/keesh.toml` on commit a0fbab9
+(2026-12-21; the same figures as the run of commit c83d513 before it), whose report is build/signoff/keesh/report.json, and was generated from it by
 scripts/results_table.py. "Schematic" means transistors with junction areas and estimated wire
 capacitors. No block is drawn yet, so no figure is from an extracted layout. The loop rows combine
 the model's settling run from reset with a whole-core run on transistors (the two-run form), and
@@ -95,32 +95,38 @@ which CI prints.
 ## Run time
 
 The whole core has 2,682 MOSFETs and 222 kit capacitors and resistors, besides the estimated
-wire capacitors. On this machine (Intel Xeon at 2.0 GHz, one ngspice thread a run) it cost 8 s (tt)
-to 11 s (ff) of CPU for each simulated nanosecond at 800 MHz in the CI run below, and expanding the
-kit's subcircuits costs about 100 s at the start of every large run. The operating point of the
-core at ff took about 180 s in a short run, because each of its iterations cost 0.6 s against
-0.03 s for a transient iteration. The core deck sets xtrtol to 5, because ngspice holds trtol at 1
-in a deck with XSPICE devices. In 25 ns runs at tt and ff this removed every rejected time point,
-cut the points by a fifth (tt) and a third (ff) and moved no edge of ref, clk_div or early after
-3 ns by more than 0.36 ps. A longer step limit than 10 ps failed there and in the segment bench
-(15 ps moved the segment's largest delay by 11 ps and its full-scale error from 3.8 to 6.2 %). The
-benches of one corner share their regulation, segment and lock-point runs
-(benches/block_cache.py), so whichever bench of a corner comes first pays for them.
+wire capacitors. On this machine (AMD EPYC, 8 cores, one ngspice thread a run) it cost 4.9 s (tt)
+to 6.8 s (ff) of CPU for each simulated nanosecond at 800 MHz in the CI run below; on the machine
+of the earlier runs (Intel Xeon at 2.0 GHz) it cost 8 s to 11 s. Expanding the kit's subcircuits
+costs about 100 s (on the earlier machine) at the start of every large run. The operating point
+of the core at ff took about 180 s in a short run there, because each of its iterations cost 0.6 s
+against 0.03 s for a transient iteration. The core deck sets xtrtol to 5, because ngspice holds
+trtol at 1 in a deck with XSPICE devices. In 25 ns runs at tt and ff this removed every rejected
+time point, cut the points by a fifth (tt) and a third (ff) and moved no edge of ref, clk_div or
+early after 3 ns by more than 0.36 ps. A longer step limit than 10 ps failed there and in the
+segment bench (15 ps moved the segment's largest delay by 11 ps and its full-scale error from 3.8
+to 6.2 %). Saving only the vectors the segment bench reads did not change its CPU (337 against
+333 s at tt, 27 C, on this machine with four other runs sharing it). CPU time here grows with the
+load: the same segment run took 194 s in CI. The benches of one corner
+share their regulation, segment and lock-point runs (benches/block_cache.py), so whichever bench
+of a corner comes first pays for them.
 
-The CPU of each bench in the CI run of commit c83d513, during which one other ngspice run shared the
-machine:
+The CPU of each bench in the CI run of commit a0fbab9 on this machine, with no other run sharing
+it:
 
-| Bench | Runs | CPU a run | CPU in all |
-|---|---|---|---|
-| segment (regulation and one segment) | 9 | 389 to 469 s | 64 min |
-| carry (one segment over every carry) | 3 | 587 to 672 s | 31 min |
-| model (startup, detector and lock-point runs, then the model) | 3 | 297 to 528 s | 21 min |
-| loop at 800 MHz (whole core) | 3 | 806 s at tt, 1,195 s at ff; ss stops with no lock point | 33 min |
-| loop at 400 MHz | 3 | stops before any transistor run (over 120 ns of core) | under 1 min |
-| logic (model cases and Icarus reset test) | 1 | not printed | |
+| Bench | Runs | CPU a run | CPU in all | The same on the earlier machine (commit c83d513) |
+|---|---|---|---|---|
+| segment (regulation and one segment) | 9 | 152 to 196 s | 27 min | 389 to 469 s |
+| carry (one segment over every carry) | 3 | 308 to 345 s | 16 min | 587 to 672 s |
+| model (startup, detector and lock-point runs, then the model) | 3 | 157 to 278 s | 11 min | 297 to 528 s |
+| loop at 800 MHz (whole core) | 3 | 510 s at tt, 716 s at ff; ss stops with no lock point | 20 min | 806 and 1,195 s |
+| loop at 400 MHz | 3 | stops before any transistor run (over 120 ns of core) | under 1 min | the same |
+| logic (model cases and Icarus reset test) | 1 | not printed | | |
 
-The whole CI run took 151 minutes of CPU and 38 minutes of wall time on 8 cores. The segment and
-carry runs stay over their budgets of 5 and 6 CPU minutes (signoff/pending).
+The benches printed 74 minutes of CPU in all (the build and the unit tests are not counted), and
+the whole CI run took 1,229 s (20.5 minutes) of wall time on 8 cores. On this machine every
+segment run is within its budget of 5 CPU minutes and every carry run within its 6 (the largest
+345 s); on the earlier machine neither was. No run takes over 12 minutes.
 
 ## Recorded runs
 
