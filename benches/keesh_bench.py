@@ -229,12 +229,17 @@ def flip_estimate(delays, threshold_ps):
     return (threshold_ps - offset) / slope
 
 
-def core_length_ns(corner, tracked):
-    """Simulated time of the whole-core run for the model's run from the same start."""
+def core_updates(tracked):
+    """Updates of the whole-core run: the model's first reversal from the same start, two more
+    and a spare."""
     if "first_reversal_updates" not in tracked:
         raise BenchError("the model gives no first reversal, so the core run's length can't be set")
-    updates = int(tracked["first_reversal_updates"]) + TAIL_UPDATES + SPARE_UPDATES
-    return core_run.run_cycles(updates) * corner.period * 1e9
+    return int(tracked["first_reversal_updates"]) + TAIL_UPDATES + SPARE_UPDATES
+
+
+def core_length_ns(corner, tracked):
+    """Simulated time of the whole-core run for the model's run from the same start."""
+    return core_run.run_cycles(core_updates(tracked)) * corner.period * 1e9
 
 
 def check_core_length(corner, tracked, limit_ns=CORE_LIMIT_NS):
@@ -248,11 +253,11 @@ def check_core_length(corner, tracked, limit_ns=CORE_LIMIT_NS):
 
 
 class Plan:
-    """The block figures, the model settled from reset, the transistors' lock point and the
+    """The block runs' settled state, the model settled from reset, the transistors' lock point and the
     whole-core run's start code: what the loop, acquire and power-shares benches plan from."""
 
-    def __init__(self, corner, figures, settled, path, from_reset, predicted, lock, start, cpu):
-        self.corner, self.figures, self.settled, self.path = corner, figures, settled, path
+    def __init__(self, corner, settled, path, from_reset, predicted, lock, start, cpu):
+        self.corner, self.settled, self.path = corner, settled, path
         self.from_reset, self.predicted, self.lock, self.start = from_reset, predicted, lock, start
         self.cpu = cpu
 
@@ -282,7 +287,7 @@ def plan_core_run(folder, below, limit_ns=CORE_LIMIT_NS, plan_early=True):
     # give up before the transistor runs when the core run would pass its limit
     if plan_early:
         planned = run_model(path, corner.fref, "--start-code",
-                            str(max(0, math.floor(predicted) + 1 - START_BELOW)))
+                            str(max(0, math.floor(predicted) + 1 - below)))
         check_core_length(corner, planned, limit_ns)
 
     # find where early flips on the transistors, then start below it
@@ -293,7 +298,7 @@ def plan_core_run(folder, below, limit_ns=CORE_LIMIT_NS, plan_early=True):
     start = lock["lock_early_code"] + 1 - below
     say(f"the model predicts lock at code {predicted:.2f}; early flips above code "
         f"{lock['lock_early_code']} on the transistors, so the runs start at code {start}")
-    return Plan(corner, figures, settled, path, from_reset, predicted, lock, start, cpu)
+    return Plan(corner, settled, path, from_reset, predicted, lock, start, cpu)
 
 
 def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
@@ -310,10 +315,10 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
     check_core_length(corner, tracked, limit_ns)
 
     # run the core to the model's first reversal plus two updates and a few spare
-    data, start_time, seconds = core_run.run_core(
-        corner, plan.settled, start, model_updates + TAIL_UPDATES + SPARE_UPDATES, folder / "core")
+    data, start_time, seconds = core_run.run_core(corner, plan.settled, start,
+                                                  core_updates(tracked), folder / "core")
     cpu += seconds
-    tracked, core = core_figures(data, start_time, start, lock["lock_point"])
+    tracked, core = core_figures(core_table(data), start_time, start, lock["lock_point"])
     loop_analysis.write_record(tracked, folder / "loop_updates.csv")
 
     # compare the model and the transistors from the same start
@@ -340,10 +345,14 @@ def loop_bench(folder, limit_ns=CORE_LIMIT_NS, plan_early=True):
     return results
 
 
-def core_figures(data, start_time, start, lock_point):
+def core_table(data, extra=()):
+    """The whole-core run's table with the columns its figures need and any extra ones."""
+    return read_table(data, ["v(clk_div)", "v(logic_clk)", "v(xcore.ref)", "v(lock)",
+                             "v(vdd_sense)", "i(vdd)"] + loop_analysis.CODE_BITS + list(extra))
+
+
+def core_figures(table, start_time, start, lock_point):
     """The whole-core run's record and figures, its updates taken on the logic's own clock."""
-    table = read_table(data, ["v(clk_div)", "v(logic_clk)", "v(xcore.ref)", "v(lock)",
-                              "v(vdd_sense)", "i(vdd)"] + loop_analysis.CODE_BITS)
     return loop_analysis.core_figures(table, start_time, start, lock_point,
                                       reference="v(xcore.ref)", clock="v(logic_clk)")
 
@@ -391,7 +400,7 @@ def acquire_bench(folder):
     data, start_time, seconds = core_run.run_core(corner, plan.settled, start, updates,
                                                   folder / "core")
     cpu += seconds
-    tracked, core = core_figures(data, start_time, start, lock["lock_point"])
+    tracked, core = core_figures(core_table(data), start_time, start, lock["lock_point"])
     loop_analysis.write_record(tracked, folder / "loop_updates.csv")
     results = loop_analysis.held_figures(tracked, 0)
     results.update(core)

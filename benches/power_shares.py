@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Keesh power shares bench
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import core_run  # noqa: E402
 import keesh_bench  # noqa: E402
 import loop_analysis  # noqa: E402
 from decks import ROOT, BenchError, run_ngspice  # noqa: E402
-from measure import MeasureError, read_table, window_mean  # noqa: E402
+from measure import MeasureError, window_mean  # noqa: E402
 
 CORE = ROOT / "netlist" / "keesh_core.spice"
 CORE_NAME = "keesh_core"
@@ -207,8 +206,7 @@ def shares_bench(folder):
     corner, start, lock, cpu = plan.corner, plan.start, plan.lock, plan.cpu
     tracked = keesh_bench.run_model(plan.path, corner.fref, "--start-code", str(start))
     keesh_bench.check_core_length(corner, tracked)
-    updates = int(tracked["first_reversal_updates"]) + keesh_bench.TAIL_UPDATES + \
-        keesh_bench.SPARE_UPDATES
+    updates = keesh_bench.core_updates(tracked)
     say(f"early flips above code {lock['lock_early_code']}; the core starts at code {start} "
         f"and runs {updates} updates")
 
@@ -224,12 +222,9 @@ def shares_bench(folder):
     # run the core and read the shares over power_mw's window
     deck, boot = core_run.core_deck(corner, plan.settled, start, updates, core=COPY_NAME)
     cpu += run_ngspice(with_ammeters(deck, copy_path, instances), run, "core")
-    columns = ["v(clk_div)", "v(logic_clk)", "v(xcore.ref)", "v(lock)", "v(vdd_sense)", "i(vdd)"]
-    table = read_table(run / "run.dat", columns + loop_analysis.CODE_BITS +
-                       [current_column(name) for name in instances])
-    record, core = loop_analysis.core_figures(table, core_run.handover_time(boot), start,
-                                              lock["lock_point"], reference="v(xcore.ref)",
-                                              clock="v(logic_clk)")
+    table = keesh_bench.core_table(run / "run.dat", [current_column(name) for name in instances])
+    record, core = keesh_bench.core_figures(table, core_run.handover_time(boot), start,
+                                            lock["lock_point"])
     window = (float(record.time[1]), float(table.time[-1]))
     shares, whole, added = shares_mw(table, groups, *window)
 
