@@ -209,6 +209,11 @@ settles from reset again, and both runs start three codes below the flip:
 | ss | 112 / 113 | 110 | 1 | +1 | 100 / 100 ns | 0 | -0.1 | 4.96 | 1,200 s | 2,324 s |
 | ff | 263 / 264 | 261 | 1 | +1 | 100 / 100 ns | 0 | -0.1 | 6.29 | 1,063 s | 3,250 s |
 
+In this table lock_held combines the model's settling run from reset with the whole-core run's
+divider count and first step; the first step, code_error, power_mw and the core's first reversal
+come from the whole-core run, and the model's first reversal from the model's run from the same
+start code.
+
 Each whole-core run simulated 210 ns (ten updates after the first tracking update), climbed one
 code an update to 180, 115 and 266, turned after six updates as the model did, and then stayed
 about the flip: its mean code from the reversal on was 178.2, 112.4 and 263.4 against flips at
