@@ -126,7 +126,10 @@ it:
 The benches printed 74 minutes of CPU in all (the build and the unit tests are not counted), and
 the whole CI run took 1,229 s (20.5 minutes) of wall time on 8 cores. On this machine every
 segment run is within its budget of 5 CPU minutes and every carry run within its 6 (the largest
-345 s); on the earlier machine neither was. No run takes over 12 minutes.
+345 s); on the earlier machine neither was. No run takes over 12 minutes. A second CI run, of commit 185d909 (the
+bench scripts tidied, no deck changed), gave the same figures in 1,188 s of wall time, with
+segment runs of 178 to 221 s, carry runs of 284 to 349 s, whole-core runs of 469 s (tt) and 657 s
+(ff), and 75 minutes of printed CPU in all.
 
 ## Recorded runs
 
