@@ -1,8 +1,8 @@
 Keesh pulse gate bench
 * Two pulse gates open on one window. One takes its stop edge from an edge driver, the other the
 * same edge slowed by 200 ohm and 40 fF, as a starved cell's is. Each prints its output pulse
-* width less the 200 ps from the window to the stop, and their difference is the gate's
-* sensitivity to edge rate.
+* width less the 200 ps from the window to the stop, and the magnitude of their difference is the
+* gate's sensitivity to edge rate.
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -40,9 +40,10 @@ meas tran wfast trig v(pfn) val=$&vhalf fall=1 targ v(pfn) val=$&vhalf rise=1
 meas tran wslow trig v(psn) val=$&vhalf fall=1 targ v(psn) val=$&vhalf rise=1
 let ofast = (wfast - sfast) * 1e12
 let oslow = (wslow - sslow) * 1e12
-let odiff = oslow - ofast
+let odiff = abs(oslow - ofast)
 echo "offset_fast_ps = $&ofast"
 echo "offset_slow_ps = $&oslow"
 echo "offset_rate_diff_ps = $&odiff"
+quit
 .endc
 .end
