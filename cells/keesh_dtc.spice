@@ -143,4 +143,39 @@ xb4b b4 release vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 p
 xb4c b4 release s4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pair, pulls an unselected plate low after the release
 xb4d s4 k4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
+* Add the wire estimates
+* The cell is about 25 um across: about 0.15 fF a micron of route, and 0.5 fF for a node between
+* two neighbouring devices.
+cw_mid mid vss 0.5f ; between two neighbouring devices
+cw_tail tail vss 1f ; switch stack to the discharge device and the bleed
+cw_vcl vcl vss 1f
+cw_c1 c1 vss 1.5f ; comparator to the set device, about 10 um
+cw_x x vss 2f ; output driver, precharge and hold logic, about 12 um
+cw_kl kl vss 0.5f
+cw_inb inb vss 2f ; to the precharge latch, about 12 um
+cw_rd rd vss 0.5f
+cw_rh rh vss 1f
+cw_pk_p pk_p vss 0.5f
+cw_pk pk vss 1f
+cw_pk_s pk_s vss 0.5f
+cw_pg pg vss 3f ; across the cell to the cut, precharge and hold devices, about 20 um
+cw_hold hold vss 2f
+cw_hold_s hold_s vss 0.5f
+cw_release release vss 4f ; along the five plate drivers, about 25 um
+cw_b0 b0 vss 2f ; plate routes into the array, about 12 um each
+cw_b1 b1 vss 2f
+cw_b2 b2 vss 2f
+cw_b3 b3 vss 2.5f
+cw_b4 b4 vss 3f
+cw_k0 k0 vss 0.5f
+cw_k1 k1 vss 0.5f
+cw_k2 k2 vss 0.5f
+cw_k3 k3 vss 0.5f
+cw_k4 k4 vss 0.5f
+cw_s0 s0 vss 0.3f
+cw_s1 s1 vss 0.3f
+cw_s2 s2 vss 0.3f
+cw_s3 s3 vss 0.3f
+cw_s4 s4 vss 0.3f
+
 .ends keesh_dtc
