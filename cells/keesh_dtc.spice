@@ -1,73 +1,79 @@
 * Self-timed fine delay stage
 .subckt keesh_dtc in out d0 d1 d2 d3 d4 vctrl vdd vss
 
-* Discharge path
-* The input switch sits at the top of the stack, so the floating ramp sees only an off device
-* while it waits, and the nodes below it are reset to ground every cycle. It is a standard-Vt
-* device because a low-Vt switch leaks about 12 nA at ff 125 C and moved the full scale by
-* 1 % after 20 ns idle.
-xsw ramp in mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; driven by in with no buffer; sets most of the input load
+* Discharge the ramp through the comparator
+* The comparator is a common-gate pfet at the top of the stack. While the ramp is above the trip
+* it carries the whole discharge current and d follows the ramp; once the ramp falls to vref plus
+* its gate-source voltage it can no longer carry that current, and the stack pulls d to ground.
+* The switch sits below it, so the waiting ramp and d see only an off device.
+xcg d vref ramp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; wide enough that the trip moves little with the current, small enough not to load d
+xsw d in mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; most of the input load; low-Vt so the current is up early in the input edge
 xcut mid pg tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; opened by the precharge gate, so no current flows while the ramp recharges
-xcs tail vcl vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58 ; discharge device, with the bleed a full scale near 31/32 of the plan's coarse step at vstart
+xcs tail vcl vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58 ; discharge device, a full scale near 31/32 of a coarse step with vctrl near vstart
 xbl tail vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bleed, so code 31 still fires within half a period at vctrl 0 and ss 125 C
 xrv vctrl vcl vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.5 ; about 3 kohm
-xcv vcl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; local hold; the discharge kicks vcl through xcs, and a smaller cap left a memory of the last codes
+xcv vcl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; local hold; the discharge kicks vcl through xcs
 
-* Comparator
-* Low-Vt devices on both sides keep the trip point between 0.83 and 0.86 V over corners and
-* temperature.
-xc1p c1 ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; long low-Vt pfet, minimum length of that device
-xc1n c1 ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half the pfet
+* Generate the trip reference
+* vref is a tap of the supply less the gate-source voltage of a small copy of xcg, so the trip
+* stays near 0.7 of the supply at every corner (1.21 to 1.33 V at code 31). The copy's current
+* comes from a resistor, not from vctrl: with a sink on vctrl, vref rose to t at vctrl 0 and the
+* stage fired at once, which would have held the regulation at 0 V.
+xr1 vdd t vss sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; with xr2, t at about 0.6 of the supply
+xr2 t vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.5
+xpb vref vref t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; copy of xcg at the same length
+xrb vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 ; about 46 kohm, a few microamps through the copy
+xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, takes the kick of xcg's gate at every trip
 
-* Output latch
-* x falls at the trip and rises as soon as in falls, so out falls two gates after in.
-xset x c1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low-Vt, starts pulling x down early in the rise of c1
-xrst x in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; resets the latch once in is low
-xkl1 x out kl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper while the ramp recovers
-xkl2 kl in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while in is low, so the reset never fights the keeper
-xop out x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; next segment input and 10 fF of wire
-xon out x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fall edge, not timing critical
+* Set the output
+* d pulls out up through one pfet. out is held by a weak keeper and pulled down once in is low,
+* so it falls two gates after in, the first being the input copy.
+xop out d vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 as=3.19 ad=1.595 ps=23.16 pd=11.58 ; next segment input and 10 fF of wire; 11 um is the best at ss -40 C, where d must fall furthest
+xon out inb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; falling edge; wider fights the set at code 0, where the input copy is still falling
+xobp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; keeper inverter
+xobn outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkp out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, holds out high while d recovers; long so the reset wins early
+xkn out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, holds out low before the trip
 
-* Input copy and ramp-high detector
-xibp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; clears pk soon after in falls, about 3 fF on in
-xibn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
-xep rd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; trips near 0.95 to 1.3 V, well above the comparator
+* Copy the input and detect a high ramp
+xibp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; rising inb starts the reset of out, the precharge's end and the release
+xibn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 ; fast falling inb, so the reset has let go of out by the code-0 trip
+xep rd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; trips near 0.95 to 1.3 V
 xen rd ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, slows the fall of rd so the ramp settles before the precharge ends
 xrhp rh rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; restores the level
 xrhn rh rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
 
 * Precharge latch
-* pk is set by the trip while in is high and cleared once in is low and the ramp is high. The
-* precharge therefore spans the fall of in, whose coupling through xsw would otherwise land
-* on the floating ramp, and at 35 % duty it runs on until the ramp has settled.
-xya pk_p inb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; off once in is low
-xyb pk x pk_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; sets pk at the trip; smaller starts the precharge too late at 35 % duty
+* pk is set by the fall of d and cleared once in is low and the ramp is high, so the precharge
+* spans the fall of in, whose coupling through xsw would otherwise land on the floating ramp.
+xyb pk d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; sets pk at the trip; smaller started the precharge 250 ps late at ss -40 C
 xyc pk inb pk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; clears pk once in is low
 xyd pk_s rh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; and the ramp is high
 xykp pk pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper, pk floats between the set and the clear
 xykn pk pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
-xpgp pg pk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; ends the precharge and re-arms the cut
-xpgn pg pk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; starts the precharge
+xpgp pg pk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; ends the precharge and re-arms the cut
+xpgn pg pk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; starts the precharge
 xpre ramp pg vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; high-Vt, its reverse leakage at ff 125 C is 0.4 nA against 300 nA for a standard pfet
 
 * Plate hold
-* hold rises one gate after the trip and falls one gate after the precharge has ended, so
-* every plate is at vdd for the whole precharge and takes its code only afterwards.
-xha hold x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; raises hold at the trip
-xhb hold pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; keeps hold high during the precharge
-xhc hold x hold_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; series pair, hold falls only when both are high; small on x
-xhd hold_s pg vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; pg falls last, so this one sets the release time
+* hold rises two gates after the trip and falls one gate after the precharge has ended, so every
+* plate is at vdd well before the precharge ends and takes its code only afterwards.
+xha hold pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; keeps hold high during the precharge
+xhb hold outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; raises hold at the trip; raised with the precharge alone, b4 was still 60 mV low when it ended
+xhc hold inb hold_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series pair, hold falls once in is low and the precharge has ended
+xhd hold_s pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; pg rises last, so this one sets the release time
+xhkp hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper, hold floats from the rise of in to the trip
+xhkn hold release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
 xdum ramp hold ramp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; takes back part of the charge that xpre injects as it turns off
 xdc vdd hold dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeps the floating DAC node above vdd - Vt while the plates are held, which sets its charge after power-up; off otherwise
 xhbp release hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; release edge into five plate drivers
-xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; half the pull-up
+xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; holding edge, not timing critical
 
 * Capacitor array
-* The binary array sits on the floating DAC node and reaches the ramp through eight units, which
-* divides each step by about five. The DAC node has no precharge device: its charge is kept from
-* cycle to cycle, so only the ramp is recharged. Every capacitor is the same 1 um unit.
-cw_ramp ramp vss 3f ; 20 um across the array to the devices
-cw_dac dac vss 4f ; the array's shared plate, about 25 um
+* The binary array sits on the floating DAC node and reaches the ramp through seven units. Seven
+* keep the code-0 start about 0.1 V above the trip at ss; eight left it at the trip. The DAC
+* node has no precharge device: its charge is kept from cycle to cycle, so only the ramp is
+* recharged. Every capacitor is the same 1 um unit.
 xcs_1 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; coupling units
 xcs_2 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcs_3 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -75,7 +81,6 @@ xcs_4 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcs_5 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcs_6 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcs_7 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcs_8 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xc0_1 dac b0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; bit 0
 xc1_1 dac b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; bit 1
 xc1_2 dac b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -146,16 +151,18 @@ xb4d s4 k4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd
 * Add the wire estimates
 * The cell is about 25 um across: about 0.15 fF a micron of route, and 0.5 fF for a node between
 * two neighbouring devices.
+cw_ramp ramp vss 3f ; 20 um across the array to the devices
+cw_dac dac vss 4f ; the array's shared plate, about 25 um
+cw_d d vss 1.5f ; comparator drain to the output pfet and the precharge latch, about 10 um
 cw_mid mid vss 0.5f ; between two neighbouring devices
 cw_tail tail vss 1f ; switch stack to the discharge device and the bleed
 cw_vcl vcl vss 1f
-cw_c1 c1 vss 1.5f ; comparator to the set device, about 10 um
-cw_x x vss 2f ; output driver, precharge and hold logic, about 12 um
-cw_kl kl vss 0.5f
-cw_inb inb vss 2f ; to the precharge latch, about 12 um
+cw_t t vss 1f
+cw_vref vref vss 1f
+cw_outb outb vss 1f
+cw_inb inb vss 1f
 cw_rd rd vss 0.5f
 cw_rh rh vss 1f
-cw_pk_p pk_p vss 0.5f
 cw_pk pk vss 1f
 cw_pk_s pk_s vss 0.5f
 cw_pg pg vss 3f ; across the cell to the cut, precharge and hold devices, about 20 um
