@@ -25,8 +25,6 @@ xop1 in vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 
 xon0 in group mid 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
 xon1 mid vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
 cw_in in 0 10f ; 60 um from the multiplexer to the fine stage
-xbck in 0 bck vdd 0 keesh_bankck
-cw_bck bck 0 30f ; 200 um along the bank
 
 * Code bits
 * The code counts up from 0 to 31 after nsettle cycles at code 0, one step every two cycles. Bit k

@@ -5,7 +5,7 @@ Keesh fine stage history bench
 .param mode=0
 .param idle=0
 .param lead=150p
-.param ncyc=26
+.param ncyc=12
 .param nidle=16
 .param tstop={200p + (ncyc + idle*(nidle + 4))*tref}
 
@@ -36,8 +36,6 @@ xop1 in vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 
 xon0 in group mid 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
 xon1 mid vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
 cw_in in 0 10f ; 60 um from the multiplexer to the fine stage
-xbck in 0 bck vdd 0 keesh_bankck
-cw_bck bck 0 30f ; 200 um along the bank
 
 * Code bits
 * d0 to d3 follow cl and d4 follows ch. Mode 0 holds code 0, mode 1 holds 31, mode 2 alternates 0 and
@@ -85,32 +83,32 @@ cw_out out 0 10f
 .csparam ncyc_v={ncyc}
 .csparam nidle_v={nidle}
 
-.option method=trap klu
-.tran 1p {tstop} 0 5p
+.option method=trap klu reltol=2e-3
+.tran 2p {tstop} 0 10p
 
 .control
-* Each static run leaves the mean rising delay over cycles ncyc-6 to ncyc-1, the alternating run
+* Each static run leaves the mean rising delay over cycles ncyc-4 to ncyc-1, the alternating run
 * the means of its short and long edges. Results are kept in string variables, because every
 * run starts a new plot.
 set tr = "$&tref_v"
 set nc = "$&ncyc_v"
 set ni = "$&nidle_v"
 
-foreach dp 35 50 65
+foreach dp 35 50 70
   let dv = $dp / 100
   alterparam duty = $&dv
   alterparam idle = 0
 
   alterparam mode = 0
   reset
-  echo "running code 0 at $dp % duty"
+  echo "dtc_history: code 0 at $dp % duty"
   run
   let s = 0
-  let k = $nc - 6
+  let k = $nc - 4
   while k < $nc
     let t1 = 200e-12 + (k - 1) * $tr - 50e-12
     meas tran dd trig v(in) val=$&vhalf rise=1 td=$&t1 targ v(out) val=$&vhalf rise=1 td=$&t1
-    let s = s + dd / 6
+    let s = s + dd / 4
     let k = k + 1
   end
   let t1 = 200e-12 + ($nc - 3 + dv) * $tr - 50e-12
@@ -120,33 +118,33 @@ foreach dp 35 50 65
 
   alterparam mode = 1
   reset
-  echo "running code 31 at $dp % duty"
+  echo "dtc_history: code 31 at $dp % duty"
   run
   let s = 0
-  let k = $nc - 6
+  let k = $nc - 4
   while k < $nc
     let t1 = 200e-12 + (k - 1) * $tr - 50e-12
     meas tran dd trig v(in) val=$&vhalf rise=1 td=$&t1 targ v(out) val=$&vhalf rise=1 td=$&t1
-    let s = s + dd / 6
+    let s = s + dd / 4
     let k = k + 1
   end
   set s31 = "$&s"
 
   alterparam mode = 2
   reset
-  echo "running codes 0 and 31 alternating at $dp % duty"
+  echo "dtc_history: codes 0 and 31 alternating at $dp % duty"
   run
   let mid = ($s0 + $s31) / 2
   let a = 0
   let b = 0
-  let k = $nc - 6
+  let k = $nc - 4
   while k < $nc
     let t1 = 200e-12 + (k - 1) * $tr - 50e-12
     meas tran dd trig v(in) val=$&vhalf rise=1 td=$&t1 targ v(out) val=$&vhalf rise=1 td=$&t1
     if dd > mid
-      let b = b + dd / 3
+      let b = b + dd / 2
     else
-      let a = a + dd / 3
+      let a = a + dd / 2
     end
     let k = k + 1
   end
@@ -169,6 +167,8 @@ foreach dp 35 50 65
   let fs_static = ($s31 - $s0) * 1e12
   let fs_alt = (b - a) * 1e12
   let diff = abs(100 * (fs_alt / fs_static - 1))
+  let shift0 = abs(a - $s0) * 1e12
+  let shift31 = abs(b - $s31) * 1e12
   let d0ps = $s0 * 1e12
   let d31ps = $s31 * 1e12
   let fallps = $f0 * 1e12
@@ -181,13 +181,45 @@ foreach dp 35 50 65
   set d0_{$dp} = "$s0"
   set d31_{$dp} = "$s31"
   set fs_{$dp} = "$&fs_static"
+  set h0_{$dp} = "$&shift0"
+  set h31_{$dp} = "$&shift31"
 end
 
-* Duty shift of the rising delay
-let sh0 = abs($d0_65 - $d0_35) * 1e12
-let sh31 = abs($d31_65 - $d31_35) * 1e12
+* Rising delay against input duty, against 50 %, the larger of the two codes
+let sh0 = abs($d0_35 - $d0_50) * 1e12
+if abs($d0_70 - $d0_50) * 1e12 > sh0
+  let sh0 = abs($d0_70 - $d0_50) * 1e12
+end
+let sh31 = abs($d31_35 - $d31_50) * 1e12
+if abs($d31_70 - $d31_50) * 1e12 > sh31
+  let sh31 = abs($d31_70 - $d31_50) * 1e12
+end
+let shift = sh0
+if sh31 > shift
+  let shift = sh31
+end
 echo "delay0_duty_shift_ps = $&sh0"
 echo "delay31_duty_shift_ps = $&sh31"
+echo "duty_shift_ps = $&shift"
+
+* Rising delay with the other code on the edge before, the largest over the three duties
+let hist = $h0_35
+if $h0_50 > hist
+  let hist = $h0_50
+end
+if $h0_70 > hist
+  let hist = $h0_70
+end
+if $h31_35 > hist
+  let hist = $h31_35
+end
+if $h31_50 > hist
+  let hist = $h31_50
+end
+if $h31_70 > hist
+  let hist = $h31_70
+end
+echo "history_shift_ps = $&hist"
 
 * First edges after the clock has stopped for nidle cycles
 alterparam duty = 0.5
@@ -196,13 +228,13 @@ let tfirst = 200e-12 + ($nc + $ni) * $tr - 50e-12
 set tf = "$&tfirst"
 alterparam mode = 0
 reset
-echo "running code 0 after an idle gap"
+echo "dtc_history: code 0 after an idle gap"
 run
 meas tran i0 trig v(in) val=$&vhalf rise=1 td=$tf targ v(out) val=$&vhalf rise=1 td=$tf
 set i0s = "$&i0"
 alterparam mode = 1
 reset
-echo "running code 31 after an idle gap"
+echo "dtc_history: code 31 after an idle gap"
 run
 meas tran i31 trig v(in) val=$&vhalf rise=1 td=$tf targ v(out) val=$&vhalf rise=1 td=$tf
 let fs_idle = (i31 - $i0s) * 1e12
@@ -214,22 +246,19 @@ echo "fs_diff_idle_pct = $&idle_diff"
 echo "delay0_idle_shift_ps = $&idle_shift0"
 echo "delay31_idle_shift_ps = $&idle_shift31"
 
-* Power of the DTC alone and its input charge
+* Power of the fine stage alone at codes 0 and 31, and its input charge
 alterparam idle = 0
-foreach cd 0 16 31
+foreach cd 0 31
   if $cd = 0
     alterparam mode = 0
-  end
-  if $cd = 16
-    alterparam mode = 3
   end
   if $cd = 31
     alterparam mode = 1
   end
   reset
-  echo "running code $cd for the power"
+  echo "dtc_history: code $cd for the power"
   run
-  let t1 = 200e-12 + ($nc - 9) * $tr
+  let t1 = 200e-12 + ($nc - 5) * $tr
   let t2 = 200e-12 + ($nc - 1) * $tr
   meas tran iavg avg i(vdtc) from=$&t1 to=$&t2
   let pmw = -iavg * $&vdd_v * 1000
