@@ -47,27 +47,27 @@ xrhn rh rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 * pk is set by the fall of d and cleared once in is low and the ramp is high, so the precharge
 * spans the fall of in, whose coupling through xsw would otherwise land on the floating ramp.
 xyb pk d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; sets pk at the trip; smaller started the precharge 250 ps late at ss -40 C
-xyc pk inb pk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; clears pk once in is low
-xyd pk_s rh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; and the ramp is high
+xyc pk inb pk_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; clears pk once in is low
+xyd pk_s rh vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; and the ramp is high
 xykp pk pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper, pk floats between the set and the clear
 xykn pk pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
-xpgp pg pk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; ends the precharge and re-arms the cut
+xpgp pg pk vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; ends the precharge and re-arms the cut, first of three stages from the clear to the release
 xpgn pg pk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; starts the precharge
 xpre ramp pg vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; high-Vt, its reverse leakage at ff 125 C is 0.4 nA against 300 nA for a standard pfet
 
 * Plate hold
 * hold rises two gates after the trip and falls one gate after the precharge has ended, so every
-* plate is at vdd well before the precharge ends and takes its code only afterwards.
+* plate is at vdd well before the precharge ends and takes its code only afterwards. The release
+* is three gates after the clear of pk, so the plates settle within the input's low phase.
 xha hold pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; keeps hold high during the precharge
-xhb hold outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; raises hold at the trip; raised with the precharge alone, b4 was still 60 mV low when it ended
-xhc hold inb hold_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series pair, hold falls once in is low and the precharge has ended
-xhd hold_s pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; pg rises last, so this one sets the release time
+xhb hold outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; raises hold at the trip against xhd until pg falls, so the plates rise early
+xhd hold pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; hold falls as soon as the precharge has ended, which is only once in is low
 xhkp hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper, hold floats from the rise of in to the trip
 xhkn hold release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
 xdum ramp hold ramp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; takes back part of the charge that xpre injects as it turns off
 xdc vdd hold dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeps the floating DAC node above vdd - Vt while the plates are held, which sets its charge after power-up; off otherwise
-xhbp release hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; release edge into five plate drivers
-xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; holding edge, not timing critical
+xhbp release hold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; release edge into five plate drivers
+xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holding edge
 
 * Capacitor array
 * The binary array sits on the floating DAC node and reaches the ramp through seven units. Seven
@@ -120,31 +120,31 @@ xc4_16 dac b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xk0p k0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d0
 xk0n k0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
 xb0a b0 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
-xb0b b0 release vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; raises the plate during the hold, not timing critical
+xb0b b0 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; raises the plate during the hold, twice the first size so b4 is up before the precharge ends at ss -40 C
 xb0c b0 release s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series pair, pulls an unselected plate low after the release
 xb0d s0 k0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xk1p k1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d1
 xk1n k1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
 xb1a b1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
-xb1b b1 release vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; raises the plate during the hold, not timing critical
+xb1b b1 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xb1c b1 release s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series pair, pulls an unselected plate low after the release
 xb1d s1 k1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xk2p k2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d2
 xk2n k2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
 xb2a b2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; holds a selected plate
-xb2b b2 release vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 as=0.261 ad=0.261 ps=2.38 pd=2.38 ; raises the plate during the hold, not timing critical
+xb2b b2 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18
 xb2c b2 release s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; series pair, pulls an unselected plate low after the release
 xb2d s2 k2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xk3p k3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; inverts d3
 xk3n k3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; half the pull-up
 xb3a b3 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holds a selected plate
-xb3b b3 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18 ; raises the plate during the hold, not timing critical
+xb3b b3 release vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78
 xb3c b3 release s3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; series pair, pulls an unselected plate low after the release
 xb3d s3 k3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xk4p k4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; inverts d4
 xk4n k4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
 xb4a b4 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; holds a selected plate
-xb4b b4 release vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78 ; raises the plate during the hold, not timing critical
+xb4b b4 release vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 xb4c b4 release s4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pair, pulls an unselected plate low after the release
 xb4d s4 k4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -167,7 +167,6 @@ cw_pk pk vss 1f
 cw_pk_s pk_s vss 0.5f
 cw_pg pg vss 3f ; across the cell to the cut, precharge and hold devices, about 20 um
 cw_hold hold vss 2f
-cw_hold_s hold_s vss 0.5f
 cw_release release vss 4f ; along the five plate drivers, about 25 um
 cw_b0 b0 vss 2f ; plate routes into the array, about 12 um each
 cw_b1 b1 vss 2f
