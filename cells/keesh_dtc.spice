@@ -27,19 +27,17 @@ xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, takes the kick
 
 * Set the output
 * d pulls out up through one pfet. out is held by a weak keeper and pulled down once in is low,
-* so it falls two gates after in, the first being the input copy. The reset waits for hold, which
-* rises after the trip and falls after the precharge, so out is always released by then.
+* so it falls two gates after in, the first being the input copy.
 xop out d vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 as=3.19 ad=1.595 ps=23.16 pd=11.58 ; next segment input and 10 fF of wire; 11 um is the best at ss -40 C, where d must fall furthest
-xon out inb on_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; falling edge, wide for the output's low time at ss -40 C
-xon2 on_s hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; hold is low until two gates after the trip, so the reset never fights the set while the input copy falls
+xon out inb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; falling edge, wide for the output's low time at ss -40 C; it fights the set at code 0 while the input copy falls
 xobp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; keeper inverter
 xobn outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xkp out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, holds out high while d recovers; long so the reset wins early
 xkn out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, holds out low before the trip
 
 * Copy the input and detect a high ramp
-xibp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=4.18 pd=4.18 ; rising inb starts the reset of out and the precharge's end early in the input's fall
-xibn inb in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; weaker than the pull-up, which skews the copy towards the falling input
+xibp inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; rising inb starts the reset of out, the precharge's end and the release
+xibn inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; fast falling inb, so the reset has let go of out by the code-0 trip
 xep rd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; trips near 0.95 to 1.3 V
 xen rd ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, slows the fall of rd so the ramp settles before the precharge ends
 xrhp rh rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; restores the level
@@ -162,7 +160,6 @@ cw_vcl vcl vss 1f
 cw_t t vss 1f
 cw_vref vref vss 1f
 cw_outb outb vss 1f
-cw_on_s on_s vss 0.5f
 cw_inb inb vss 1f
 cw_rd rd vss 0.5f
 cw_rh rh vss 1f
