@@ -32,7 +32,7 @@ xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, the starving gate
 xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, the starving gates of 52 cells add about 6.5 pF
 
 * Preset vctrl from a diode that follows the discharge device over corners
-xps vstart pg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; about 1.5 core currents
-xds vstart vstart vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; short diode at a low current, so vstart follows the fine stage's settled vctrl over corners (0.81 V at tt, 0.83 V at ss 125 C, 0.88 V at ss -40 C, 0.75 V at ff 125 C)
+xps vstart pg vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58 ; about 2.75 core currents
+xds vstart vstart vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; short diode at a low current, so vstart follows the settled vctrl over corners (0.79 V at tt, 0.85 V at ss -40 C, 0.75 V at ff 125 C)
 
 .ends keesh_bias
