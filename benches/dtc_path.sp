@@ -3,14 +3,15 @@ Keesh code-0 path bench
 .param tref=1.25n
 .param tedge={200p + 4*tref}
 
-* Supplies and bias
+* Supply the path and bias its cells
 vdd vdd 0 {vdd}
 xbias vbp vbn vstart vdd 0 keesh_bias
 cw_vbp vbp 0 60f ; 400 um over the three lines
 cw_vbn vbn 0 60f
 
 * Hold vctrl at vstart through an RC
-* vstart is the regulation's preset, a copy of the discharge device near the settled vctrl.
+* vstart is the regulation's preset. Here it sits 20 mV (tt 27 C) to 33 mV (ss 125 C) below the
+* fine stage's settled vctrl, which slows code 0 by about 4 ps at ss 125 C.
 xrvc vstart vctrl 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10
 xcvc vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_vctrl vctrl 0 60f ; 400 um to five fine stages
@@ -20,7 +21,7 @@ vsrc src 0 pulse(0 {vdd} 200p 60p 60p {0.5*tref - 60p} {tref})
 rsrc src drv_in 200
 xdrv drv_in seg_in vdd vbp vbn vdd 0 keesh_cell
 
-* Segment input: the first cell, its neighbour and the multiplexer at tap 0
+* Load the segment input with the first cell and the multiplexer at tap 0
 cw_seg_in seg_in 0 3f ; input route to the first cell and tap 0
 xc1 seg_in t1 vdd vbp vbn vdd 0 keesh_cell
 xc2 t1 t2 0 vbp vbn vdd 0 keesh_cell
@@ -31,7 +32,7 @@ xbck sense 0 vdd bck bckd vdd 0 keesh_bankck
 cw_bck bck 0 25f ; 160 um along the first rank
 cw_bckd bckd 0 10f
 
-* Fine stage at code 0 into a next segment's input
+* Run the fine stage at code 0 into a next segment's input
 cw_dtc_in dtc_in 0 5f ; 30 um from the multiplexer to the fine stage
 xdtc dtc_in out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
 cw_out out 0 10f
