@@ -19,7 +19,7 @@ xcv vcl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; local hold; the discharge kic
 * stays near 0.7 of the supply at every corner (1.21 to 1.33 V at code 31). The copy's current
 * comes from a resistor, not from vctrl: with a sink on vctrl, vref rose to t at vctrl 0 and the
 * stage fired at once, which would have held the regulation at 0 V.
-xr1 vdd t vss sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; with xr2, t at about 0.6 of the supply
+xr1 vdd t vss sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; with xr2, t at about 0.57 of the supply
 xr2 t vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.5
 xpb vref vref t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; copy of xcg at the same length
 xrb vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 ; about 46 kohm, a few microamps through the copy
@@ -62,7 +62,7 @@ xpre ramp pg vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 as=2.9 ad=2.9 ps=20
 xha hold pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; keeps hold high during the precharge
 xhb hold outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; raises hold at the trip against xhd until pg falls, so the plates rise early
 xhd hold pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; hold falls as soon as the precharge has ended, which is only once in is low
-xhkp hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper, hold floats from the rise of in to the trip
+xhkp hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
 xhkn hold release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
 xdum ramp hold ramp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; takes back part of the charge that xpre injects as it turns off
 xdc vdd hold dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeps the floating DAC node above vdd - Vt while the plates are held, which sets its charge after power-up; off otherwise
@@ -71,7 +71,8 @@ xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=
 
 * Capacitor array
 * The binary array sits on the floating DAC node and reaches the ramp through seven units. Seven
-* keep the code-0 start about 0.1 V above the trip at ss; eight left it at the trip. The DAC
+* keep the code-0 start 0.03 V (ss -40 C) to 0.08 V (ss 125 C) above the trip; eight left it at
+* the trip. The DAC
 * node has no precharge device: its charge is kept from cycle to cycle, so only the ramp is
 * recharged. Every capacitor is the same 1 um unit.
 xcs_1 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; coupling units
