@@ -35,75 +35,84 @@ xin14 sb14 s14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 xip15 sb15 s15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xin15 sb15 s15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* Drive the group nodes
-* One tri-state inverter for each tap, with the tap devices at the rails and the select devices
-* on the group node, so an unselected tap that toggles never reaches the node. The tap devices
-* load the tap about as much as the pulse-gate input loads the replica cell, so the step of an
-* unselected tap matches the replica's. Neighbouring taps share the select devices' drains.
-xpd0 pk0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38 ; falling tap, as wide as the tap load allows
-xps0 g0 sb0 pk0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79 ; select, wider than the tap device
-xns0 g0 s0 nk0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29 ; select, low-Vt
-xnd0 nk0 t0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; rising tap, low-Vt, the critical edge
-xpd1 pk1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps1 g0 sb1 pk1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns1 g0 s1 nk1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd1 nk1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd2 pk2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps2 g0 sb2 pk2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns2 g0 s2 nk2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd2 nk2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd3 pk3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps3 g0 sb3 pk3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns3 g0 s3 nk3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd3 nk3 t3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd4 pk4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps4 g1 sb4 pk4 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns4 g1 s4 nk4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd4 nk4 t4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd5 pk5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps5 g1 sb5 pk5 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns5 g1 s5 nk5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd5 nk5 t5 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd6 pk6 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps6 g1 sb6 pk6 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns6 g1 s6 nk6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd6 nk6 t6 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd7 pk7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps7 g1 sb7 pk7 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns7 g1 s7 nk7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd7 nk7 t7 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd8 pk8 t8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps8 g2 sb8 pk8 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns8 g2 s8 nk8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd8 nk8 t8 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd9 pk9 t9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps9 g2 sb9 pk9 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns9 g2 s9 nk9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd9 nk9 t9 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd10 pk10 t10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps10 g2 sb10 pk10 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns10 g2 s10 nk10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd10 nk10 t10 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd11 pk11 t11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps11 g2 sb11 pk11 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns11 g2 s11 nk11 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd11 nk11 t11 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd12 pk12 t12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps12 g3 sb12 pk12 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns12 g3 s12 nk12 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd12 nk12 t12 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd13 pk13 t13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps13 g3 sb13 pk13 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns13 g3 s13 nk13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd13 nk13 t13 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd14 pk14 t14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps14 g3 sb14 pk14 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns14 g3 s14 nk14 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd14 nk14 t14 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xpd15 pk15 t15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
-xps15 g3 sb15 pk15 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xns15 g3 s15 nk15 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
-xnd15 nk15 t15 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+* Pull the group nodes down
+* Each tap drives one low-Vt nfet, with its select nfet on the group node so that an
+* unselected tap that toggles never reaches the node. While slot k (k of 2 or more) is
+* selected, cell k-1 also charges x through its pass gate and its tap lags by about 4 ps at ss.
+* Taps 0 and 1 see no such lag, since the segment input drives x for them, so slots 0 and 1
+* have narrower selects that lag by the same amount and every coarse step stays equal.
+xns0 g0 s0 nk0 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.3125 ad=0.3625 ps=0.25 pd=2.79 ; narrower, lags like the later taps
+xnd0 nk0 t0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25 ; tap, low-Vt, the rising edge that sets the code-0 delay
+xns1 g0 s1 nk1 vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.15 as=0.2875 ad=0.3335 ps=0.25 pd=2.59 ; narrower still, tap 1 has a cell delay of its own to match
+xnd1 nk1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns2 g0 s2 nk2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09 ; select, low-Vt, neighbours share the drain on the group node
+xnd2 nk2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns3 g0 s3 nk3 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd3 nk3 t3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns4 g1 s4 nk4 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd4 nk4 t4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns5 g1 s5 nk5 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd5 nk5 t5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns6 g1 s6 nk6 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd6 nk6 t6 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns7 g1 s7 nk7 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd7 nk7 t7 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns8 g2 s8 nk8 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd8 nk8 t8 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns9 g2 s9 nk9 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd9 nk9 t9 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns10 g2 s10 nk10 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd10 nk10 t10 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns11 g2 s11 nk11 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd11 nk11 t11 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns12 g3 s12 nk12 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd12 nk12 t12 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns13 g3 s13 nk13 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd13 nk13 t13 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns14 g3 s14 nk14 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd14 nk14 t14 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xns15 g3 s15 nk15 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xnd15 nk15 t15 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
+xnsd0 g0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 as=0.232 ad=0.116 ps=2.18 pd=1.09 ; off, gives g0 the select drain width of the other groups
+
+* Pass the tap before the selected one to the group's pull-up
+* x follows the tap one step ahead of the selected tap, so the pull-up is off before the
+* selected tap rises and on before it falls. Slot 0 has no tap before it and takes its own,
+* through a wider gate since the segment input drives it.
+xgn0 x0 s0 t0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; own tap, wider
+xgp0 x0 sb0 t0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgn1 x0 s1 t0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, the load the tap before the selected one carries
+xgp1 x0 sb1 t0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn2 x0 s2 t1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp2 x0 sb2 t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn3 x0 s3 t2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp3 x0 sb3 t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn4 x1 s4 t3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp4 x1 sb4 t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn5 x1 s5 t4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp5 x1 sb5 t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn6 x1 s6 t5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp6 x1 sb6 t5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn7 x1 s7 t6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp7 x1 sb7 t6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn8 x2 s8 t7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp8 x2 sb8 t7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn9 x2 s9 t8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp9 x2 sb9 t8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn10 x2 s10 t9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp10 x2 sb10 t9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn11 x2 s11 t10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp11 x2 sb11 t10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn12 x3 s12 t11 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp12 x3 sb12 t11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn13 x3 s13 t12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp13 x3 sb13 t12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn14 x3 s14 t13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp14 x3 sb14 t13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn15 x3 s15 t14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp15 x3 sb15 t14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgn16 x16 vss t15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off, gives t15 the junctions of the other taps
+xgp16 x16 vdd t15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * Decode the group selects
 * h is high while one of the group's four selects is high, so it always agrees with them.
@@ -140,49 +149,63 @@ xhn31 h3_1 sb13 h3_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.24
 xhn32 h3_2 sb14 h3_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhn33 h3_3 sb15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
-* Hold an idle group node high
-* High is where the output stage ignores the group. The device is off while the group is
-* selected, so it never fights the tap. The bank leaves a group while its tap is high, so the
-* device must also pull the node up within the high phase.
-xhold0 g0 h0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; restores the group node within a few hundred ps after its group is left with its tap high
-xhold1 g1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xhold2 g2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xhold3 g3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* Pull the group nodes up
+* The pull-up is on through the whole low phase of the selected tap, so the group node is
+* settled before the next rise at any input duty. An idle group holds x and its node high.
+xpg0 g0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; group node up within the low phase at 70 % duty, ss
+xxh0 x0 h0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; static, minimum
+xhold0 g0 h0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; restores a group left with its tap high within the high phase
+xpg1 g1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xxh1 x1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhold1 g1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpg2 g2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xxh2 x2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhold2 g2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpg3 g3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xxh3 x3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhold3 g3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Add the group routes
-cw_g0 g0 vss 1.5f ; about 10 um across four tap drivers
+* Add the group and pass-gate routes
+cw_g0 g0 vss 1.5f ; about 10 um across four slots
 cw_g1 g1 vss 1.5f
 cw_g2 g2 vss 1.5f
 cw_g3 g3 vss 1.5f
+cw_x0 x0 vss 1f ; about 6 um from four pass gates
+cw_x1 x1 vss 1f
+cw_x2 x2 vss 1f
+cw_x3 x3 vss 1f
 
 * Drive the output
 * out rises through one pfet when a group node falls. It falls through the group's select and
 * data nfets, the select next to out so that an idle group adds only a drain.
-xpo0 out g0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=0.725 ps=10.58 pd=5.29 ; rising output into the fine stage, the bank clock and 5 fF of wire
-xng0 out h0 x0 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79 ; group select
-xno0 x0 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; falling output, low-Vt so out falls early in the slow group-node rise
+xpo0 out g0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=0.725 ps=10.58 pd=5.29 ; rising output into the fine stage's 6 um input and 10 fF of wire
+xng0 out h0 y0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.25 ad=0.29 ps=0.25 pd=2.29 ; group select
+xno0 y0 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3125 ps=5.58 pd=0.25 ; falling output, low-Vt so out settles within the low phase
 xpo1 out g1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=0.725 ps=10.58 pd=5.29
-xng1 out h1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xno1 x1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xng1 out h1 y1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.25 ad=0.29 ps=0.25 pd=2.29
+xno1 y1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3125 ps=5.58 pd=0.25
 xpo2 out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=0.725 ps=10.58 pd=5.29
-xng2 out h2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xno2 x2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xng2 out h2 y2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.25 ad=0.29 ps=0.25 pd=2.29
+xno2 y2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3125 ps=5.58 pd=0.25
 xpo3 out g3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=0.725 ps=10.58 pd=5.29
-xng3 out h3 x3 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3625 ps=5.58 pd=2.79
-xno3 x3 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xng3 out h3 y3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.25 ad=0.29 ps=0.25 pd=2.29
+xno3 y3 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.3125 ps=5.58 pd=0.25
 
 * Copy out for the bank clock
-* sense is a NAND of the group nodes like out, with a small load, so it rises about 60 ps before
-* out. The bank takes its capture on this rise, while the old and the new tap of a one-tap step
-* are both high. The series nfets load the four group nodes a little unequally, which shows as a
-* group-to-group spread of up to about 2.5 ps at ss, 125 C.
+* sense is built like out with smaller devices and rises with it. The bank takes its capture
+* on this rise, while the old and the new tap of a one-tap step are both high, and re-arms
+* when it falls, so sense must settle low within the shortest low phase too.
 xsp0 sense g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; rising sense, one per group
+xsh0 sense h0 e0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.125 ad=0.29 ps=0.25 pd=2.58 ; group select, as in out
+xsn0 e0 g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.125 ps=2.58 pd=0.25
 xsp1 sense g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsh1 sense h1 e1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.125 ad=0.29 ps=0.25 pd=2.58
+xsn1 e1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.125 ps=2.58 pd=0.25
 xsp2 sense g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsh2 sense h2 e2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.125 ad=0.29 ps=0.25 pd=2.58
+xsn2 e2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.125 ps=2.58 pd=0.25
 xsp3 sense g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsn0 sense g0 e1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; four in series, idle group nodes keep three on
-xsn1 e1 g1 e2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsn2 e2 g2 e3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsn3 e3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xsh3 sense h3 e3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.125 ad=0.29 ps=0.25 pd=2.58
+xsn3 e3 g3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.125 ps=2.58 pd=0.25
 
 .ends keesh_tapmux
