@@ -1,6 +1,7 @@
 Keesh input buffer bench
-* One receiver drives a keesh_ibuf and the other drives a segment input (the first cell and the
-* multiplexer's tap-0 devices), so the two receiver delays show how well the replica load matches.
+* One receiver drives a keesh_ibuf and the other drives a segment input (the first cell and a
+* multiplexer with tap 15 selected, so its tap 0 is unselected), so the two receiver delays show
+* how well the replica load matches.
 
 vdd vdd 0 {vdd}
 xbias vbp vbn vstart vdd 0 keesh_bias
@@ -20,8 +21,7 @@ xsegb seg_b segb_out vdd 0 keesh_ibuf
 cw_seg seg 0 3f
 xc1 seg t1 vdd vbp vbn vdd 0 keesh_cell
 xc2 t1 t2 vdd vbp vbn vdd 0 keesh_cell
-xpt seg_pk seg vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38 ; the multiplexer's tap-0 pfet, unselected
-xnt seg_nk seg 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; the multiplexer's tap-0 nfet, unselected
+xmux seg t1 t2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd seg_out seg_sense vdd 0 keesh_tapmux
 cw_t1 t1 0 3f
 
 .option method=trap klu
@@ -37,5 +37,6 @@ cw_t1 t1 0 3f
 echo "ibuf: transient"
 run
 echo "ibuf: done"
+quit
 .endc
 .end
