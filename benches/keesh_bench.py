@@ -27,6 +27,7 @@ MODEL_FREF = 4e8
 SEGMENT_FREF = 8e8
 DUTY_CODE = 80
 LOW_DUTY = 0.38
+HIGH_DUTY = 0.66
 START_BELOW = 3
 ACQUIRE_BELOW = 6
 TAIL_UPDATES = loop_analysis.TAIL_UPDATES
@@ -414,16 +415,24 @@ def acquire_bench(folder):
 # Segment and carry runs
 
 def segment_schedule():
-    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 5, 10 and 15, then one code at
-    50 and at 38 % input duty. The codes climb, so no jump down disables the selected tap's
-    cell, and each is held three cycles, so that it reaches two edges whether the bank takes it
-    one or two edges after the register."""
+    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 5, 10 and 15, then one code
+    for three cycles each at 50, 38 and 66 % input duty (66 % is segment A's output duty with
+    the multiplexer of the third design review, and B's input). The codes climb, so no jump down
+    disables the selected tap's cell, and each is held three cycles, so that it reaches two edges
+    whether the bank takes it one or two edges after the register."""
     schedule = [(0, 3), (31, 3), (0, 3)]
     for tap in (5, 10, 15):
         schedule += [(32 * tap, 3), (32 * tap + 31, 3)]
-    schedule += [(DUTY_CODE, 3), (DUTY_CODE, 3)]
+    schedule += [(DUTY_CODE, 3)] * 3
     cycles = sum(count for _, count in schedule)
-    return schedule, [0.5] * (cycles - 3) + [LOW_DUTY] * 3
+    return schedule, [0.5] * (cycles - 6) + [LOW_DUTY] * 3 + [HIGH_DUTY] * 3
+
+
+def duty_edges(loads):
+    """The edge after each of the three duty blocks at the schedule's end: each follows three
+    cycles at its block's duty, so its rising delay shows that duty alone."""
+    half, low, high = (load + 3 for load in loads[-3:])
+    return half, {"low": low, "high": high}
 
 
 def carry_schedule():
@@ -495,8 +504,8 @@ def measured_segment(corner, folder):
                                                                                 period)
     results["duty_fine0_pct"] = segment_post.high_fraction(edges, code0, period)
     results["duty_fine31_pct"] = segment_post.high_fraction(edges, fine31, period)
-    at_half, at_low = values[DUTY_CODE]
-    results["duty_shift_ps"] = abs(at_low - at_half) * 1e12
+    reference, others = duty_edges(loads)
+    results.update(segment_post.duty_figures(delays, DUTY_CODE, reference, others))
     results["short_pulses"] = pulses
     results["single_edge_codes"] = single
     results["unread_edges"] = sum(1 for code, _ in delays.values() if code < 0)
@@ -511,7 +520,8 @@ def segment_bench(folder):
     figures, _, cpu = segment_figures(corner, folder)
     names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps", "step_spread_pct",
              "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
-             "duty_fine0_pct", "duty_fine31_pct", "duty_shift_ps", "short_pulses",
+             "duty_fine0_pct", "duty_fine31_pct", "duty_shift_low_ps", "duty_shift_high_ps",
+             "duty_shift_ps", "short_pulses",
              "single_edge_codes", "unread_edges", "wrong_code_edges", "code_latency",
              "fine_settled_error_pct"]
     results = {name: figures[name] for name in names}

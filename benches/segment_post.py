@@ -291,3 +291,29 @@ def high_fraction(edges, start, period):
     if not len(fall):
         raise MeasureError(f"{edges.path}: the output does not fall after {rise[0]:.6g} s")
     return 100 * (fall[0] - rise[0]) / period
+
+
+def duty_figures(delays, code, reference, others):
+    """Rising-delay shifts against input duty, in ps.
+
+    reference is the edge that follows cycles at 50 % input duty, and others maps a label to the
+    edge that follows cycles at that label's duty. Each shift is a magnitude against the
+    reference, printed as duty_shift_LABEL_ps, and duty_shift_ps is the largest. Every edge must
+    carry code with a delay.
+    """
+    def delay_of(n):
+        if n not in delays:
+            raise MeasureError(f"no edge {n} in the run")
+        found, delay = delays[n]
+        if found != code or not math.isfinite(delay):
+            raise MeasureError(f"edge {n} carries code {found}, not {code} with a delay")
+        return delay
+
+    if not others:
+        raise MeasureError("no duty edge to compare with the reference")
+    base = delay_of(reference)
+    figures = {f"duty_shift_{label}_ps": abs(delay_of(n) - base) * 1e12
+               for label, n in others.items()}
+    figures["duty_shift_ps"] = max(figures.values())
+    return figures
+

@@ -10,6 +10,31 @@ from decks import BenchError  # noqa: E402
 FIGURES = {"fine0_ps": [100.0, 160.0, 220.0], "full_scale_ps": [62.0, 62.0, 62.0]}
 
 
+class DutyScheduleTest(unittest.TestCase):
+    def test_duty_blocks(self):
+        """ends on three blocks of the duty code at 50, 38 and 66 %, one duty a cycle"""
+        print("segment schedule: duty blocks")
+        schedule, duties = keesh_bench.segment_schedule()
+        cycles = sum(count for _, count in schedule)
+        self.assertEqual(len(duties), cycles)
+        self.assertEqual(schedule[-3:], [(keesh_bench.DUTY_CODE, 3)] * 3)
+        self.assertEqual(duties[-9:], [0.5] * 3 + [0.38] * 3 + [0.66] * 3)
+        self.assertTrue(all(duty == 0.5 for duty in duties[:-6]))
+
+    def test_duty_edges(self):
+        """takes the edge after each block, which follows three cycles at that block's duty"""
+        print("segment schedule: duty edges")
+        schedule, duties = keesh_bench.segment_schedule()
+        loads, cycle = [], 8
+        for _, count in schedule:
+            loads.append(cycle)
+            cycle += count
+        reference, others = keesh_bench.duty_edges(loads)
+        shape = [0.5] * 8 + duties + [0.5] * 3
+        for edge, duty in ((reference, 0.5), (others["low"], 0.38), (others["high"], 0.66)):
+            self.assertEqual(shape[edge - 3:edge], [duty] * 3, edge)
+
+
 class MasterOffsetTest(unittest.TestCase):
     def test_table(self):
         """interpolates the table as the model does, by tap and fine code"""

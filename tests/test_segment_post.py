@@ -267,6 +267,38 @@ class CarryTest(unittest.TestCase):
             segment_post.carry_figures({0: (31, 1e-10), 1: (32, float("nan"))})
 
 
+class DutyTest(unittest.TestCase):
+    def delays(self, half, low, high, code=80):
+        return {10: (code, half), 13: (code, low), 16: (code, high)}
+
+    def test_known_shifts(self):
+        """gives 3 ps at low duty and 1 ps at high duty against a 400 ps reference"""
+        figures = segment_post.duty_figures(self.delays(400 * PS, 403 * PS, 399 * PS), 80, 10,
+                                            {"low": 13, "high": 16})
+        print(f"\n    {figures} ", end="")
+        self.assertAlmostEqual(figures["duty_shift_low_ps"], 3.0, delta=1e-6)
+        self.assertAlmostEqual(figures["duty_shift_high_ps"], 1.0, delta=1e-6)
+        self.assertAlmostEqual(figures["duty_shift_ps"], 3.0, delta=1e-6)
+
+    def test_worst_in_both_orders(self):
+        """takes the larger shift whether it comes at low or at high duty"""
+        for low, high, worst in ((402.0, 400.5, 2.0), (400.5, 397.0, 3.0)):
+            figures = segment_post.duty_figures(self.delays(400 * PS, low * PS, high * PS), 80,
+                                                10, {"low": 13, "high": 16})
+            self.assertAlmostEqual(figures["duty_shift_ps"], worst, delta=1e-6)
+
+    def test_edges_must_carry_the_code(self):
+        """fails on a missing edge, an edge at another code, an unread delay or no duty edge"""
+        good = self.delays(400 * PS, 401 * PS, 402 * PS)
+        cases = [{**good, 16: (81, 402 * PS)}, {**good, 13: (80, float("nan"))},
+                 {n: good[n] for n in (10, 13)}]
+        for delays in cases:
+            with self.assertRaises(MeasureError):
+                segment_post.duty_figures(delays, 80, 10, {"low": 13, "high": 16})
+        with self.assertRaises(MeasureError):
+            segment_post.duty_figures(good, 80, 10, {})
+
+
 class PulseTest(unittest.TestCase):
     def test_quarter_period(self):
         """counts a 250 ps pulse and not a 330 ps one against 312.5 ps at 800 MHz"""
