@@ -416,22 +416,23 @@ def acquire_bench(folder):
 
 def segment_schedule():
     """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 5, 10 and 15, then one code
-    for three cycles each at 50, 38 and 66 % input duty (66 % is segment A's output duty with
-    the multiplexer of the third design review, and B's input). The codes climb, so no jump down
-    disables the selected tap's cell, and each is held three cycles, so that it reaches two edges
-    whether the bank takes it one or two edges after the register."""
+    at 50 % input duty for six cycles and at 38 and 66 % for three each (66 % is segment A's
+    output duty with the multiplexer of the third design review, and B's input). The codes
+    climb, except for the jump to the duty code, and each is held at least three cycles, so that
+    it reaches two edges whether the bank takes it one or two edges after the register."""
     schedule = [(0, 3), (31, 3), (0, 3)]
     for tap in (5, 10, 15):
         schedule += [(32 * tap, 3), (32 * tap + 31, 3)]
-    schedule += [(DUTY_CODE, 3)] * 3
+    schedule += [(DUTY_CODE, 6), (DUTY_CODE, 3), (DUTY_CODE, 3)]
     cycles = sum(count for _, count in schedule)
     return schedule, [0.5] * (cycles - 6) + [LOW_DUTY] * 3 + [HIGH_DUTY] * 3
 
 
 def duty_edges(loads):
-    """The edge after each of the three duty blocks at the schedule's end: each follows three
-    cycles at its block's duty, so its rising delay shows that duty alone."""
-    half, low, high = (load + 3 for load in loads[-3:])
+    """The edges that end the three duty blocks at the schedule's end, each after three cycles
+    at its block's duty. The 50 % block is six cycles long, so its edge comes three cycles after
+    the bank has taken the code following the jump to it."""
+    half, low, high = loads[-2], loads[-1], loads[-1] + 3
     return half, {"low": low, "high": high}
 
 

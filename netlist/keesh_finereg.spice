@@ -19,9 +19,10 @@ cw_o0 o0 vss 10f ; 65 um to the pulse gate, close to a segment output wire
 cw_o31 o31 vss 10f ; 65 um to the pulse gate
 
 * Replica coarse cells
-* c1 and c2 each drive a cell and exactly the multiplexer input of a tap: the tap nfet behind
-* its open select and the pass gate of the slot above. That pass gate is held on here and feeds
-* the pulse gate through two small inverters, so the pulse gate loads neither node.
+* c1 and c2 each drive a cell and exactly the multiplexer input of a tap: the tap nfet and its
+* select, and the pass gate of the slot above, open. Here the select is held on, so the tap nfet
+* pulls r down as the node rises, as in a selected slot, and an inverter turns that into the
+* pulse gate's stop. The pull-up of r follows c0, which is low before either node rises.
 xdc refgb ic vdd vss keesh_frinv
 xlead ic c0 vdd vbp vbn vdd vss keesh_cell
 xdrive c0 c1 vdd vbp vbn vdd vss keesh_cell
@@ -33,19 +34,23 @@ cw_c2 c2 vss 3f ; 20 um tap wire, as in the line
 
 * Multiplexer inputs of c1 and c2
 xt1 nt1 c1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25 ; tap nfet, as keesh_tapmux
-xs1 vdd vss nt1 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09 ; its select, open
-xg1n r1 vdd c1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; pass gate, held on
-xg1p r1 vss c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs1 r1 vdd nt1 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09 ; its select, held on
+xg1n x1 vss c1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; pass gate of the slot above, open
+xg1p x1 vdd c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xt2 nt2 c2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
-xs2 vdd vss nt2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
-xg2n r2 vdd c2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xg2p r2 vss c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs2 r2 vdd nt2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
+xg2n x2 vss c2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xg2p x2 vdd c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+cw_x1 x1 vss 1f ; pass-gate route, as in keesh_tapmux
+cw_x2 x2 vss 1f
 
-* Buffer the copies for the pulse gates
-xb1a r1b r1 vdd vss keesh_inv
-xb1b stop1 r1b vdd vss keesh_inv
-xb2a r2b r2 vdd vss keesh_inv
-xb2b stop2 r2b vdd vss keesh_inv
+* Turn the pulled-down nodes into stops
+xu1 r1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; off a cell before c1 rises, two before c2
+xu2 r2 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xi1p stop1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; a keesh_inv here left the regulation 36 % short at ss -40 C
+xi1n stop1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xi2p stop2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xi2n stop2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Pulses
 * All four pulses start together when win rises and each ends at its own stop edge. The pump

@@ -12,17 +12,19 @@ FIGURES = {"fine0_ps": [100.0, 160.0, 220.0], "full_scale_ps": [62.0, 62.0, 62.0
 
 class DutyScheduleTest(unittest.TestCase):
     def test_duty_blocks(self):
-        """ends on three blocks of the duty code at 50, 38 and 66 %, one duty a cycle"""
+        """ends on blocks of the duty code at 50, 38 and 66 %, one duty a cycle"""
         print("segment schedule: duty blocks")
         schedule, duties = keesh_bench.segment_schedule()
         cycles = sum(count for _, count in schedule)
+        code = keesh_bench.DUTY_CODE
         self.assertEqual(len(duties), cycles)
-        self.assertEqual(schedule[-3:], [(keesh_bench.DUTY_CODE, 3)] * 3)
-        self.assertEqual(duties[-9:], [0.5] * 3 + [0.38] * 3 + [0.66] * 3)
+        self.assertEqual(schedule[-3:], [(code, 6), (code, 3), (code, 3)])
+        self.assertEqual(duties[-12:], [0.5] * 6 + [0.38] * 3 + [0.66] * 3)
         self.assertTrue(all(duty == 0.5 for duty in duties[:-6]))
 
     def test_duty_edges(self):
-        """takes the edge after each block, which follows three cycles at that block's duty"""
+        """takes the edge after each block, three cycles at that block's duty, and the 50 % edge
+        three cycles after the latest edge that can take the new code"""
         print("segment schedule: duty edges")
         schedule, duties = keesh_bench.segment_schedule()
         loads, cycle = [], 8
@@ -33,6 +35,8 @@ class DutyScheduleTest(unittest.TestCase):
         shape = [0.5] * 8 + duties + [0.5] * 3
         for edge, duty in ((reference, 0.5), (others["low"], 0.38), (others["high"], 0.66)):
             self.assertEqual(shape[edge - 3:edge], [duty] * 3, edge)
+        self.assertEqual(reference - loads[-3], 6)
+        self.assertEqual(others["high"], len(shape) - 3)
 
 
 class MasterOffsetTest(unittest.TestCase):
