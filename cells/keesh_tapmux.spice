@@ -165,7 +165,7 @@ xpg3 g3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.5
 xxh3 x3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xhold3 g3 h3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Add the group and pass-gate routes
+* Add the group, pass-gate and group-select routes
 cw_g0 g0 vss 1.5f ; about 10 um across four slots
 cw_g1 g1 vss 1.5f
 cw_g2 g2 vss 1.5f
@@ -174,6 +174,10 @@ cw_x0 x0 vss 1f ; about 6 um from four pass gates
 cw_x1 x1 vss 1f
 cw_x2 x2 vss 1f
 cw_x3 x3 vss 1f
+cw_h0 h0 vss 1f ; about 6 um to the hold, pass-gate pull-up, output and sense selects
+cw_h1 h1 vss 1f
+cw_h2 h2 vss 1f
+cw_h3 h3 vss 1f
 
 * Drive the output
 * out rises through one pfet when a group node falls. It falls through the group's select and
