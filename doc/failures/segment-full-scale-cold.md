@@ -5,7 +5,8 @@
 In the segment bench at ss -40 C, 800 MHz (schematic, commit dcf1b8e) the regulation settled
 within 0.1 % of its replica cell, but the segment's fine stage took 447.4 ps at code 31 against
 286.5 ps at code 0, a full scale of 161 ps against a mean coarse step of 83.5 ps (fs_error_pct
-+98.8). The rising delay then moved 3.2 ps at 38 % duty. On commit 42326b5 the same bench read -1.3 % at nearly the same vctrl (0.880 V against 0.874 V).
++98.8). The rising delay then moved 3.2 ps at 38 % duty. On commit 42326b5 the same bench read
+-1.3 % at nearly the same vctrl (0.880 V against 0.874 V).
 
 | Commit | Fine stage at code 0 | Fine stage at code 31 | Input high |
 |---|---|---|---|
