@@ -18,7 +18,7 @@ REPLICA_ZERO = "xfr.o0"
 REPLICA_FULL = "xfr.o31"
 REPLICA_CELL_IN = "xfr.c1"
 REPLICA_CELL_OUT = "xfr.c2"
-FILTER_NODES = ["vctrl", "xfr.cpo", "xfr.hold", "xfr.xcp.md", "xfr.xcp.gz"]
+FILTER_NODES = ["vctrl", "xfr.cpo", "xfr.hold", "xfr.basef", "xfr.xcp.md", "xfr.xcp.gz"]
 REPLICA_DTCS = ["xfr.xrep0", "xfr.xrep31"]
 SEGMENT_DTC = "x{segment}.xdtc"
 
@@ -58,7 +58,7 @@ def deck(title, corner, body, stop, step="10p", save=None, supply=("vdd vdd 0 {v
     columns = " ".join(save or [])
     lines = [title, includes(corner.header, corner.netlist), "", *supply, ""]
     lines += body
-    lines += ["", ".option method=trap klu reltol=2e-3 gminsteps=20",
+    lines += ["", ".option method=trap klu reltol=2e-3",
               f".tran 2p {stop:.6g} 0 {step}", "", ".control", *controls, "run",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata run.dat {columns}", ".endc", ".end", ""]

@@ -17,13 +17,15 @@ At ss 125 C the same commit read +4.2 % and at ss 27 C +3.5 %.
 
 ## Cause
 
-Not isolated. Only the multiplexer changed in the segment: its output now rises about 30 ps
-sooner and falls about 190 ps sooner, so today's fine stage, whose precharge and plate release are
-timed from its own input edges, sees a shorter high phase and a longer low phase than it was
-tuned for. The regulation's replicas are driven from the reference, not through a multiplexer, so
-they do not show it.
+The segment run's operating point, not the multiplexer. With gminsteps=20 in the block decks,
+ngspice's spice3 gmin stepping failed on the segment deck at ss -40 C, source stepping failed
+too, and the operating point came from ngspice's transient form, which ignores .ic. It left
+vctrl at -1.3 V once the settled hold opened and a fine stage's reference at -16.6 V (a rerun of
+the deck with those nodes saved), so the fine stages ran far too slowly for the whole run. The
+same fault gave +111 % with the common-gate fine stage (commit d94fa2a).
 
 ## Fix
 
-None in this round. The fine stage is being rebuilt with a 6 um input and a precharge that ends on
-the ramp's level; the segment bench at ss -40 C has to be run again with it.
+The block decks use ngspice's default dynamic gmin stepping, which converges on the same deck with
+vctrl at its .ic value. The segment bench at ss -40 C (commit d94fa2a with that change, schematic)
+then gave fs_error_pct +2.6 %, delay_min_ps 210.8 and a duty shift of 0.97 ps.

@@ -23,8 +23,7 @@ extra .ic lines tried on the fine stages' d and pk nodes made it worse.
 
 ## Fix
 
-Not fixed. vstart is back at its previous sizing (commit fdd358c). In the regulation runs of the
-segment bench on the new fine stage it starts 4 mV (tt 27 C) to 24 mV (ss 27 C) below the settled
-vctrl. At ff 125 C the regulation bench started 49 mV above it and had not settled after eight
-updates. Re-centring vstart needs an operating point for the master deck that does not depend on
-stepping luck, for example a settled value for basef.
+vstart went back to its previous sizing (commit fdd358c). The operating point itself failed
+because the block decks stepped gmin in 20 spice3 steps; with ngspice's default dynamic gmin
+stepping the segment deck at ss -40 C converges with vctrl at its .ic value (see
+segment-full-scale-cold), so the re-centring can be tried again on that basis.
