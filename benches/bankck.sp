@@ -67,9 +67,15 @@ xf4 vdd ckd p4 vdd 0 keesh_rtff
 .meas tran wait_delay trig v(stable) val={vdd/2} rise=1 targ v(ck) val={vdd/2} rise=1 td=5n
 .meas tran closed_ck_max max v(ck) from=6.5n to=12n
 
+* Leave a margin for the slower select edge inside the pulse
+* A pulse that ends before the latch has written leaves a select between the rails.
+.meas tran pulse_spare_ps param='(pulse_width - max(select_on_delay, select_off_delay))*1e12'
+.meas tran capture_delay_ps param='capture_delay*1e12'
+
 .control
 echo "bankck: transient"
 run
 echo "bankck: done"
+quit
 .endc
 .end

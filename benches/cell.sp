@@ -18,8 +18,9 @@ xa1 a0 a1 vdd vbp vbn vdd 0 keesh_cell
 xa2 a1 a2 vdd vbp vbn vdd 0 keesh_cell
 xa3 a2 a3 vdd vbp vbn vdd 0 keesh_cell
 xa4 a3 a4 vdd vbp vbn vdd 0 keesh_cell
-xpa12 vdd a1 a2 pa12 vdd 0 keesh_frpulse
-xpa3 vdd a3 0 pa3 vdd 0 keesh_frpulse
+xpa1 vdd a1 pa1 pa1n vdd 0 keesh_frpulse
+xpa2 vdd a2 pa2 pa2n vdd 0 keesh_frpulse
+xpa3 vdd a3 pa3 pa3n vdd 0 keesh_frpulse
 cwa1 a1 0 3f
 cwa2 a2 0 3f
 cwa3 a3 0 3f
@@ -29,8 +30,9 @@ xb1 a0 b1 vdd vbp vbn vdd 0 keesh_cell
 xb2 b1 b2 vdd vbp vbn vdd 0 keesh_cell
 xb3 b2 b3 vdd vbp vbn vdd 0 keesh_cell
 xb4 b3 b4 0 vbp vbn vdd 0 keesh_cell
-xpb12 vdd b1 b2 pb12 vdd 0 keesh_frpulse
-xpb3 vdd b3 0 pb3 vdd 0 keesh_frpulse
+xpb1 vdd b1 pb1 pb1n vdd 0 keesh_frpulse
+xpb2 vdd b2 pb2 pb2n vdd 0 keesh_frpulse
+xpb3 vdd b3 pb3 pb3n vdd 0 keesh_frpulse
 cwb1 b1 0 3f
 cwb2 b2 0 3f
 cwb3 b3 0 3f
@@ -41,13 +43,17 @@ cwb3 b3 0 3f
 .meas tran step_rise trig v(a2) val={vdd/2} rise=18 targ v(a3) val={vdd/2} rise=18
 .meas tran step_fall trig v(a2) val={vdd/2} fall=18 targ v(a3) val={vdd/2} fall=18
 .meas tran step_quiet_next trig v(b2) val={vdd/2} rise=18 targ v(b3) val={vdd/2} rise=18
-.meas tran step_enable_shift param='abs(step_quiet_next - step_rise)'
+.meas tran step_rise_ps param='step_rise*1e12'
+.meas tran step_fall_ps param='step_fall*1e12'
+.meas tran step_enable_shift_ps param='abs(step_quiet_next - step_rise)*1e12'
 .meas tran quiet_out_max max v(b4) from=20n to=25n
-.meas tran cell_power avg i(vdd) from=20n to=25n
+.meas tran cell_current avg i(vdd) from=20n to=25n
+.meas tran cell_power_uw param='-cell_current*vdd*1e6'
 
 .control
 echo "cell: transient"
 run
 echo "cell: done"
+quit
 .endc
 .end
