@@ -414,12 +414,13 @@ def acquire_bench(folder):
 # Segment and carry runs
 
 def segment_schedule():
-    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 5, 10 and 15, then one code at
-    50 and at 38 % input duty. The codes climb, so no jump down disables the selected tap's
+    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 2, 5, 10 and 15, then one code
+    at 50 and at 38 % input duty. The codes climb, so no jump down disables the selected tap's
     cell, and each is held three cycles, so that it reaches two edges whether the bank takes it
-    one or two edges after the register."""
+    one or two edges after the register. Tap 2 gives the multiplexer path of a tap of the first
+    group that a cell drives."""
     schedule = [(0, 3), (31, 3), (0, 3)]
-    for tap in (5, 10, 15):
+    for tap in (2, 5, 10, 15):
         schedule += [(32 * tap, 3), (32 * tap + 31, 3)]
     schedule += [(DUTY_CODE, 3), (DUTY_CODE, 3)]
     cycles = sum(count for _, count in schedule)
@@ -488,8 +489,11 @@ def measured_segment(corner, folder):
         return edges.start(rises[found[-1]], period)
 
     # take the taps from an edge at code 480, where every cell runs
-    results = segment_post.range_figures(values, segment_post.tap_offsets(
-        edges, last_edge(480), period))
+    offsets = segment_post.tap_offsets(edges, last_edge(480), period)
+    results = segment_post.range_figures(values, offsets)
+    paths = multiplexer_paths(edges, rises, delays, schedule, loads, duties, period)
+    results["step_spread_pct"] = segment_post.spread_pct(segment_post.selected_steps(offsets,
+                                                                                     paths))
     code0, fine31 = last_edge(0), last_edge(31)
     results["mux_delay_ps"], results["dtc_delay_ps"] = segment_post.code0_split(edges, code0,
                                                                                 period)
@@ -506,11 +510,32 @@ def measured_segment(corner, folder):
     return results, settled, cpu
 
 
+def multiplexer_paths(edges, rises, delays, schedule, loads, duties, period):
+    """Multiplexer path of each tap, from every block at 50 % input duty: its first edge that
+    follows an edge of the same code, since the first edge after a capture and the last before
+    the next one can carry the code change's own effects."""
+    paths = {}
+    bounds = list(loads) + [max(delays) + 1]
+    for index, ((code, count), start, stop) in enumerate(zip(schedule, bounds,
+                                                             bounds[1:] + [bounds[-1]])):
+        first = loads[index] - loads[0]
+        if any(abs(duty - 0.5) > 1e-9 for duty in duties[first:first + count]):
+            continue
+        found = [n for n in range(start + 1, stop + 3)
+                 if n in delays and delays[n][0] == code and math.isfinite(delays[n][1])]
+        repeated = [n for n in found if n - 1 in found]
+        if repeated:
+            tap = code // segment_post.FINE_STEPS
+            start_time = edges.start(rises[repeated[0]], period)
+            paths.setdefault(tap, []).append(segment_post.mux_path(edges, start_time, tap, period))
+    return {tap: float(np.mean(values)) for tap, values in paths.items()}
+
+
 def segment_bench(folder):
     corner = corner_from_environment(SEGMENT_FREF)
     figures, _, cpu = segment_figures(corner, folder)
     names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps", "step_spread_pct",
-             "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
+             "line_step_spread_pct", "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
              "duty_fine0_pct", "duty_fine31_pct", "duty_shift_ps", "short_pulses",
              "single_edge_codes", "unread_edges", "wrong_code_edges", "code_latency",
              "fine_settled_error_pct"]

@@ -121,11 +121,13 @@ def per_cycle(edges, rises, first, period):
 
 
 def wrong_codes(delays, loads, schedule, window=3):
-    """Edges whose code was never scheduled near them: neither a code loaded in the last
-    window cycles nor the one in place before those. Each is an edge with a wrong delay."""
+    """Edges whose code was never scheduled near them (neither a code loaded in the last window
+    cycles nor the one in place before those), and edges whose code or delay could not be read.
+    Each is an edge with a wrong delay."""
     count = 0
-    for n, (code, _) in delays.items():
-        if code < 0:
+    for n, (code, delay) in delays.items():
+        if code < 0 or math.isnan(delay):
+            count += 1
             continue
         recent = [entry for (entry, _), load in zip(schedule, loads) if n - window <= load <= n]
         before = [entry for (entry, _), load in zip(schedule, loads) if load < n - window]
@@ -208,20 +210,59 @@ def range_figures(values, offsets):
     if not taps:
         raise MeasureError("no tap measured at both fine codes 0 and 31")
     scales = {k: need(FINE_STEPS * k + 31) - need(FINE_STEPS * k) for k in taps}
-    steps = np.diff(fine0)
     spans = [fine0[k + 3] - fine0[k] for k in range(13)]
     return {
         "delay_min_ps": need(0) * 1e12,
         "delay_max_ps": need(511) * 1e12,
         "fs_error_pct": 100 * (32 / 31 * np.mean(list(scales.values())) / step - 1),
         "step_mean_ps": step * 1e12,
-        "step_spread_pct": 100 * float(np.ptp(steps) / step),
+        "line_step_spread_pct": 100 * float(np.ptp(np.diff(offsets)) / step),
         "stride_span_max_ps": 2 * max(spans) * 1e12,
         "mux_path_spread_ps": spread * 1e12,
         "fine0_ps": [value * 1e12 for value in fine0],
         "full_scale_ps": [float(v) * 1e12 for v in np.interp(range(16), taps,
                                                              [scales[k] for k in taps])],
     }
+
+
+def mux_path(edges, start, tap, period):
+    """Selected tap to fine-stage input for the edge that starts at start."""
+    at = edges.arrival(start, tap, period)
+    later = edges.dtc_in[(edges.dtc_in > at) & (edges.dtc_in <= at + period)] \
+        if not math.isnan(at) else []
+    if not len(later):
+        raise MeasureError(f"{edges.path}: no fine-stage input edge after tap {tap} for the edge "
+                           f"at {start:.6g} s")
+    return float(later[0] - at)
+
+
+def selected_steps(offsets, paths, group=4):
+    """Tap-to-tap steps of the delay from the segment input to the fine-stage input, each tap
+    selected: the line's tap offsets plus the multiplexer path of each tap, in s.
+
+    paths holds the measured path of some taps. Any other tap takes the mean path of the
+    measured taps in its own group of four other than tap 0, because the segment input, not
+    a cell, drives tap 0.
+    """
+    delays = []
+    for k in range(16):
+        if k in paths:
+            delays.append(offsets[k] + paths[k])
+            continue
+        peers = [tap for tap in paths if tap // group == k // group and tap != 0]
+        if not peers:
+            raise MeasureError(f"no multiplexer path measured in the group of tap {k} other "
+                               f"than tap 0 (measured at taps {sorted(paths)})")
+        delays.append(offsets[k] + float(np.mean([paths[tap] for tap in peers])))
+    return np.diff(delays)
+
+
+def spread_pct(steps):
+    """Largest less smallest step over the mean step, in percent."""
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        raise MeasureError(f"mean step {mean * 1e12:.3f} ps is not positive")
+    return 100 * float(np.ptp(steps)) / mean
 
 
 def short_pulses(table, vdd, nodes, start, period):
@@ -236,14 +277,15 @@ def short_pulses(table, vdd, nodes, start, period):
 
 
 def carry_figures(delays):
-    """Carry steps in LSB, each direction on its own, from edges taken one code a cycle.
+    """Carry steps in LSB, each direction on its own, from edges taken one code every two cycles.
 
     A carry step up is the first edge at code 32k less the edge before it at 32k - 1, and a
     step down the first edge at 32k - 1 less the edge before it at 32k. The LSB is 1/32 of
-    the mean coarse step between the fine-31 codes of neighbouring taps.
+    the mean coarse step between neighbouring taps, taken on edges that follow an edge of the
+    same code.
     """
     ordered = [delays[n] for n in sorted(delays)]
-    up, down, fine31 = [], [], {}
+    up, down = [], []
     for (old, old_delay), (new, new_delay) in zip(ordered, ordered[1:]):
         if old < 0 or new < 0 or math.isnan(old_delay) or math.isnan(new_delay):
             continue
@@ -251,10 +293,7 @@ def carry_figures(delays):
             up.append(new_delay - old_delay)
         elif old % FINE_STEPS == 0 and new == old - 1:
             down.append(new_delay - old_delay)
-        if new % FINE_STEPS == 31:
-            fine31.setdefault(new // FINE_STEPS, []).append(new_delay)
-    taps = sorted(fine31)
-    steps = [np.mean(fine31[k + 1]) - np.mean(fine31[k]) for k in taps if k + 1 in fine31]
+    steps = coarse_steps(ordered)
     if not up or not down or not steps:
         raise MeasureError(f"{len(up)} carries up, {len(down)} down and {len(steps)} coarse "
                            "steps measured; each needs at least one")
@@ -263,12 +302,57 @@ def carry_figures(delays):
     # a step down is judged by its size, the delay it removes
     up_lsb = np.array(up) / lsb
     down_lsb = -np.array(down) / lsb
-    return {
+    figures = {
         "carry_up_min_lsb": float(up_lsb.min()), "carry_up_max_lsb": float(up_lsb.max()),
         "carry_down_min_lsb": float(down_lsb.min()), "carry_down_max_lsb": float(down_lsb.max()),
         "carries_up": len(up), "carries_down": len(down),
         "unread_edges": sum(1 for code, delay in ordered if code < 0 or math.isnan(delay)),
+        "step_spread_pct": spread_pct(steps),
     }
+    figures.update(first_edges(ordered, lsb))
+    return figures
+
+
+def settled_delays(ordered):
+    """Mean delay by code over the edges that follow an edge of the same code."""
+    found = {}
+    for (old, _), (new, delay) in zip(ordered, ordered[1:]):
+        if new >= 0 and new == old and not math.isnan(delay):
+            found.setdefault(new, []).append(delay)
+    return {code: float(np.mean(values)) for code, values in found.items()}
+
+
+def coarse_steps(ordered):
+    """Tap-to-tap steps of the settled delays at fine codes 31 and 0, each between
+    neighbouring taps that both carry that fine code."""
+    values = settled_delays(ordered)
+    steps = []
+    for fine in (FINE_STEPS - 1, 0):
+        steps += [values[FINE_STEPS * (k + 1) + fine] - values[FINE_STEPS * k + fine]
+                  for k in range(15)
+                  if FINE_STEPS * k + fine in values and FINE_STEPS * (k + 1) + fine in values]
+    return steps
+
+
+def first_edges(ordered, lsb):
+    """The first edge after each carry against the second edge at the same code, each direction
+    on its own: the largest difference as a magnitude in LSB."""
+    differences = {"up": [], "down": []}
+    for before, first, second in zip(ordered, ordered[1:], ordered[2:]):
+        (old, _), (new, first_delay), (again, second_delay) = before, first, second
+        if min(old, new) < 0 or again != new or math.isnan(first_delay + second_delay):
+            continue
+        if new % FINE_STEPS == 0 and new == old + 1:
+            differences["up"].append(first_delay - second_delay)
+        elif old % FINE_STEPS == 0 and new == old - 1:
+            differences["down"].append(first_delay - second_delay)
+    missing = [name for name, found in differences.items() if not found]
+    if missing:
+        raise MeasureError(f"no carry {' or '.join(missing)} reached two edges at its new code")
+    figures = {f"first_edge_{name}_lsb": float(np.max(np.abs(found))) / lsb
+               for name, found in differences.items()}
+    figures["first_edge_max_lsb"] = max(figures.values())
+    return figures
 
 
 def code0_split(edges, start, period):

@@ -105,6 +105,16 @@ class DelayTest(unittest.TestCase):
             broken[n] = (32, 1e-10)
             self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 1, n)
 
+    def test_unread_edge_is_wrong(self):
+        """counts an edge whose code or delay can't be read as a wrong-code edge"""
+        schedule = [(0, 3), (31, 3), (0, 3)]
+        loads = schedule_loads(schedule)
+        delays = {n: (code, 1e-10) for n, code in enumerate(codes_of(schedule))}
+        for n, unread in ((4, (-1, float("nan"))), (8, (0, float("nan")))):
+            broken = dict(delays)
+            broken[n] = unread
+            self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 1, n)
+
     def test_latency(self):
         """finds a latency of 1 and of 2 edges, up and down"""
         schedule = [(0, 3), (31, 3), (0, 3)]
@@ -213,17 +223,22 @@ class RangeTest(unittest.TestCase):
 
 
 class CarryTest(unittest.TestCase):
-    def carries(self, extra):
+    def carries(self, extra, late_up=None):
         schedule = [(0, 3), (31, 3), (0, 3)]
         for tap in range(1, 16):
-            schedule += [(32 * tap - 1, 1), (32 * tap, 1), (32 * tap - 1, 1)]
+            schedule += [(32 * tap - 1, 2), (32 * tap, 2), (32 * tap - 1, 2)]
         _, edges, rises = line_run(codes_of(schedule), carry_extra=extra)
         loads = schedule_loads(schedule)
-        return segment_post.carry_figures(segment_post.per_cycle(edges, rises, loads[3] + 1,
-                                                                 PERIOD))
+        delays = segment_post.per_cycle(edges, rises, loads[3] + 1, PERIOD)
+        if late_up:
+            for n in sorted(delays)[1:]:
+                code, delay = delays[n]
+                if code % 32 == 0 and delays[n - 1][0] == code - 1:
+                    delays[n] = (code, delay + late_up)
+        return segment_post.carry_figures(delays)
 
     def test_carries(self):
-        """gives a carry of 70 - 31 x 2.2 = 1.8 ps, 0.82 LSB, up and down"""
+        """gives a carry of 70 - 31 x 2.2 = 1.8 ps, 0.82 LSB, up and down, and no spread"""
         figures = self.carries(None)
         print(f"\n    {figures} ", end="")
         lsb = 70 / 32
@@ -232,6 +247,8 @@ class CarryTest(unittest.TestCase):
             self.assertAlmostEqual(figures[name], 1.8 / lsb, delta=0.01)
         self.assertEqual(figures["carries_up"], 15)
         self.assertEqual(figures["carries_down"], 15)
+        self.assertAlmostEqual(figures["step_spread_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["first_edge_max_lsb"], 0.0, delta=0.01)
 
     def test_direction_on_its_own(self):
         """puts an edge 3 ps late after each carry down into the down figures only"""
@@ -240,31 +257,66 @@ class CarryTest(unittest.TestCase):
         self.assertAlmostEqual(figures["carry_up_min_lsb"], 1.8 / lsb, delta=0.01)
         self.assertAlmostEqual(figures["carry_down_min_lsb"], -1.2 / lsb, delta=0.01)
         self.assertAlmostEqual(figures["carry_down_max_lsb"], -1.2 / lsb, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_down_lsb"], 3 / lsb, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_up_lsb"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_max_lsb"], 3 / lsb, delta=0.01)
+
+    def test_first_edge_up(self):
+        """puts a first edge 1.5 ps early after each carry up into the up figure, as a magnitude"""
+        figures = self.carries(None, late_up=-1.5 * PS)
+        lsb = 70 / 32
+        self.assertAlmostEqual(figures["first_edge_up_lsb"], 1.5 / lsb, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_down_lsb"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["carry_up_min_lsb"], 0.3 / lsb, delta=0.01)
+
+    def blocks(self, delays):
+        """Edges two at a code, each pair at the given codes and delays in ps."""
+        edges = {}
+        for code, first, second in delays:
+            edges[len(edges)] = (code, first * PS)
+            edges[len(edges)] = (code, second * PS)
+        return edges
 
     def test_extremes_in_both_orders(self):
         """takes the least and the greatest carry wherever they sit"""
-        base = {0: (31, 100 * PS), 1: (32, 102 * PS), 2: (31, 100 * PS), 3: (63, 170 * PS),
-                4: (64, 171 * PS), 5: (63, 170 * PS), 6: (95, 240 * PS), 7: (96, 243 * PS),
-                8: (95, 240 * PS)}
-        figures = segment_post.carry_figures(base)
+        rows = [(31, 100, 100), (32, 101, 101), (31, 100, 100), (63, 170, 170), (95, 240, 240),
+                (96, 243, 243), (95, 240, 240)]
         lsb = 70 / 32
-        self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
-        self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
-        reverse = {n: base[8 - n] for n in base}
-        figures = segment_post.carry_figures(reverse)
-        self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
-        self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
+        for order in (rows, rows[::-1]):
+            figures = segment_post.carry_figures(self.blocks(order))
+            self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
+            self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
+
+    def test_step_spread(self):
+        """gives a spread of 10 ps over a 75 ps mean step, with the wide step first or last"""
+        for wide in (0, 2):
+            codes = [31 + 32 * k for k in range(4)]
+            times = [100.0 + 70 * k + 10 * (k > wide) for k in range(4)]
+            rows = [(31, 100, 100), (32, 102, 102)] + [(code, time, time)
+                                                       for code, time in zip(codes, times)]
+            figures = segment_post.carry_figures(self.blocks(rows))
+            steps = np.diff(times)
+            self.assertAlmostEqual(figures["step_spread_pct"], 100 * 10 / np.mean(steps),
+                                   delta=1e-6)
 
     def test_unread_edges(self):
         """skips and counts edges whose code or delay can't be read, and fails with no carry"""
-        base = {0: (31, 100 * PS), 1: (32, 102 * PS), 2: (-1, float("nan")), 3: (31, 100 * PS),
-                4: (32, 102 * PS), 5: (31, 100 * PS), 6: (63, 170 * PS)}
-        figures = segment_post.carry_figures(base)
+        rows = [(31, 100, 100), (32, 102, 102), (31, 100, 100), (63, 170, 170), (64, 172, 172),
+                (63, 170, 170)]
+        edges = self.blocks(rows)
+        edges[8] = (-1, float("nan"))
+        figures = segment_post.carry_figures(edges)
         self.assertEqual(figures["unread_edges"], 1)
-        self.assertEqual(figures["carries_up"], 2)
-        self.assertEqual(figures["carries_down"], 1)
+        self.assertEqual(figures["carries_up"], 1)
+        self.assertEqual(figures["carries_down"], 2)
         with self.assertRaises(MeasureError):
             segment_post.carry_figures({0: (31, 1e-10), 1: (32, float("nan"))})
+
+    def test_first_edges_needed(self):
+        """fails when no carry reaches two edges at its new code"""
+        edges = {n: (code, 1e-10 + n * PS) for n, code in enumerate([31, 31, 32, 31, 31])}
+        with self.assertRaises(MeasureError):
+            segment_post.carry_figures(edges)
 
 
 class PulseTest(unittest.TestCase):
