@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/keesh.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup test unit-test loop segment signoff plot loop-acquire loop-400 carry-sweep figures \
-	power-shares clean
+	power-shares line-long clean
 
 all: logic-so bench-so
 
@@ -49,6 +49,11 @@ loop-400: setup logic-so model
 carry-sweep: setup
 	signoff sim $(SIGNOFF_CONFIG) carry_long --corner tt,ss,ff --at fref=4e8,5.56e8 -j $(JOBS) \
 		--out build/carry-sweep
+
+# the line bench through its sweeps and duty steps at tt, outside CI
+line-long: setup bench-so
+	signoff sim $(SIGNOFF_CONFIG) line_long --corner tt --at cycles=130 --at settle=20e-9 -j 1 \
+		--out build/line-long
 
 # measured block figures of each corner for the logic bench (written to tests/cases)
 figures: setup model

@@ -1,15 +1,17 @@
 Keesh line bench
 * Receiver, bias, one coarse line with its multiplexer, bank and code path, and a replica cell as
 * the fine regulation has it. The code holds each tap for two cycles, sweeps down and up one tap a
-* cycle, and rests at taps 0 and 15 while the input duty steps from 50 % to 38 % and 62 %.
-* line_post.py forms the figures from line.dat.
+* two cycles, and rests at taps 0 and 15 while the input duty steps from 50 % to 38 % and 62 %.
+* line_post.py forms the figures from line.dat. By default the run stops after the two-cycle hold
+* of every tap; make line-long sets cycles=130 for the whole schedule.
 
 .include $ROOT/netlist/keesh_segment.spice
 .include $ROOT/netlist/keesh_codepath.spice
 
 .param tref=1.25n
-.param settle=20n
-.param tstop={settle + 100*tref + 1.6n}
+.param settle=5n
+.param cycles=33
+.param tstop={settle + cycles*tref + 1.6n}
 
 * Supplies
 * The line, the multiplexer and the bank each have their own source, so their power is measured
@@ -21,13 +23,13 @@ vdd_bank vdd_bank 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * Pad clock, 60 ps edges through 200 ohm
-* The duty is 50 % except in cycles 53 to 58 and 88 to 93 (38 %) and 59 to 64 and 94 to 99 (62 %)
+* The duty is 50 % except in cycles 68 to 73 and 118 to 123 (38 %) and 74 to 79 and 124 to 129 (62 %)
 * after settle, counted from the cycle that starts at settle.
 bckp ckp_src 0 v = {vdd} * max(0, min(1, min(ph(time)/60p, (duty(cyc(time))*tref - ph(time))/60p + 1)))
 bckn ckn_src 0 v = {vdd} - v(ckp_src)
 .func cyc(t) {floor(t/tref + 1e-6) - settle/tref}
 .func ph(t) {t - tref*floor(t/tref + 1e-6)}
-.func duty(c) {(c >= 53 && c <= 58) || (c >= 88 && c <= 93) ? 0.38 : ((c >= 59 && c <= 64) || (c >= 94 && c <= 99) ? 0.62 : 0.5)}
+.func duty(c) {(c >= 68 && c <= 73) || (c >= 118 && c <= 123) ? 0.38 : ((c >= 74 && c <= 79) || (c >= 124 && c <= 129) ? 0.62 : 0.5)}
 rckp ckp_src ck_p 200
 rckn ckn_src ck_n 200
 xrx ck_p ck_n line_in refb vdd 0 keesh_rx
@@ -157,16 +159,17 @@ xrcell rep_c1 rep_c2 vdd vbp vbn vdd 0 keesh_cell
 xrload rep_c2 rep_c3 vdd vbp vbn vdd 0 keesh_cell
 cw_rep_c1 rep_c1 0 3f
 cw_rep_c2 rep_c2 0 3f
-xrpulse vdd rep_c1 rep_c2 rep_pulse vdd 0 keesh_frpulse
+xrpulse1 vdd rep_c1 rep_p1 rep_p1n vdd 0 keesh_frpulse
+xrpulse2 vdd rep_c2 rep_p2 rep_p2n vdd 0 keesh_frpulse
 
 * Code schedule, stepped on the rising pad clock
 vrun run 0 pwl(0 0 {settle - 0.3*tref} 0 {settle - 0.3*tref + 60p} {vdd})
 asched_in [ckp_src run] [sched_clk sched_run] sched_in
 .model sched_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-asched [sched_clk sched_run] [code8 code7 code6 code5 code4 code3 code2 code1 code0] sched
+asched [sched_clk sched_run] [load code8 code7 code6 code5 code4 code3 code2 code1 code0] sched
 .model sched d_cosim(simulation="$ROOT/build/bench/line_sched.so" delay=100p)
-asched_out [code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+ [c8_src c7_src c6_src c5_src c4_src c3_src c2_src c1_src c0_src] sched_out
+asched_out [load code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [load_src c8_src c7_src c6_src c5_src c4_src c3_src c2_src c1_src c0_src] sched_out
 .model sched_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
 rc0 c0_src c0 1k
 rc1 c1_src c1 1k
@@ -177,13 +180,15 @@ rc5 c5_src c5 1k
 rc6 c6_src c6 1k
 rc7 c7_src c7 1k
 rc8 c8_src c8 1k
+rload load_src code_load 1k
 
-* Code register and decoder, loading every cycle
-xcode c0 c1 c2 c3 c4 c5 c6 c7 c8 ref_aux vdrv
+* Code register and decoder, loading once for each new code
+xcode c0 c1 c2 c3 c4 c5 c6 c7 c8 ref_aux code_load
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4
 + e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 stable vdrv 0 keesh_codepath
 
 .csparam tref_value={tref}
+.csparam cycles_value={cycles}
 .csparam settle_value={settle}
 .csparam vdd_value={vdd}
 
@@ -200,5 +205,7 @@ wrdata line.dat v(line_in) v(mux_out) v(sense) v(vbp) v(vbn) v(d0) v(xmux.g0) v(
 echo "tref $&tref_value" > line.par
 echo "vdd $&vdd_value" >> line.par
 echo "settle $&settle_value" >> line.par
+echo "cycles $&cycles_value" >> line.par
+quit
 .endc
 .end

@@ -20,9 +20,12 @@ COLUMNS = (TAP_NODES + ["v(mux_out)", "v(rep_c1)", "v(rep_c2)", "v(d0)"] + TAP_B
            + list(SUPPLIES.values()))
 
 # schedule of line_sched.sv, in cycles after settle
-SWEEPS = list(range(32, 47)) + list(range(67, 82))
-DUTY_CYCLES = {"tap0": {50: 52, 38: 58, 62: 64}, "tap15": {50: 87, 38: 93, 62: 99}}
-FIFTY_PERCENT = ((0, 53), (65, 88))
+# A run of STATIC_CYCLES holds each tap for two cycles; FULL_CYCLES adds the sweeps and duty steps.
+STATIC_CYCLES = 33
+FULL_CYCLES = 130
+SWEEPS = list(range(32, 62)) + list(range(82, 112))
+DUTY_CYCLES = {"tap0": {50: 67, 38: 73, 62: 79}, "tap15": {50: 117, 38: 123, 62: 129}}
+FIFTY_PERCENT = ((0, 68), (80, 118))
 POWER_CYCLES = (4, 6)
 REPLICA_CYCLES = 32
 BIAS_CYCLES = 2
@@ -153,7 +156,10 @@ def fine_setup(table, vdd, settle, out_rises):
 
 
 def figures(table, params):
-    vdd, tref, settle = params["vdd"], params["tref"], params["settle"]
+    vdd, tref, settle, cycles = params["vdd"], params["tref"], params["settle"], params["cycles"]
+    if cycles < STATIC_CYCLES:
+        raise MeasureError(f"{table.path}: a run of {cycles:.0f} cycles ends before every tap "
+                           f"has been held ({STATIC_CYCLES} are needed)")
     tap_of, rise_delay, in_rises, in_falls, out_rises = measure(table, vdd, tref, settle)
     ps = 1e12
     result = {}
@@ -176,7 +182,7 @@ def figures(table, params):
     result["step_min_ps"] = float(np.min(steps)) * ps
     result["step_max_ps"] = float(np.max(steps)) * ps
     result["step_replica_ps"] = replica * ps
-    result["step_spread_pct"] = float(np.max(np.abs(steps - mean))) / mean * 100
+    result["step_spread_pct"] = float(np.ptp(steps)) / mean * 100
     result["step_replica_error_pct"] = float(np.max(np.abs(steps - replica))) / replica * 100
 
     # the multiplexer alone, each tap to the output
@@ -190,6 +196,11 @@ def figures(table, params):
     result["mux_rise_spread_ps"] = float(np.ptp(cell_driven)) * ps
     result["delay_code0_ps"] = static[0] * ps
     result["delay_tap15_ps"] = static[15] * ps
+    result["bias_drift_mv"] = bias_drift(table, settle, tref) * 1e3
+    result.update(power(table, vdd, tref, settle))
+    if cycles < FULL_CYCLES:
+        result["short_pulses"] = short_pulses(table, vdd, tref, settle, [(0, STATIC_CYCLES)])
+        return result
 
     # rising delay against input duty
     shifts = []
@@ -224,24 +235,32 @@ def figures(table, params):
     result["sweep_missing_edges"] = len(missing)
     result["fine_setup_min_ps"] = fine_setup(table, vdd, settle, out_rises) * ps
 
-    # pulses shorter than a quarter period at the multiplexer output
     # Cycles at 62 % input duty are left out: their low phase is short by design.
+    result["short_pulses"] = short_pulses(table, vdd, tref, settle, FIFTY_PERCENT)
+    return result
+
+
+def short_pulses(table, vdd, tref, settle, windows):
+    """Pulses shorter than a quarter period at the multiplexer output, in the given windows of
+    cycles after settle."""
     count = 0
     for polarity in ("high", "low"):
         starts, widths = pulse_widths(table.time, table.column("v(mux_out)"), vdd / 2,
                                       polarity, 0.05 * vdd)
-        for first, last in FIFTY_PERCENT:
+        for first, last in windows:
             inside = (starts >= settle + first * tref) & (starts < settle + last * tref)
             count += int(np.sum(inside & (widths < tref / 4)))
-    result["short_pulses"] = count
-    result["bias_drift_mv"] = bias_drift(table, settle, tref) * 1e3
+    return count
 
-    # supply power at tap 2
+
+def power(table, vdd, tref, settle):
+    """Supply power of the line, the multiplexer and the bank at tap 2."""
     start = settle + POWER_CYCLES[0] * tref
     stop = settle + POWER_CYCLES[1] * tref
     inside = (table.time >= start) & (table.time <= stop)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"{table.path}: too few points in the power window")
+    result = {}
     for name, column in SUPPLIES.items():
         current = -np.trapezoid(table.column(column)[inside], table.time[inside]) / (stop - start)
         result[f"power_{name}_uw"] = current * vdd * 1e6
@@ -254,7 +273,7 @@ def main():
         folder = Path(sys.argv[1])
     print("line_post: reading line.dat and line.par", flush=True)
     try:
-        params = read_params(folder / "line.par", require=("tref", "vdd", "settle"))
+        params = read_params(folder / "line.par", require=("tref", "vdd", "settle", "cycles"))
         table = read_table(folder / "line.dat", require=COLUMNS)
         result = figures(table, params)
     except MeasureError as error:

@@ -15,7 +15,7 @@ from test_measure import ROOT, clock_wave, logic_wave, write_wrdata
 SCRIPT = ROOT / "benches" / "line_post.py"
 PERIOD = 1.25e-9
 SETTLE = 5e-9
-CYCLES = 101
+CYCLES = 131
 PS = 1e-12
 VDD = 1.8
 
@@ -35,25 +35,25 @@ def tap_of(n):
         return 0
     if n < 32:
         return n // 2
-    if n < 47:
-        return 46 - n
-    if n < 67:
-        return 0
+    if n < 62:
+        return 14 - (n - 32) // 2
     if n < 82:
-        return n - 66
+        return 0
+    if n < 112:
+        return 1 + (n - 82) // 2
     return 15
 
 
 def duty_of(n):
-    if 53 <= n <= 58 or 88 <= n <= 93:
+    if 68 <= n <= 73 or 118 <= n <= 123:
         return 0.38
-    if 59 <= n <= 64 or 94 <= n <= 99:
+    if 74 <= n <= 79 or 124 <= n <= 129:
         return 0.62
     return 0.5
 
 
 def build(folder, steps=STEPS, mux_rise=None, mux_fall=None, late=None, setup=None,
-          duty_shift=None, glitch=None, drop=None, garble=False):
+          duty_shift=None, glitch=None, drop=None, garble=False, length=CYCLES):
     """Write line.dat and line.par of a synthetic line.
 
     Tap k rises k steps after the input and falls FALL_SKEW per tap later than that. The output
@@ -68,7 +68,7 @@ def build(folder, steps=STEPS, mux_rise=None, mux_fall=None, late=None, setup=No
     duty_shift = duty_shift or {}
     setup = setup or {}
     first = -int(SETTLE / PERIOD) + 1
-    cycles = np.arange(first, CYCLES)
+    cycles = np.arange(first, length)
     rises = SETTLE + PERIOD * cycles
     falls = rises + np.array([duty_of(n) for n in cycles]) * PERIOD
     offsets = np.concatenate(([0.0], np.cumsum(steps)))
@@ -114,7 +114,8 @@ def build(folder, steps=STEPS, mux_rise=None, mux_fall=None, late=None, setup=No
         lines = path.read_text().splitlines()
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
         path.write_text("\n".join(lines) + "\n")
-    (Path(folder) / "line.par").write_text(f"tref {PERIOD}\nvdd {VDD}\nsettle {SETTLE}\n")
+    (Path(folder) / "line.par").write_text(f"tref {PERIOD}\nvdd {VDD}\nsettle {SETTLE}\n"
+                                           f"cycles {length - 1}\n")
 
 
 def run(folder):
@@ -150,7 +151,7 @@ class LinePostTest(unittest.TestCase):
 
     def test_known_line(self):
         """reads steps, replica error, multiplexer edges, code-0 delay and bias drift"""
-        figures = self.figures(setup={n: 300 * PS for n in range(32, 47)})
+        figures = self.figures(setup={n: 300 * PS for n in range(32, 62)})
         for k, step in enumerate(STEPS, 1):
             self.near(figures, f"step{k}_ps", step / PS)
         self.near(figures, "step_replica_ps", REPLICA / PS)
@@ -194,24 +195,24 @@ class LinePostTest(unittest.TestCase):
 
     def test_worst_first_edge_both_orders(self):
         """takes the worst first edge of the sweeps, down or up, and the shortest fine setup"""
-        for late, short in ((35, 72), (72, 35)):
-            figures = self.figures(late={late: 12 * PS, 40: 5 * PS},
-                                   setup={short: 150 * PS, 45: 400 * PS})
+        for late, short in ((38, 92), (92, 38)):
+            figures = self.figures(late={late: 12 * PS, 48: 5 * PS},
+                                   setup={short: 150 * PS, 58: 400 * PS})
             self.near(figures, "sweep_code_error_ps", 12.0)
             self.near(figures, "fine_setup_min_ps", 150.0)
 
     def test_late_edges(self):
         """tells an edge taken one cycle late (a whole step off) from a wrong edge"""
-        down = {n: STEPS[46 - n] for n in (36, 40)}
-        up = {n: -STEPS[n - 67] for n in (70,)}
-        figures = self.figures(late={**down, **up, 75: 9 * PS}, setup={40: 300 * PS})
+        down = {32 + 2 * (14 - tap): STEPS[tap] for tap in (10, 6)}
+        up = {82 + 2 * (tap - 1): -STEPS[tap - 1] for tap in (4,)}
+        figures = self.figures(late={**down, **up, 99: 9 * PS}, setup={40: 300 * PS})
         self.near(figures, "sweep_code_error_ps", STEPS[6] / PS)
         self.near(figures, "sweep_wrong_edge_ps", 9.0)
         self.assertEqual(figures["sweep_late_edges"], 3)
 
     def test_duty_shift_both_orders(self):
         """takes the larger rising-delay shift at 38 % input duty, at tap 0 or tap 15"""
-        for cycle, other in ((58, 93), (93, 58)):
+        for cycle, other in ((73, 123), (123, 73)):
             figures = self.figures(duty_shift={cycle: 3 * PS, other: -1 * PS},
                                    setup={40: 300 * PS})
             self.near(figures, "duty_shift_ps", 3.0, delta=0.05)
@@ -221,6 +222,28 @@ class LinePostTest(unittest.TestCase):
         figures = self.figures(setup={40: 300 * PS}, glitch=SETTLE + 20.3 * PERIOD)
         print(f"\n    short_pulses = {figures['short_pulses']:.0f} ", end="")
         self.assertEqual(figures["short_pulses"], 3)
+
+    def test_short_run(self):
+        """reads the steps and their spread from the two-cycle hold of every tap alone"""
+        steps = STEPS.copy()
+        steps[14] = 68 * PS
+        build(self.folder, steps=steps, length=35)
+        result = run(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = parse(result.stdout)
+        spread = 100 * 3 / np.mean(steps / PS)
+        self.near(figures, "step_spread_pct", spread, delta=0.01)
+        self.near(figures, "step15_ps", 68.0)
+        self.assertEqual(figures["short_pulses"], 0)
+        self.assertNotIn("duty_shift_ps", figures)
+
+    def test_run_too_short(self):
+        """fails on a run that ends before tap 15 has been held"""
+        build(self.folder, length=25)
+        result = run(self.folder)
+        print(f"\n    {result.stderr.strip()} ", end="")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("cycles", result.stderr)
 
     def test_missing_column(self):
         """fails when the fine bit is missing from the table"""

@@ -258,6 +258,7 @@ signoff sim signoff/keesh.toml segment --corner ss --at temp=-40
 | `make loop-acquire` | whole-core acquisition at tt, 800 MHz, to twelve held updates (about an hour of CPU) |
 | `make loop-400` | the loop bench at 400 MHz at every corner, with its whole-core runs (about an hour of CPU a corner) |
 | `make carry-sweep` | the carry bench at 400 and 556 MHz at every corner |
+| `make line-long` | the line bench at tt through its sweeps and duty steps |
 | `make power-shares` | the loop bench's whole-core run at tt, 800 MHz with an ammeter on each block (about half an hour of CPU) |
 | `make figures` | the model bench at every corner, copied to tests/cases for the logic bench |
 | `make logic-bench` | the logic closed around the model in every case, on the synthetic figures |
