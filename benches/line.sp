@@ -1,7 +1,7 @@
 Keesh line bench
 * Receiver, bias, one coarse line with its multiplexer, bank and code path, and a replica cell as
-* the fine regulation has it. The code holds each tap for two cycles, sweeps down and up one tap a
-* two cycles, and rests at taps 0 and 15 while the input duty steps from 50 % to 38 % and 62 %.
+* the fine regulation has it. The code holds each tap for two cycles, sweeps down and up one tap
+* every two cycles, and rests at taps 0 and 15 while the input duty steps from 50 % to 38 % and 62 %.
 * line_post.py forms the figures from line.dat. By default the run stops after the two-cycle hold
 * of every tap; make line-long sets cycles=130 for the whole schedule.
 
@@ -9,7 +9,7 @@ Keesh line bench
 .include $ROOT/netlist/keesh_codepath.spice
 
 .param tref=1.25n
-.param settle=5n
+.param settle=2.5n
 .param cycles=33
 .param tstop={settle + cycles*tref + 1.6n}
 
@@ -51,8 +51,8 @@ xbias vbp vbn vstart vdd 0 keesh_bias
 cw_vbp vbp 0 60f ; 400 um over the three lines
 cw_vbn vbn 0 60f
 
-* Release the preset after 3 ns; until then the bank follows the code register
-vpreset_n preset_n_src 0 pwl(0 0 3n 0 3.06n {vdd})
+* Release the preset after 1.5 ns; until then the bank follows the code register
+vpreset_n preset_n_src 0 pwl(0 0 1.5n 0 1.56n {vdd})
 rpreset_n preset_n_src preset_n 1k
 xpreset preset_n preset vdrv 0 keesh_inv
 
@@ -125,11 +125,11 @@ xr17 fd1 bck f1 vdd_bank 0 keesh_rtff
 xr18 fd2 bck f2 vdd_bank 0 keesh_rtff
 xr19 fd3 bck f3 vdd_bank 0 keesh_rtff
 xr20 fd4 bck f4 vdd_bank 0 keesh_rtff
-xr21 f0 bckd d0 vdd_bank 0 keesh_rtff
-xr22 f1 bckd d1 vdd_bank 0 keesh_rtff
-xr23 f2 bckd d2 vdd_bank 0 keesh_rtff
-xr24 f3 bckd d3 vdd_bank 0 keesh_rtff
-xr25 f4 bckd d4 vdd_bank 0 keesh_rtff
+xr21 f0 bckd d0 vdd_bank 0 keesh_finelatch
+xr22 f1 bckd d1 vdd_bank 0 keesh_finelatch
+xr23 f2 bckd d2 vdd_bank 0 keesh_finelatch
+xr24 f3 bckd d3 vdd_bank 0 keesh_finelatch
+xr25 f4 bckd d4 vdd_bank 0 keesh_finelatch
 cw_s0 s0 0 3f
 cw_s1 s1 0 3f
 cw_s2 s2 0 3f
@@ -192,7 +192,7 @@ xcode c0 c1 c2 c3 c4 c5 c6 c7 c8 ref_aux code_load
 .csparam settle_value={settle}
 .csparam vdd_value={vdd}
 
-.option method=trap klu
+.option method=trap klu reltol=2e-3
 .tran 2p {tstop} 0 10p
 
 .control

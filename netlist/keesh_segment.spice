@@ -76,11 +76,11 @@ xr17 fd1 bck f1 vdd vss keesh_rtff
 xr18 fd2 bck f2 vdd vss keesh_rtff
 xr19 fd3 bck f3 vdd vss keesh_rtff
 xr20 fd4 bck f4 vdd vss keesh_rtff
-xr21 f0 bckd d0 vdd vss keesh_rtff
-xr22 f1 bckd d1 vdd vss keesh_rtff
-xr23 f2 bckd d2 vdd vss keesh_rtff
-xr24 f3 bckd d3 vdd vss keesh_rtff
-xr25 f4 bckd d4 vdd vss keesh_rtff
+xr21 f0 bckd d0 vdd vss keesh_finelatch
+xr22 f1 bckd d1 vdd vss keesh_finelatch
+xr23 f2 bckd d2 vdd vss keesh_finelatch
+xr24 f3 bckd d3 vdd vss keesh_finelatch
+xr25 f4 bckd d4 vdd vss keesh_finelatch
 
 * Add the select routes, about 20 um each
 cw_s0 s0 vss 3f
