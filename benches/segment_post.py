@@ -39,19 +39,26 @@ class Edges:
     def code(self, time):
         """The code in the bank at the given time, or -1 while a select or fine bit is between
         the rails (a fifth of the supply from either) or the selects are not one-hot."""
-        def level(wave):
-            value = np.interp(time, self.time, wave)
-            if value > 0.8 * self.vdd:
-                return 1
-            if value < 0.2 * self.vdd:
-                return 0
-            return None
+        tap, fine = self.tap(time), self.fine_code(time)
+        return -1 if tap < 0 or fine < 0 else FINE_STEPS * tap + fine
 
-        selects = [level(wave) for wave in self.selects]
-        bits = [level(wave) for wave in self.fine]
-        if None in selects or None in bits or sum(selects) != 1:
-            return -1
-        return FINE_STEPS * selects.index(1) + sum(bit << n for n, bit in enumerate(bits))
+    def levels(self, waves, time):
+        """Logic levels of the waves at the given time, None for one between the rails."""
+        levels = []
+        for wave in waves:
+            value = np.interp(time, self.time, wave)
+            levels.append(1 if value > 0.8 * self.vdd else 0 if value < 0.2 * self.vdd else None)
+        return levels
+
+    def tap(self, time):
+        """The selected tap at the given time, or -1 unless the selects are one-hot."""
+        selects = self.levels(self.selects, time)
+        return selects.index(1) if None not in selects and sum(selects) == 1 else -1
+
+    def fine_code(self, time):
+        """The fine code at the given time, or -1 while a fine bit is between the rails."""
+        bits = self.levels(self.fine, time)
+        return -1 if None in bits else sum(bit << n for n, bit in enumerate(bits))
 
     def arrival(self, start, tap, period):
         """Time at which the edge that starts at start reaches the given tap, or nan.
@@ -80,30 +87,30 @@ class Edges:
     def edge_code(self, start, period, settle=5e-12):
         """The code an edge used: the select as the edge reaches its tap, and the fine bits as
         it reaches the fine stage. The bank may take a new code while an edge is still in the
-        line, so the code at the input edge is only the first guess."""
-        # take the first readable code of the period as the first guess
-        code = -1
+        line, so the tap at the input edge is only the first guess."""
+        # take the first readable tap of the period as the first guess
+        tap = -1
         for step in range(8):
-            code = self.code(start + step * period / 8)
-            if code >= 0:
+            tap = self.tap(start + step * period / 8)
+            if tap >= 0:
                 break
         for _ in range(3):
-            if code < 0:
+            if tap < 0:
                 return -1
-            at = self.arrival(start, code // FINE_STEPS, period)
+            at = self.arrival(start, tap, period)
             if math.isnan(at):
                 return -1
-            seen = self.code(at - settle)
-            if seen >= 0 and seen // FINE_STEPS == code // FINE_STEPS:
+            seen = self.tap(at - settle)
+            if seen == tap:
                 break
-            code = seen
+            tap = seen
         else:
             return -1
         later = self.dtc_in[(self.dtc_in > at) & (self.dtc_in <= at + period)]
         if not len(later):
             return -1
         used = self.code(later[0] - settle)
-        return used if used // FINE_STEPS == code // FINE_STEPS else -1
+        return used if used // FINE_STEPS == tap else -1
 
 
 def per_cycle(edges, rises, first, period):
@@ -122,12 +129,14 @@ def per_cycle(edges, rises, first, period):
 
 def wrong_codes(delays, loads, schedule, window=3):
     """Edges whose code was never scheduled near them (neither a code loaded in the last window
-    cycles nor the one in place before those), and edges whose code or delay could not be read.
-    Each is an edge with a wrong delay."""
+    cycles nor the one in place before those), and edges inside the schedule whose code or delay
+    could not be read. Each is an edge with a wrong delay. An edge after the schedule's last
+    cycle may still be in the line when the run ends, so it is not counted unread."""
+    end = loads[-1] + schedule[-1][1]
     count = 0
     for n, (code, delay) in delays.items():
         if code < 0 or math.isnan(delay):
-            count += 1
+            count += n < end
             continue
         recent = [entry for (entry, _), load in zip(schedule, loads) if n - window <= load <= n]
         before = [entry for (entry, _), load in zip(schedule, loads) if load < n - window]

@@ -25,7 +25,7 @@ def table_of(waves, stop, step=5e-12):
     return Table("synthetic", names, data)
 
 
-def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None):
+def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None, fine_late=0.0):
     """A segment whose edge n carries the code loaded latency cycles earlier.
 
     Taps are STEP apart, the fine-stage input follows the selected tap by 100 ps and the output
@@ -51,14 +51,16 @@ def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None):
     waves["dtc_in"] = logic_wave(0, dtc, VDD)
     waves["out"] = logic_wave(0, out, VDD)
 
-    # the bank holds each edge's code from 50 ps before that edge to 50 ps before the next
+    # the bank holds each edge's code from 50 ps before that edge to 50 ps before the next,
+    # and the fine bits fine_late after that
     changes = [(t - 50 * PS, code) for t, code in zip(rises, applied)]
     for k in range(16):
         waves[f"s{k}"] = logic_wave(int(applied[0] // 32 == k),
                                     [(t, int(code // 32 == k)) for t, code in changes], VDD)
     for bit in range(5):
         waves[f"d{bit}"] = logic_wave((applied[0] >> bit) & 1,
-                                      [(t, (code >> bit) & 1) for t, code in changes], VDD)
+                                      [(t + fine_late, (code >> bit) & 1)
+                                       for t, code in changes], VDD)
     table = table_of(waves, rises[-1] + 2 * PERIOD)
     edges = segment_post.Edges(table, VDD, [f"t{k}" for k in range(1, 16)], "dtc_in", "out",
                                selects=[f"s{k}" for k in range(16)],
@@ -94,6 +96,16 @@ class DelayTest(unittest.TestCase):
         delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
         self.assertEqual([delays[n][0] for n in range(1, 8)], codes)
 
+    def test_fine_bits_after_the_tap(self):
+        """reads the fine bits at the fine-stage input, after the tap, and fails while they move"""
+        codes = [0, 0, 31, 31, 0, 0]
+        _, edges, rises = line_run(codes, fine_late=100 * PS)
+        delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
+        self.assertEqual([delays[n][0] for n in range(1, 7)], codes)
+        _, edges, rises = line_run(codes, fine_late=150 * PS)
+        delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
+        self.assertEqual([delays[n][0] for n in (1, 2, 3, 4)], [0, 0, -1, 31])
+
     def test_wrong_codes(self):
         """counts an edge that carries a code scheduled nowhere near it, before or after"""
         schedule = [(0, 3), (31, 3), (0, 3)]
@@ -114,6 +126,11 @@ class DelayTest(unittest.TestCase):
             broken = dict(delays)
             broken[n] = unread
             self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 1, n)
+
+        # an edge after the schedule's last cycle is not counted
+        broken = dict(delays)
+        broken[9] = (-1, float("nan"))
+        self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 0)
 
     def test_latency(self):
         """finds a latency of 1 and of 2 edges, up and down"""
