@@ -10,8 +10,8 @@ Keesh line bench
 
 .param tref=1.25n
 .param settle=2.5n
-.param cycles=33
-.param tstop={settle + cycles*tref + 1.6n}
+.param cycles=32
+.param tstop={settle + cycles*tref + 1.3n}
 
 * Supplies
 * The line, the multiplexer and the bank each have their own source, so their power is measured
@@ -120,11 +120,11 @@ xr12 sd12 bck s12 vdd_bank 0 keesh_rtff
 xr13 sd13 bck s13 vdd_bank 0 keesh_rtff
 xr14 sd14 bck s14 vdd_bank 0 keesh_rtff
 xr15 sd15 bck s15 vdd_bank 0 keesh_rtff
-xr16 fd0 bck f0 vdd_bank 0 keesh_rtff
-xr17 fd1 bck f1 vdd_bank 0 keesh_rtff
-xr18 fd2 bck f2 vdd_bank 0 keesh_rtff
-xr19 fd3 bck f3 vdd_bank 0 keesh_rtff
-xr20 fd4 bck f4 vdd_bank 0 keesh_rtff
+xr16 fd0 bck f0 vdd_bank 0 keesh_finelatch
+xr17 fd1 bck f1 vdd_bank 0 keesh_finelatch
+xr18 fd2 bck f2 vdd_bank 0 keesh_finelatch
+xr19 fd3 bck f3 vdd_bank 0 keesh_finelatch
+xr20 fd4 bck f4 vdd_bank 0 keesh_finelatch
 xr21 f0 bckd d0 vdd_bank 0 keesh_finelatch
 xr22 f1 bckd d1 vdd_bank 0 keesh_finelatch
 xr23 f2 bckd d2 vdd_bank 0 keesh_finelatch

@@ -21,7 +21,7 @@ COLUMNS = (TAP_NODES + ["v(mux_out)", "v(rep_c1)", "v(rep_c2)", "v(d0)"] + TAP_B
 
 # schedule of line_sched.sv, in cycles after settle
 # A run of STATIC_CYCLES holds each tap for two cycles; FULL_CYCLES adds the sweeps and duty steps.
-STATIC_CYCLES = 33
+STATIC_CYCLES = 32
 FULL_CYCLES = 130
 SWEEPS = list(range(32, 62)) + list(range(82, 112))
 DUTY_CYCLES = {"tap0": {50: 67, 38: 73, 62: 79}, "tap15": {50: 117, 38: 123, 62: 129}}

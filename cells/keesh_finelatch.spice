@@ -5,9 +5,9 @@
 * Both stages pull down only while ck is high, so a data edge while ck is low never
 * reaches q. Levels are held by capacitance, so the pfets that are off during the hold
 * are high-Vt (a standard pfet leaks a node away within nanoseconds at ff 125 C). The first
-* stage follows d while ck is low, which here is harmless: d comes from the first rank, whose
-* pulse ends just before this latch's own opens. A bench that starts from the operating point
-* must set q and mid with .ic.
+* stage follows d while ck is low, so a q whose d has changed floats until the next pulse; the
+* fine bits only reach the second rank and, after the trip, the fine stage's plates, so that is
+* harmless here. A bench that starts from the operating point must set q and mid with .ic.
 xp1 mid d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.2 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; high-Vt and long, holds a low mid
 xn1c mid ck mid_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; next to mid, short for the select-on edge
 xn1d mid_x d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; pulls mid low within the bank clock pulse
