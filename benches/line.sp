@@ -9,7 +9,7 @@ Keesh line bench
 .include $ROOT/netlist/keesh_codepath.spice
 
 .param tref=1.25n
-.param settle=2.5n
+.param settle=1.25n
 .param cycles=32
 .param tstop={settle + cycles*tref + 1.3n}
 
@@ -51,8 +51,8 @@ xbias vbp vbn vstart vdd 0 keesh_bias
 cw_vbp vbp 0 60f ; 400 um over the three lines
 cw_vbn vbn 0 60f
 
-* Release the preset after 1.5 ns; until then the bank follows the code register
-vpreset_n preset_n_src 0 pwl(0 0 1.5n 0 1.56n {vdd})
+* Release the preset after 0.6 ns; until then the bank follows the code register
+vpreset_n preset_n_src 0 pwl(0 0 0.6n 0 0.66n {vdd})
 rpreset_n preset_n_src preset_n 1k
 xpreset preset_n preset vdrv 0 keesh_inv
 

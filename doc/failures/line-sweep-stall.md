@@ -17,5 +17,8 @@ register loads once in eight cycles, so a bank skips at most one edge.
 
 ## Fix
 
-None yet. Either the testbench steps the code no faster than the divider's load, or the bank needs
-a way back when its tap stops, such as enables taken from the bank rather than the register.
+The line schedule now raises the register's load only in the cycle of each new code, as the
+divider's load does in the core, and its sweeps step one tap every two cycles. With the cell
+enables of enable-group-coupling a tap's own cell also keeps running while its group is selected.
+In the short form of the bench (the two-cycle hold of every tap, tt, 27 C, commit 5213670) every
+tap to 15 was taken; the bank still has no way back if its own tap stops.
