@@ -511,23 +511,11 @@ def measured_segment(corner, folder):
 
 
 def multiplexer_paths(edges, rises, delays, schedule, loads, duties, period):
-    """Multiplexer path of each tap, from every block at 50 % input duty: its first edge that
-    follows an edge of the same code, since the first edge after a capture and the last before
-    the next one can carry the code change's own effects."""
+    """Multiplexer path of each tap, averaged over the edges that segment_post.path_edges picks."""
     paths = {}
-    bounds = list(loads) + [max(delays) + 1]
-    for index, ((code, count), start, stop) in enumerate(zip(schedule, bounds,
-                                                             bounds[1:] + [bounds[-1]])):
-        first = loads[index] - loads[0]
-        if any(abs(duty - 0.5) > 1e-9 for duty in duties[first:first + count]):
-            continue
-        found = [n for n in range(start + 1, stop + 3)
-                 if n in delays and delays[n][0] == code and math.isfinite(delays[n][1])]
-        repeated = [n for n in found if n - 1 in found]
-        if repeated:
-            tap = code // segment_post.FINE_STEPS
-            start_time = edges.start(rises[repeated[0]], period)
-            paths.setdefault(tap, []).append(segment_post.mux_path(edges, start_time, tap, period))
+    for tap, n in segment_post.path_edges(delays, schedule, loads, duties):
+        start = edges.start(rises[n], period)
+        paths.setdefault(tap, []).append(segment_post.mux_path(edges, start, tap, period))
     return {tap: float(np.mean(values)) for tap, values in paths.items()}
 
 
@@ -535,8 +523,8 @@ def segment_bench(folder):
     corner = corner_from_environment(SEGMENT_FREF)
     figures, _, cpu = segment_figures(corner, folder)
     names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps", "step_spread_pct",
-             "line_step_spread_pct", "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
-             "duty_fine0_pct", "duty_fine31_pct", "duty_shift_ps", "short_pulses",
+             "line_step_spread_pct", "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps",
+             "dtc_delay_ps", "duty_fine0_pct", "duty_fine31_pct", "duty_shift_ps", "short_pulses",
              "single_edge_codes", "unread_edges", "wrong_code_edges", "code_latency",
              "fine_settled_error_pct"]
     results = {name: figures[name] for name in names}

@@ -177,6 +177,27 @@ def settled(delays, schedule, loads):
     return values, single
 
 
+def path_edges(delays, schedule, loads, duties):
+    """The edge of each scheduled block at 50 % input duty on which its tap's multiplexer path is
+    read: the block's first edge that follows an edge of the same code, since the first edge after
+    a capture and the last before the next one can carry the code change's own effects. Returns
+    (tap, edge) pairs; a block that gave no such edge gives none."""
+    chosen = []
+    bounds = list(loads) + [max(delays) + 1]
+    for index, ((code, count), start, stop) in enumerate(zip(schedule, bounds,
+                                                             bounds[1:] + [bounds[-1]])):
+        first = loads[index] - loads[0]
+        if len(duties) < first + count or any(abs(duty - 0.5) > 1e-9
+                                              for duty in duties[first:first + count]):
+            continue
+        found = [n for n in range(start + 1, stop + 3)
+                 if n in delays and delays[n][0] == code and math.isfinite(delays[n][1])]
+        repeated = [n for n in found if n - 1 in found]
+        if repeated:
+            chosen.append((code // FINE_STEPS, repeated[0]))
+    return chosen
+
+
 def tap_offsets(edges, start, period):
     """Time from the input edge to each tap for the edge that starts at start."""
     offsets = []

@@ -181,6 +181,27 @@ class DelayTest(unittest.TestCase):
         self.assertAlmostEqual(segment_post.high_fraction(edges, start, PERIOD), 40.0, delta=0.1)
 
 
+class PathEdgeTest(unittest.TestCase):
+    def edges(self, latency):
+        """Edges of the schedule below when the bank takes each code latency edges late."""
+        schedule = [(0, 3), (64, 3), (64, 3), (160, 2)]
+        codes = [31] * latency + codes_of(schedule)
+        return schedule, {n: (code, 1e-10) for n, code in enumerate(codes)}
+
+    def test_second_edge_at_half_duty(self):
+        """takes each block's second edge, none from a block at 38 % duty or a single edge"""
+        duties = [0.5] * 6 + [0.38] * 3 + [0.5] * 2
+        schedule, delays = self.edges(1)
+        delays[11] = (-1, float("nan"))
+        chosen = segment_post.path_edges(delays, schedule, schedule_loads(schedule), duties)
+        self.assertEqual(chosen, [(0, 2), (2, 5)])
+
+        # one more edge of latency moves every pick one edge later
+        schedule, delays = self.edges(2)
+        chosen = segment_post.path_edges(delays, schedule, schedule_loads(schedule), duties)
+        self.assertEqual(chosen[:2], [(0, 3), (2, 6)])
+
+
 class RangeTest(unittest.TestCase):
     def values(self, steps, lsb=2.2 * PS, mux=None):
         """Delays at fine codes 0 and 31 of taps 0, 5, 10 and 15, and the tap offsets of the
