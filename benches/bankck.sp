@@ -47,12 +47,12 @@ xr20 vdd ck q20 vdd 0 keesh_rtff
 
 * Second rank on the later clock
 vf0 f0 0 pwl(0 0 3.65n 0 3.71n {vdd})
-xf0 f0 ckd p0 vdd 0 keesh_finelatch
+xf0 f0 ckd p0 vdd 0 keesh_rtff
 cw_p0 p0 0 3f
-xf1 0 ckd p1 vdd 0 keesh_finelatch
-xf2 vdd ckd p2 vdd 0 keesh_finelatch
-xf3 0 ckd p3 vdd 0 keesh_finelatch
-xf4 vdd ckd p4 vdd 0 keesh_finelatch
+xf1 0 ckd p1 vdd 0 keesh_rtff
+xf2 vdd ckd p2 vdd 0 keesh_rtff
+xf3 0 ckd p3 vdd 0 keesh_rtff
+xf4 vdd ckd p4 vdd 0 keesh_rtff
 
 .option method=trap klu
 .tran 5p 12n 0 20p

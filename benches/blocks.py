@@ -523,7 +523,7 @@ def settled_hold(settled, release=0.3e-9):
 
 def code_levels(code, segments, prefix=""):
     """Logic levels (0 or 1) of the code register and of each segment's bank for the given
-    code, by node, with every latch's inner node."""
+    code, by node, with every latch's inner and keeper nodes."""
     tap, fine = code // FINE_STEPS, code % FINE_STEPS
     levels = {}
     for k in range(16):
@@ -545,6 +545,7 @@ def code_levels(code, segments, prefix=""):
         for node, latch, level in latches:
             levels[node] = level
             levels[f"x{segment}.xcoarse.xr{latch}.mid"] = 1 - level
+            levels[f"x{segment}.xcoarse.xr{latch}.qk"] = 1 - level
     return {prefix + node: level for node, level in levels.items()}
 
 

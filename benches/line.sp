@@ -120,16 +120,16 @@ xr12 sd12 bck s12 vdd_bank 0 keesh_rtff
 xr13 sd13 bck s13 vdd_bank 0 keesh_rtff
 xr14 sd14 bck s14 vdd_bank 0 keesh_rtff
 xr15 sd15 bck s15 vdd_bank 0 keesh_rtff
-xr16 fd0 bck f0 vdd_bank 0 keesh_finelatch
-xr17 fd1 bck f1 vdd_bank 0 keesh_finelatch
-xr18 fd2 bck f2 vdd_bank 0 keesh_finelatch
-xr19 fd3 bck f3 vdd_bank 0 keesh_finelatch
-xr20 fd4 bck f4 vdd_bank 0 keesh_finelatch
-xr21 f0 bckd d0 vdd_bank 0 keesh_finelatch
-xr22 f1 bckd d1 vdd_bank 0 keesh_finelatch
-xr23 f2 bckd d2 vdd_bank 0 keesh_finelatch
-xr24 f3 bckd d3 vdd_bank 0 keesh_finelatch
-xr25 f4 bckd d4 vdd_bank 0 keesh_finelatch
+xr16 fd0 bck f0 vdd_bank 0 keesh_rtff
+xr17 fd1 bck f1 vdd_bank 0 keesh_rtff
+xr18 fd2 bck f2 vdd_bank 0 keesh_rtff
+xr19 fd3 bck f3 vdd_bank 0 keesh_rtff
+xr20 fd4 bck f4 vdd_bank 0 keesh_rtff
+xr21 f0 bckd d0 vdd_bank 0 keesh_rtff
+xr22 f1 bckd d1 vdd_bank 0 keesh_rtff
+xr23 f2 bckd d2 vdd_bank 0 keesh_rtff
+xr24 f3 bckd d3 vdd_bank 0 keesh_rtff
+xr25 f4 bckd d4 vdd_bank 0 keesh_rtff
 cw_s0 s0 0 3f
 cw_s1 s1 0 3f
 cw_s2 s2 0 3f

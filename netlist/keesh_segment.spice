@@ -51,9 +51,7 @@ xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 
 * rises, and starts only while stable is high, so both always come from one register state. The
 * second rank copies the fine bits after the fine stage's ramp has tripped. While preset is high
 * the first rank stays open and the second opens on every edge, so the bank follows the code
-* register. The selects use keesh_rtff, which holds them at the rails between pulses, because
-* the multiplexer's path moves with a select's level; the fine bits, which reach only the fine
-* stage's plates after its trip, use the lighter keesh_finelatch.
+* register.
 xbck sense preset stable bck bckd vdd vss keesh_bankck
 cw_bck bck vss 25f ; 160 um along the first rank
 cw_bckd bckd vss 10f ; the second rank
@@ -73,16 +71,16 @@ xr12 sd12 bck s12 vdd vss keesh_rtff
 xr13 sd13 bck s13 vdd vss keesh_rtff
 xr14 sd14 bck s14 vdd vss keesh_rtff
 xr15 sd15 bck s15 vdd vss keesh_rtff
-xr16 fd0 bck f0 vdd vss keesh_finelatch
-xr17 fd1 bck f1 vdd vss keesh_finelatch
-xr18 fd2 bck f2 vdd vss keesh_finelatch
-xr19 fd3 bck f3 vdd vss keesh_finelatch
-xr20 fd4 bck f4 vdd vss keesh_finelatch
-xr21 f0 bckd d0 vdd vss keesh_finelatch
-xr22 f1 bckd d1 vdd vss keesh_finelatch
-xr23 f2 bckd d2 vdd vss keesh_finelatch
-xr24 f3 bckd d3 vdd vss keesh_finelatch
-xr25 f4 bckd d4 vdd vss keesh_finelatch
+xr16 fd0 bck f0 vdd vss keesh_rtff
+xr17 fd1 bck f1 vdd vss keesh_rtff
+xr18 fd2 bck f2 vdd vss keesh_rtff
+xr19 fd3 bck f3 vdd vss keesh_rtff
+xr20 fd4 bck f4 vdd vss keesh_rtff
+xr21 f0 bckd d0 vdd vss keesh_rtff
+xr22 f1 bckd d1 vdd vss keesh_rtff
+xr23 f2 bckd d2 vdd vss keesh_rtff
+xr24 f3 bckd d3 vdd vss keesh_rtff
+xr25 f4 bckd d4 vdd vss keesh_rtff
 
 * Add the select routes, about 20 um each
 cw_s0 s0 vss 3f

@@ -78,8 +78,7 @@ class CodeLevelsTest(unittest.TestCase):
         self.assertEqual(levels["xcore.xcode.xreg_s1.mid"], 0)
         for segment in ("a", "b"):
             self.assertEqual(levels[f"xcore.x{segment}.xcoarse.s1"], 1)
-            self.assertEqual(levels[f"xcore.x{segment}.xcoarse.xr1.mid"], 0)
-            self.assertNotIn(f"xcore.x{segment}.xcoarse.xr1.qk", levels)
+            self.assertEqual(levels[f"xcore.x{segment}.xcoarse.xr1.qk"], 0)
             self.assertEqual(levels[f"xcore.x{segment}.d1"], 1)
             self.assertEqual(levels[f"xcore.x{segment}.xcoarse.xr22.mid"], 0)
             self.assertEqual(levels[f"xcore.x{segment}.d2"], 0)
