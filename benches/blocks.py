@@ -522,14 +522,10 @@ def settled_hold(settled, release=0.3e-9):
 
 
 def code_levels(code, segments, prefix=""):
-    """Logic levels (0 or 1) of the code register, the cell enables and each segment's bank for
-    the given code, by node, with every latch's inner and keeper nodes."""
+    """Logic levels (0 or 1) of the code register and of each segment's bank for the given
+    code, by node, with every latch's inner and keeper nodes."""
     tap, fine = code // FINE_STEPS, code % FINE_STEPS
     levels = {}
-
-    # cells run to the end of the selected tap's group of four and one beyond
-    for cell in range(2, 17):
-        levels[f"e{cell}"] = int(cell <= 4 * (tap // 4) + 4)
     for k in range(16):
         level = int(k == tap)
         levels[f"sd{k}"], levels[f"xcode.xreg_s{k}.mid"] = level, 1 - level

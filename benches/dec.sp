@@ -1,8 +1,8 @@
 Keesh decoder bench
 * Four tap codes in turn from the bench, then a jump down from tap 15 to tap 2. The decoder sits
 * ahead of the code register, so r5..r8 are tied to n5..n8 here. Each window prints how many
-* selects are high (1 expected), the selected tap, and how many cell enables are high (cells run
-* to the end of the tap's group of four and one beyond, so 3, 7, 11 or 15 are expected).
+* selects are high (1 expected), the selected tap, and how many cell enables are high (the tap,
+* at most 15, expected).
 
 vdd vdd 0 {vdd}
 vc5 c5_src 0 pwl(0 {0} 2n {0} 2.06n {vdd} 4n {vdd} 4.06n {0} 6n {0} 6.06n {vdd} 8n {vdd} 8.06n {0})
@@ -167,10 +167,9 @@ xdec c5 c6 c7 c8 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 n5 n6 n7 
 .meas tran w4e5 avg v(e5) from=58n to=59n
 
 * Count the decode errors
-* A window whose selects are not one-hot at the scheduled tap, or whose enable count is not that
-* of the tap's group, counts one. After the jump down tap 2 must be selected alone, e5 must have
-* fallen and e4 must still be high.
-.meas tran decode_errors param='(abs(selects_tap0 - 1) > 0.5) + (abs(selected_tap0 - 0) > 0.5) + (abs(enables_tap0 - 3) > 0.5) + (abs(selects_tap5 - 1) > 0.5) + (abs(selected_tap5 - 5) > 0.5) + (abs(enables_tap5 - 7) > 0.5) + (abs(selects_tap10 - 1) > 0.5) + (abs(selected_tap10 - 10) > 0.5) + (abs(enables_tap10 - 11) > 0.5) + (abs(selects_tap15 - 1) > 0.5) + (abs(selected_tap15 - 15) > 0.5) + (abs(enables_tap15 - 15) > 0.5) + (w4s2 < vdd/2) + (w4s15 > vdd/2) + (w4e4 < vdd/2) + (w4e5 > vdd/2)'
+* A window whose selects are not one-hot at the scheduled tap, or whose enable count is not the
+* tap, counts one. After the jump down tap 2 must be selected alone and e4 and e5 must have fallen.
+.meas tran decode_errors param='(abs(selects_tap0 - 1) > 0.5) + (abs(selected_tap0 - 0) > 0.5) + (abs(enables_tap0 - 0) > 0.5) + (abs(selects_tap5 - 1) > 0.5) + (abs(selected_tap5 - 5) > 0.5) + (abs(enables_tap5 - 5) > 0.5) + (abs(selects_tap10 - 1) > 0.5) + (abs(selected_tap10 - 10) > 0.5) + (abs(enables_tap10 - 10) > 0.5) + (abs(selects_tap15 - 1) > 0.5) + (abs(selected_tap15 - 15) > 0.5) + (abs(enables_tap15 - 15) > 0.5) + (w4s2 < vdd/2) + (w4s15 > vdd/2) + (w4e4 > vdd/2) + (w4e5 > vdd/2)'
 .meas tran new_select_delay_ps param='new_select_delay*1e12'
 .meas tran enable_fall_time_ns param='enable_fall_time*1e9'
 

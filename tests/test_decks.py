@@ -76,9 +76,6 @@ class CodeLevelsTest(unittest.TestCase):
         self.assertEqual([levels[f"xcore.fd{bit}"] for bit in range(5)], [1, 1, 0, 0, 0])
         self.assertEqual([levels[f"xcore.xcode.r{bit}"] for bit in range(5, 9)], [0, 1, 1, 1])
         self.assertEqual(levels["xcore.xcode.xreg_s1.mid"], 0)
-        self.assertEqual([levels[f"xcore.e{cell}"] for cell in range(2, 7)], [1, 1, 1, 0, 0])
-        high = blocks.code_levels(32 * 9, ("a",))
-        self.assertEqual([high[f"e{cell}"] for cell in (12, 13, 16)], [1, 0, 0])
         for segment in ("a", "b"):
             self.assertEqual(levels[f"xcore.x{segment}.xcoarse.s1"], 1)
             self.assertEqual(levels[f"xcore.x{segment}.xcoarse.xr1.qk"], 0)
