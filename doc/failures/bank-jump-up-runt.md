@@ -30,11 +30,11 @@ at 27 C: the bank switched 340 ps after tap 15 rose, when tap 2 had already fall
 search climbs three taps at a time at its default stride, but a restart from code 0 after loss of
 lock is a jump down of many taps. Still no fix.
 
-## Seen again with the static bank latch and the group enables
+## Seen again with the group enables, since taken back
 
-In the segment bench at ff, -40 C (schematic, commit a83c902) the jump down from tap 15 to tap 2
-left the fine-stage input low for 50 ps; at ss, 125 C and tt, 27 C the same schedule gave no
-short pulse. With the cell enables now set by group, the register also disables cells 5 to 16
-while tap 15 is still selected, and the last tap-15 edge before the capture came 3.4 ps late as
-their enables fell. Still no fix: the capture would have to wait for the new tap's own level, or
-the bank would have to walk one tap a pulse.
+In the segment bench at ff, -40 C (schematic, commit 7527069) the jump down from tap 15 to tap 2
+left the fine-stage input low for 77 ps; at ss, 125 C and at tt, 27 C and -40 C the same schedule
+gave no short pulse. With the cell enables now set by group, the register also disables cells 5
+to 16 while tap 15 is still selected, and the last tap-15 edge before the capture came 3.4 ps late
+as their enables fell. Still no fix: the capture would have to wait for the new tap's own level,
+or the bank would have to walk one tap a pulse.

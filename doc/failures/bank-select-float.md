@@ -21,28 +21,19 @@ code change.
 
 ## Fix
 
-Both pulls of the first stage are clocked (the inverted bank clock comes from a small inverter in
-each latch), a weak inverter holds the inner node, and q is a static inverter of it, so a select
-is at its rail between pulses whatever d does. The fine bits keep the earlier latch, renamed
-keesh_finelatch, in both ranks: they reach only the second rank and, after the trip, the fine
-stage's plates, and the earlier latch's faster write kept them 26 ps clear of the next edge at
-tap 15 at ss, 125 C, against 1 ps with the new latch. Each bank draws 821 uW at tt with tap 2
-selected (line bench), against 656 uW with the earlier latch, because the inverted clock of every
-select latch toggles on each pulse.
-
-In the carry bench at ss, 125 C (commit a83c902) the last edge before a capture then matched the
-others within 0.1 ps, the carry steps came to 0.46 to 1.73 LSB up and -0.10 to 1.87 LSB down, and
-the first-edge difference to 0.91 LSB up and 1.06 LSB down; what remains is the first edge after
-the capture, see carry-first-edge-history. The cost is a slower select-off edge: 168 ps against
-75 ps at tt in the bank-clock bench, while the select-on edge went from 104 to 121 ps. The
-select-off edge now delays the multiplexer output's fall after a step down, and at ss, 125 C a
-step down from tap 12 to tap 11 left the fine-stage input low for 304 ps, under a quarter period.
-
-Three other latches were tried first, each in the bank-clock bench and the carry or segment bench
-at ss, 125 C:
+None kept. Four latches were tried, each in the bank-clock bench and the carry or segment bench
+at ss, 125 C; the last was committed and then taken back:
 
 | Latch | Result |
 |---|---|
 | Earlier latch with a keeper clocked by the bank clock, 2 um pfets in series | the bank clock's load rose by 42 um of gate and the capture came 38 ps later; the last edge before a capture was 2 ps slow instead of 4 ps fast, and one edge read code 448 |
 | Earlier latch with its first-stage pull-up enabled only from the start of a capture (a new bank-clock output) | taken from the sense node, the extra gate kept sense from falling below 0.75 V and the bank stopped; taken through an inverter, the enable came with the pulse on the slow sense ramp and select 10 stayed at 1.5 to 1.8 V after the jump from tap 10 to 15 |
 | Inner node and q cross-coupled, a 0 written straight onto q | with a 1.8 um output pfet a 0 stopped at 0.5 V at ss and the bank stalled; with 1.2 um the select-on edge took 359 ps at ss and the first edge after every carry down at taps 8 to 15 was unread |
+| Both pulls of the first stage clocked through a local inverter, q a static inverter of the inner node (commits 6cb419d to a83c902, the fine bits on the earlier latch) | the last edge before a capture matched the others within 0.1 ps, and at ss, 125 C the carry steps came to 0.46 to 1.73 LSB up and -0.10 to 1.87 LSB down and the first-edge difference to 0.91 and 1.06 LSB; but the select-off edge took 168 ps at tt (75 before), a step down from tap 12 to 11 left the fine-stage input low for 304 ps, each bank drew 821 uW at tt against 656 uW, and in the segment bench at tt, -40 C gmin and source stepping failed, the operating point fell back to its transient form and vctrl started at 2.8 V instead of 0.84 V, so the fine full scale read -61 % |
+
+The last latch fixed the float but made the master deck's operating point fail where the earlier
+latch converges by source stepping (the same deck with only the latch swapped back converged), so
+it was taken back (commit 7527069). A static buffer between the bank and the multiplexer's select
+devices, or select devices driven from a static inverter inside the multiplexer, would hold the
+select firmly without touching the latch; in the bank-clock bench a two-inverter buffer made the
+select edges 55 to 80 ps slower at tt.

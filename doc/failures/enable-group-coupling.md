@@ -18,9 +18,16 @@ none for the jump from tap 10, where tap 11 already ran.
 
 ## Fix
 
-Cells run to the end of the selected tap's group and one cell beyond (cells 2 to 4 always, 5 to 8
-from tap 4, 9 to 12 from tap 8, 13 to 16 from tap 12), so every tap of the selected group toggles
-whatever the tap, and the register only starts or stops taps of other groups, whose nodes are
-idle. In the same bench (commit a83c902) the last edges before the jumps from tap 2 to tap 5 and
-from tap 5 to tap 10 moved by under 0.02 ps. The line bench at tt with tap 2 selected read 349.5 uW
-for the line with cells 1 to 4 running, against 349.3 uW with cells 1 to 3.
+None kept. Cells were run to the end of the selected tap's group and one cell beyond (cells 2 to 4
+always, 5 to 8 from tap 4, 9 to 12 from tap 8, 13 to 16 from tap 12; commits c422b95 to deccd20),
+so every tap of the selected group toggles whatever the tap and the register only starts or stops
+taps of other groups, whose nodes are idle. In the segment bench at ss, 125 C (commit a83c902,
+with the selects also held at their rails) the last edges before the jumps from tap 2 to tap 5 and
+from tap 5 to tap 10 then moved by under 0.02 ps, the line's power at tt with tap 2 selected was
+349.5 uW against 349.3 uW, and at tt, -40 C the segment bench had no short pulse where the CI run
+of ff60c3e had two. But with the earlier bank latch, gmin and source stepping failed in the
+segment bench at ss, -40 C (commit 7527069) and the transient operating point had not finished
+after 20 minutes; with the enables of the first code added to the nodeset (commit deccd20) source
+stepping still failed in the bench, though it completed in a copy of the deck cut to 0.2 ns. The
+enables were taken back (commit 1ea358f). The effect belongs with the multiplexer's coupling into
+its group nodes as much as with the enables, and was passed on with its interface notes.

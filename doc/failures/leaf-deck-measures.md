@@ -23,5 +23,5 @@ bank's capture came for every tap past 10.
 The control blocks end with quit. Every tap of the cell deck and the replica taps of the line bench
 drive the stop input of one pulse gate, as in the fine regulation. The line schedule raises load
 in the cycle of each new code, as the divider does, and its sweeps step one tap every two cycles.
-At tt (commit a83c902 and after) the cell deck then reads a rising step of 64.9 ps and 1.09 mW,
-and the line bench steps of 65.8 to 66.2 ps through tap 15 and a replica step of 65.1 ps.
+At tt (commit 7527069) the cell deck then reads a rising step of 64.9 ps and 1.09 mW, and the
+line bench steps of 65.8 to 66.2 ps through tap 15 and a replica step of 65.1 ps.

@@ -26,8 +26,21 @@ The step spread is now taken from selected taps: each tap's delay to the fine-st
 line's offset plus that tap's multiplexer path, measured at the taps the schedule holds (0, 2, 5,
 10 and 15) on the first edge that follows an edge of the same code, and used for the other taps
 of the same group. Tap 2 was added to the schedule for the first group, because tap 0 is driven by
-the segment input. The line's own spread is still printed (line_step_spread_pct). With the fixes
-of the two notes above the segment bench (commit a83c902) read 1.29 % at ss, 125 C, 0.53 % at tt,
-27 C and 1.49 % at ff, -40 C, and the line bench 0.57 % at tt; the line's own spread stays at 5.3
-to 6.3 %. The other six pairs of corner and temperature were not run on that commit. Segment B,
-whose input is A's fine-stage output, was not run with its taps probed.
+the segment input. The line's own spread is still printed (line_step_spread_pct, 5.0 to 8.4 %).
+The segment bench read (schematic; commit 1ea358f, the design of commit 42326b5, except where the
+commit 7527069 with the group enables of enable-group-coupling is named):
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| ss | 2.12 % | 2.08 % (7527069) | 1.24 % |
+| tt | 0.85 % (7527069) | 0.51 % | 1.43 % (7527069) |
+| ff | 1.66 % | 1.41 % (7527069) | 1.43 % (7527069) |
+
+At ss the first cell's longer step is not quite cancelled by the tap-0 path: at -40 C the first
+cell took 6.7 ps more than the others and the tap-0 path 5.9 ps more than tap 2's, so the step
+from tap 0 to tap 1 was 0.8 ps over the mean, and the first group's path was 0.9 ps longer than
+the second's, which shortened the step from tap 3 to tap 4 by as much (2.12 %). Matching the two
+at every corner needs the first cell's input edge to be a tap's edge (a buffer ahead of the
+segment, about one cell delay on the code-0 path) or a first cell sized against the receiver's
+edge, which would leave segment B, driven by a fine stage, unmatched; neither was tried. Segment B
+was not run with its taps probed.
