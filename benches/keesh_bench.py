@@ -415,13 +415,14 @@ def acquire_bench(folder):
 # Segment and carry runs
 
 def segment_schedule():
-    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 5, 10 and 15, then one code
+    """Fine steps on tap 0 both ways, fine codes 0 and 31 at taps 2, 5, 10 and 15, then one code
     at 50 % input duty for six cycles and at 38 and 66 % for three each (66 % is segment A's
     output duty with the multiplexer of the third design review, and B's input). The codes
     climb, except for the jump to the duty code, and each is held at least three cycles, so that
-    it reaches two edges whether the bank takes it one or two edges after the register."""
+    it reaches two edges whether the bank takes it one or two edges after the register. Tap 2
+    gives the multiplexer path of a tap of the first group that a cell drives."""
     schedule = [(0, 3), (31, 3), (0, 3)]
-    for tap in (5, 10, 15):
+    for tap in (2, 5, 10, 15):
         schedule += [(32 * tap, 3), (32 * tap + 31, 3)]
     schedule += [(DUTY_CODE, 6), (DUTY_CODE, 3), (DUTY_CODE, 3)]
     cycles = sum(count for _, count in schedule)
@@ -498,8 +499,11 @@ def measured_segment(corner, folder):
         return edges.start(rises[found[-1]], period)
 
     # take the taps from an edge at code 480, where every cell runs
-    results = segment_post.range_figures(values, segment_post.tap_offsets(
-        edges, last_edge(480), period))
+    offsets = segment_post.tap_offsets(edges, last_edge(480), period)
+    results = segment_post.range_figures(values, offsets)
+    paths = multiplexer_paths(edges, rises, delays, schedule, loads, duties, period)
+    results["step_spread_pct"] = segment_post.spread_pct(segment_post.selected_steps(offsets,
+                                                                                     paths))
     code0, fine31 = last_edge(0), last_edge(31)
     results["mux_delay_ps"], results["dtc_delay_ps"] = segment_post.code0_split(edges, code0,
                                                                                 period)
@@ -516,13 +520,22 @@ def measured_segment(corner, folder):
     return results, settled, cpu
 
 
+def multiplexer_paths(edges, rises, delays, schedule, loads, duties, period):
+    """Multiplexer path of each tap, averaged over the edges that segment_post.path_edges picks."""
+    paths = {}
+    for tap, n in segment_post.path_edges(delays, schedule, loads, duties):
+        start = edges.start(rises[n], period)
+        paths.setdefault(tap, []).append(segment_post.mux_path(edges, start, tap, period))
+    return {tap: float(np.mean(values)) for tap, values in paths.items()}
+
+
 def segment_bench(folder):
     corner = corner_from_environment(SEGMENT_FREF)
     figures, _, cpu = segment_figures(corner, folder)
     names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps", "step_spread_pct",
-             "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
-             "duty_fine0_pct", "duty_fine31_pct", "duty_shift_low_ps", "duty_shift_high_ps",
-             "duty_shift_ps", "short_pulses",
+             "line_step_spread_pct", "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps",
+             "dtc_delay_ps", "duty_fine0_pct", "duty_fine31_pct", "duty_shift_low_ps",
+             "duty_shift_high_ps", "duty_shift_ps", "short_pulses",
              "single_edge_codes", "unread_edges", "wrong_code_edges", "code_latency",
              "fine_settled_error_pct"]
     results = {name: figures[name] for name in names}

@@ -39,19 +39,26 @@ class Edges:
     def code(self, time):
         """The code in the bank at the given time, or -1 while a select or fine bit is between
         the rails (a fifth of the supply from either) or the selects are not one-hot."""
-        def level(wave):
-            value = np.interp(time, self.time, wave)
-            if value > 0.8 * self.vdd:
-                return 1
-            if value < 0.2 * self.vdd:
-                return 0
-            return None
+        tap, fine = self.tap(time), self.fine_code(time)
+        return -1 if tap < 0 or fine < 0 else FINE_STEPS * tap + fine
 
-        selects = [level(wave) for wave in self.selects]
-        bits = [level(wave) for wave in self.fine]
-        if None in selects or None in bits or sum(selects) != 1:
-            return -1
-        return FINE_STEPS * selects.index(1) + sum(bit << n for n, bit in enumerate(bits))
+    def levels(self, waves, time):
+        """Logic levels of the waves at the given time, None for one between the rails."""
+        levels = []
+        for wave in waves:
+            value = np.interp(time, self.time, wave)
+            levels.append(1 if value > 0.8 * self.vdd else 0 if value < 0.2 * self.vdd else None)
+        return levels
+
+    def tap(self, time):
+        """The selected tap at the given time, or -1 unless the selects are one-hot."""
+        selects = self.levels(self.selects, time)
+        return selects.index(1) if None not in selects and sum(selects) == 1 else -1
+
+    def fine_code(self, time):
+        """The fine code at the given time, or -1 while a fine bit is between the rails."""
+        bits = self.levels(self.fine, time)
+        return -1 if None in bits else sum(bit << n for n, bit in enumerate(bits))
 
     def arrival(self, start, tap, period):
         """Time at which the edge that starts at start reaches the given tap, or nan.
@@ -80,30 +87,30 @@ class Edges:
     def edge_code(self, start, period, settle=5e-12):
         """The code an edge used: the select as the edge reaches its tap, and the fine bits as
         it reaches the fine stage. The bank may take a new code while an edge is still in the
-        line, so the code at the input edge is only the first guess."""
-        # take the first readable code of the period as the first guess
-        code = -1
+        line, so the tap at the input edge is only the first guess."""
+        # take the first readable tap of the period as the first guess
+        tap = -1
         for step in range(8):
-            code = self.code(start + step * period / 8)
-            if code >= 0:
+            tap = self.tap(start + step * period / 8)
+            if tap >= 0:
                 break
         for _ in range(3):
-            if code < 0:
+            if tap < 0:
                 return -1
-            at = self.arrival(start, code // FINE_STEPS, period)
+            at = self.arrival(start, tap, period)
             if math.isnan(at):
                 return -1
-            seen = self.code(at - settle)
-            if seen >= 0 and seen // FINE_STEPS == code // FINE_STEPS:
+            seen = self.tap(at - settle)
+            if seen == tap:
                 break
-            code = seen
+            tap = seen
         else:
             return -1
         later = self.dtc_in[(self.dtc_in > at) & (self.dtc_in <= at + period)]
         if not len(later):
             return -1
         used = self.code(later[0] - settle)
-        return used if used // FINE_STEPS == code // FINE_STEPS else -1
+        return used if used // FINE_STEPS == tap else -1
 
 
 def per_cycle(edges, rises, first, period):
@@ -121,11 +128,15 @@ def per_cycle(edges, rises, first, period):
 
 
 def wrong_codes(delays, loads, schedule, window=3):
-    """Edges whose code was never scheduled near them: neither a code loaded in the last
-    window cycles nor the one in place before those. Each is an edge with a wrong delay."""
+    """Edges whose code was never scheduled near them (neither a code loaded in the last window
+    cycles nor the one in place before those), and edges inside the schedule whose code or delay
+    could not be read. Each is an edge with a wrong delay. An edge after the schedule's last
+    cycle may still be in the line when the run ends, so it is not counted unread."""
+    end = loads[-1] + schedule[-1][1]
     count = 0
-    for n, (code, _) in delays.items():
-        if code < 0:
+    for n, (code, delay) in delays.items():
+        if code < 0 or math.isnan(delay):
+            count += n < end
             continue
         recent = [entry for (entry, _), load in zip(schedule, loads) if n - window <= load <= n]
         before = [entry for (entry, _), load in zip(schedule, loads) if load < n - window]
@@ -164,6 +175,27 @@ def settled(delays, schedule, loads):
         single += 0 if repeated else 1
         values.setdefault(code, []).append(delays[(repeated or found)[-1]][1])
     return values, single
+
+
+def path_edges(delays, schedule, loads, duties):
+    """The edge of each scheduled block at 50 % input duty on which its tap's multiplexer path is
+    read: the block's first edge that follows an edge of the same code, since the first edge after
+    a capture and the last before the next one can carry the code change's own effects. Returns
+    (tap, edge) pairs; a block that gave no such edge gives none."""
+    chosen = []
+    bounds = list(loads) + [max(delays) + 1]
+    for index, ((code, count), start, stop) in enumerate(zip(schedule, bounds,
+                                                             bounds[1:] + [bounds[-1]])):
+        first = loads[index] - loads[0]
+        if len(duties) < first + count or any(abs(duty - 0.5) > 1e-9
+                                              for duty in duties[first:first + count]):
+            continue
+        found = [n for n in range(start + 1, stop + 3)
+                 if n in delays and delays[n][0] == code and math.isfinite(delays[n][1])]
+        repeated = [n for n in found if n - 1 in found]
+        if repeated:
+            chosen.append((code // FINE_STEPS, repeated[0]))
+    return chosen
 
 
 def tap_offsets(edges, start, period):
@@ -208,20 +240,59 @@ def range_figures(values, offsets):
     if not taps:
         raise MeasureError("no tap measured at both fine codes 0 and 31")
     scales = {k: need(FINE_STEPS * k + 31) - need(FINE_STEPS * k) for k in taps}
-    steps = np.diff(fine0)
     spans = [fine0[k + 3] - fine0[k] for k in range(13)]
     return {
         "delay_min_ps": need(0) * 1e12,
         "delay_max_ps": need(511) * 1e12,
         "fs_error_pct": 100 * (32 / 31 * np.mean(list(scales.values())) / step - 1),
         "step_mean_ps": step * 1e12,
-        "step_spread_pct": 100 * float(np.ptp(steps) / step),
+        "line_step_spread_pct": 100 * float(np.ptp(np.diff(offsets)) / step),
         "stride_span_max_ps": 2 * max(spans) * 1e12,
         "mux_path_spread_ps": spread * 1e12,
         "fine0_ps": [value * 1e12 for value in fine0],
         "full_scale_ps": [float(v) * 1e12 for v in np.interp(range(16), taps,
                                                              [scales[k] for k in taps])],
     }
+
+
+def mux_path(edges, start, tap, period):
+    """Selected tap to fine-stage input for the edge that starts at start."""
+    at = edges.arrival(start, tap, period)
+    later = edges.dtc_in[(edges.dtc_in > at) & (edges.dtc_in <= at + period)] \
+        if not math.isnan(at) else []
+    if not len(later):
+        raise MeasureError(f"{edges.path}: no fine-stage input edge after tap {tap} for the edge "
+                           f"at {start:.6g} s")
+    return float(later[0] - at)
+
+
+def selected_steps(offsets, paths, group=4):
+    """Tap-to-tap steps of the delay from the segment input to the fine-stage input, each tap
+    selected: the line's tap offsets plus the multiplexer path of each tap, in s.
+
+    paths holds the measured path of some taps. Any other tap takes the mean path of the
+    measured taps in its own group of four other than tap 0, because the segment input, not
+    a cell, drives tap 0.
+    """
+    delays = []
+    for k in range(16):
+        if k in paths:
+            delays.append(offsets[k] + paths[k])
+            continue
+        peers = [tap for tap in paths if tap // group == k // group and tap != 0]
+        if not peers:
+            raise MeasureError(f"no multiplexer path measured in the group of tap {k} other "
+                               f"than tap 0 (measured at taps {sorted(paths)})")
+        delays.append(offsets[k] + float(np.mean([paths[tap] for tap in peers])))
+    return np.diff(delays)
+
+
+def spread_pct(steps):
+    """Largest less smallest step over the mean step, in percent."""
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        raise MeasureError(f"mean step {mean * 1e12:.3f} ps is not positive")
+    return 100 * float(np.ptp(steps)) / mean
 
 
 def short_pulses(table, vdd, nodes, start, period):
@@ -236,14 +307,15 @@ def short_pulses(table, vdd, nodes, start, period):
 
 
 def carry_figures(delays):
-    """Carry steps in LSB, each direction on its own, from edges taken one code a cycle.
+    """Carry steps in LSB, each direction on its own, from edges taken one code every two cycles.
 
     A carry step up is the first edge at code 32k less the edge before it at 32k - 1, and a
     step down the first edge at 32k - 1 less the edge before it at 32k. The LSB is 1/32 of
-    the mean coarse step between the fine-31 codes of neighbouring taps.
+    the mean coarse step between neighbouring taps, taken on edges that follow an edge of the
+    same code.
     """
     ordered = [delays[n] for n in sorted(delays)]
-    up, down, fine31 = [], [], {}
+    up, down = [], []
     for (old, old_delay), (new, new_delay) in zip(ordered, ordered[1:]):
         if old < 0 or new < 0 or math.isnan(old_delay) or math.isnan(new_delay):
             continue
@@ -251,10 +323,7 @@ def carry_figures(delays):
             up.append(new_delay - old_delay)
         elif old % FINE_STEPS == 0 and new == old - 1:
             down.append(new_delay - old_delay)
-        if new % FINE_STEPS == 31:
-            fine31.setdefault(new // FINE_STEPS, []).append(new_delay)
-    taps = sorted(fine31)
-    steps = [np.mean(fine31[k + 1]) - np.mean(fine31[k]) for k in taps if k + 1 in fine31]
+    steps = coarse_steps(ordered)
     if not up or not down or not steps:
         raise MeasureError(f"{len(up)} carries up, {len(down)} down and {len(steps)} coarse "
                            "steps measured; each needs at least one")
@@ -263,12 +332,57 @@ def carry_figures(delays):
     # a step down is judged by its size, the delay it removes
     up_lsb = np.array(up) / lsb
     down_lsb = -np.array(down) / lsb
-    return {
+    figures = {
         "carry_up_min_lsb": float(up_lsb.min()), "carry_up_max_lsb": float(up_lsb.max()),
         "carry_down_min_lsb": float(down_lsb.min()), "carry_down_max_lsb": float(down_lsb.max()),
         "carries_up": len(up), "carries_down": len(down),
         "unread_edges": sum(1 for code, delay in ordered if code < 0 or math.isnan(delay)),
+        "step_spread_pct": spread_pct(steps),
     }
+    figures.update(first_edges(ordered, lsb))
+    return figures
+
+
+def settled_delays(ordered):
+    """Mean delay by code over the edges that follow an edge of the same code."""
+    found = {}
+    for (old, _), (new, delay) in zip(ordered, ordered[1:]):
+        if new >= 0 and new == old and not math.isnan(delay):
+            found.setdefault(new, []).append(delay)
+    return {code: float(np.mean(values)) for code, values in found.items()}
+
+
+def coarse_steps(ordered):
+    """Tap-to-tap steps of the settled delays at fine codes 31 and 0, each between
+    neighbouring taps that both carry that fine code."""
+    values = settled_delays(ordered)
+    steps = []
+    for fine in (FINE_STEPS - 1, 0):
+        steps += [values[FINE_STEPS * (k + 1) + fine] - values[FINE_STEPS * k + fine]
+                  for k in range(15)
+                  if FINE_STEPS * k + fine in values and FINE_STEPS * (k + 1) + fine in values]
+    return steps
+
+
+def first_edges(ordered, lsb):
+    """The first edge after each carry against the second edge at the same code, each direction
+    on its own: the largest difference as a magnitude in LSB."""
+    differences = {"up": [], "down": []}
+    for before, first, second in zip(ordered, ordered[1:], ordered[2:]):
+        (old, _), (new, first_delay), (again, second_delay) = before, first, second
+        if min(old, new) < 0 or again != new or math.isnan(first_delay + second_delay):
+            continue
+        if new % FINE_STEPS == 0 and new == old + 1:
+            differences["up"].append(first_delay - second_delay)
+        elif old % FINE_STEPS == 0 and new == old - 1:
+            differences["down"].append(first_delay - second_delay)
+    missing = [name for name, found in differences.items() if not found]
+    if missing:
+        raise MeasureError(f"no carry {' or '.join(missing)} reached two edges at its new code")
+    figures = {f"first_edge_{name}_lsb": float(np.max(np.abs(found))) / lsb
+               for name, found in differences.items()}
+    figures["first_edge_max_lsb"] = max(figures.values())
+    return figures
 
 
 def code0_split(edges, start, period):

@@ -25,7 +25,7 @@ def table_of(waves, stop, step=5e-12):
     return Table("synthetic", names, data)
 
 
-def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None):
+def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None, fine_late=0.0):
     """A segment whose edge n carries the code loaded latency cycles earlier.
 
     Taps are STEP apart, the fine-stage input follows the selected tap by 100 ps and the output
@@ -51,14 +51,16 @@ def line_run(codes, lsb=2.2 * PS, latency=1, high=0.5, carry_extra=None):
     waves["dtc_in"] = logic_wave(0, dtc, VDD)
     waves["out"] = logic_wave(0, out, VDD)
 
-    # the bank holds each edge's code from 50 ps before that edge to 50 ps before the next
+    # the bank holds each edge's code from 50 ps before that edge to 50 ps before the next,
+    # and the fine bits fine_late after that
     changes = [(t - 50 * PS, code) for t, code in zip(rises, applied)]
     for k in range(16):
         waves[f"s{k}"] = logic_wave(int(applied[0] // 32 == k),
                                     [(t, int(code // 32 == k)) for t, code in changes], VDD)
     for bit in range(5):
         waves[f"d{bit}"] = logic_wave((applied[0] >> bit) & 1,
-                                      [(t, (code >> bit) & 1) for t, code in changes], VDD)
+                                      [(t + fine_late, (code >> bit) & 1)
+                                       for t, code in changes], VDD)
     table = table_of(waves, rises[-1] + 2 * PERIOD)
     edges = segment_post.Edges(table, VDD, [f"t{k}" for k in range(1, 16)], "dtc_in", "out",
                                selects=[f"s{k}" for k in range(16)],
@@ -94,6 +96,16 @@ class DelayTest(unittest.TestCase):
         delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
         self.assertEqual([delays[n][0] for n in range(1, 8)], codes)
 
+    def test_fine_bits_after_the_tap(self):
+        """reads the fine bits at the fine-stage input, after the tap, and fails while they move"""
+        codes = [0, 0, 31, 31, 0, 0]
+        _, edges, rises = line_run(codes, fine_late=100 * PS)
+        delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
+        self.assertEqual([delays[n][0] for n in range(1, 7)], codes)
+        _, edges, rises = line_run(codes, fine_late=150 * PS)
+        delays = segment_post.per_cycle(edges, rises, 1, PERIOD)
+        self.assertEqual([delays[n][0] for n in (1, 2, 3, 4)], [0, 0, -1, 31])
+
     def test_wrong_codes(self):
         """counts an edge that carries a code scheduled nowhere near it, before or after"""
         schedule = [(0, 3), (31, 3), (0, 3)]
@@ -104,6 +116,21 @@ class DelayTest(unittest.TestCase):
             broken = dict(delays)
             broken[n] = (32, 1e-10)
             self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 1, n)
+
+    def test_unread_edge_is_wrong(self):
+        """counts an edge whose code or delay can't be read as a wrong-code edge"""
+        schedule = [(0, 3), (31, 3), (0, 3)]
+        loads = schedule_loads(schedule)
+        delays = {n: (code, 1e-10) for n, code in enumerate(codes_of(schedule))}
+        for n, unread in ((4, (-1, float("nan"))), (8, (0, float("nan")))):
+            broken = dict(delays)
+            broken[n] = unread
+            self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 1, n)
+
+        # an edge after the schedule's last cycle is not counted
+        broken = dict(delays)
+        broken[9] = (-1, float("nan"))
+        self.assertEqual(segment_post.wrong_codes(broken, loads, schedule), 0)
 
     def test_latency(self):
         """finds a latency of 1 and of 2 edges, up and down"""
@@ -152,6 +179,58 @@ class DelayTest(unittest.TestCase):
         _, edges, rises = line_run([0] * 4, high=0.4)
         start = edges.start(rises[2], PERIOD)
         self.assertAlmostEqual(segment_post.high_fraction(edges, start, PERIOD), 40.0, delta=0.1)
+
+
+class PathEdgeTest(unittest.TestCase):
+    def edges(self, latency):
+        """Edges of the schedule below when the bank takes each code latency edges late."""
+        schedule = [(0, 3), (64, 3), (64, 3), (160, 2)]
+        codes = [31] * latency + codes_of(schedule)
+        return schedule, {n: (code, 1e-10) for n, code in enumerate(codes)}
+
+    def test_second_edge_at_half_duty(self):
+        """takes each block's second edge, none from a block at 38 % duty or a single edge"""
+        duties = [0.5] * 6 + [0.38] * 3 + [0.5] * 2
+        schedule, delays = self.edges(1)
+        delays[11] = (-1, float("nan"))
+        chosen = segment_post.path_edges(delays, schedule, schedule_loads(schedule), duties)
+        self.assertEqual(chosen, [(0, 2), (2, 5)])
+
+        # one more edge of latency moves every pick one edge later
+        schedule, delays = self.edges(2)
+        chosen = segment_post.path_edges(delays, schedule, schedule_loads(schedule), duties)
+        self.assertEqual(chosen[:2], [(0, 3), (2, 6)])
+
+
+class SelectedStepTest(unittest.TestCase):
+    def test_tap_zero_and_groups(self):
+        """adds tap 0's own path to the first step and each group's path to its taps"""
+        offsets = [k * STEP for k in range(16)]
+        paths = {0: 105 * PS, 2: 100 * PS, 5: 100 * PS, 10: 100 * PS, 15: 100 * PS}
+        steps = segment_post.selected_steps(offsets, paths)
+        self.assertAlmostEqual(steps[0] / PS, 65.0, delta=1e-6)
+        self.assertTrue(np.allclose(steps[1:] / PS, 70.0))
+        self.assertAlmostEqual(segment_post.spread_pct(steps), 100 * 5 / np.mean(steps / PS),
+                               delta=1e-6)
+
+    def test_group_step_both_ends(self):
+        """puts a 3 ps longer group path into the steps into and out of a middle group, and into
+        the last group"""
+        offsets = [k * STEP for k in range(16)]
+        for tap, expected in ((5, {3: 73.0, 7: 67.0}), (15, {11: 73.0})):
+            paths = {0: 100 * PS, 2: 100 * PS, 5: 100 * PS, 10: 100 * PS, 15: 100 * PS}
+            paths[tap] += 3 * PS
+            steps = segment_post.selected_steps(offsets, paths) / PS
+            for step, value in expected.items():
+                self.assertAlmostEqual(steps[step], value, delta=1e-6)
+            others = [value for k, value in enumerate(steps) if k not in expected]
+            self.assertTrue(np.allclose(others, 70.0))
+
+    def test_first_group_needs_a_cell_driven_tap(self):
+        """fails when the first group has no measured tap other than tap 0"""
+        offsets = [k * STEP for k in range(16)]
+        with self.assertRaises(MeasureError):
+            segment_post.selected_steps(offsets, {0: 1e-10, 5: 1e-10, 10: 1e-10, 15: 1e-10})
 
 
 class RangeTest(unittest.TestCase):
@@ -213,17 +292,22 @@ class RangeTest(unittest.TestCase):
 
 
 class CarryTest(unittest.TestCase):
-    def carries(self, extra):
+    def carries(self, extra, late_up=None):
         schedule = [(0, 3), (31, 3), (0, 3)]
         for tap in range(1, 16):
-            schedule += [(32 * tap - 1, 1), (32 * tap, 1), (32 * tap - 1, 1)]
+            schedule += [(32 * tap - 1, 2), (32 * tap, 2), (32 * tap - 1, 2)]
         _, edges, rises = line_run(codes_of(schedule), carry_extra=extra)
         loads = schedule_loads(schedule)
-        return segment_post.carry_figures(segment_post.per_cycle(edges, rises, loads[3] + 1,
-                                                                 PERIOD))
+        delays = segment_post.per_cycle(edges, rises, loads[3] + 1, PERIOD)
+        if late_up:
+            for n in sorted(delays)[1:]:
+                code, delay = delays[n]
+                if code % 32 == 0 and delays[n - 1][0] == code - 1:
+                    delays[n] = (code, delay + late_up)
+        return segment_post.carry_figures(delays)
 
     def test_carries(self):
-        """gives a carry of 70 - 31 x 2.2 = 1.8 ps, 0.82 LSB, up and down"""
+        """gives a carry of 70 - 31 x 2.2 = 1.8 ps, 0.82 LSB, up and down, and no spread"""
         figures = self.carries(None)
         print(f"\n    {figures} ", end="")
         lsb = 70 / 32
@@ -232,6 +316,8 @@ class CarryTest(unittest.TestCase):
             self.assertAlmostEqual(figures[name], 1.8 / lsb, delta=0.01)
         self.assertEqual(figures["carries_up"], 15)
         self.assertEqual(figures["carries_down"], 15)
+        self.assertAlmostEqual(figures["step_spread_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["first_edge_max_lsb"], 0.0, delta=0.01)
 
     def test_direction_on_its_own(self):
         """puts an edge 3 ps late after each carry down into the down figures only"""
@@ -240,31 +326,66 @@ class CarryTest(unittest.TestCase):
         self.assertAlmostEqual(figures["carry_up_min_lsb"], 1.8 / lsb, delta=0.01)
         self.assertAlmostEqual(figures["carry_down_min_lsb"], -1.2 / lsb, delta=0.01)
         self.assertAlmostEqual(figures["carry_down_max_lsb"], -1.2 / lsb, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_down_lsb"], 3 / lsb, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_up_lsb"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_max_lsb"], 3 / lsb, delta=0.01)
+
+    def test_first_edge_up(self):
+        """puts a first edge 1.5 ps early after each carry up into the up figure, as a magnitude"""
+        figures = self.carries(None, late_up=-1.5 * PS)
+        lsb = 70 / 32
+        self.assertAlmostEqual(figures["first_edge_up_lsb"], 1.5 / lsb, delta=0.01)
+        self.assertAlmostEqual(figures["first_edge_down_lsb"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["carry_up_min_lsb"], 0.3 / lsb, delta=0.01)
+
+    def blocks(self, delays):
+        """Edges two at a code, each pair at the given codes and delays in ps."""
+        edges = {}
+        for code, first, second in delays:
+            edges[len(edges)] = (code, first * PS)
+            edges[len(edges)] = (code, second * PS)
+        return edges
 
     def test_extremes_in_both_orders(self):
         """takes the least and the greatest carry wherever they sit"""
-        base = {0: (31, 100 * PS), 1: (32, 102 * PS), 2: (31, 100 * PS), 3: (63, 170 * PS),
-                4: (64, 171 * PS), 5: (63, 170 * PS), 6: (95, 240 * PS), 7: (96, 243 * PS),
-                8: (95, 240 * PS)}
-        figures = segment_post.carry_figures(base)
+        rows = [(31, 100, 100), (32, 101, 101), (31, 100, 100), (63, 170, 170), (95, 240, 240),
+                (96, 243, 243), (95, 240, 240)]
         lsb = 70 / 32
-        self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
-        self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
-        reverse = {n: base[8 - n] for n in base}
-        figures = segment_post.carry_figures(reverse)
-        self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
-        self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
+        for order in (rows, rows[::-1]):
+            figures = segment_post.carry_figures(self.blocks(order))
+            self.assertAlmostEqual(figures["carry_up_min_lsb"], 1 / lsb, delta=1e-6)
+            self.assertAlmostEqual(figures["carry_up_max_lsb"], 3 / lsb, delta=1e-6)
+
+    def test_step_spread(self):
+        """gives a spread of 10 ps over a 75 ps mean step, with the wide step first or last"""
+        for wide in (0, 2):
+            codes = [31 + 32 * k for k in range(4)]
+            times = [100.0 + 70 * k + 10 * (k > wide) for k in range(4)]
+            rows = [(31, 100, 100), (32, 102, 102)] + [(code, time, time)
+                                                       for code, time in zip(codes, times)]
+            figures = segment_post.carry_figures(self.blocks(rows))
+            steps = np.diff(times)
+            self.assertAlmostEqual(figures["step_spread_pct"], 100 * 10 / np.mean(steps),
+                                   delta=1e-6)
 
     def test_unread_edges(self):
         """skips and counts edges whose code or delay can't be read, and fails with no carry"""
-        base = {0: (31, 100 * PS), 1: (32, 102 * PS), 2: (-1, float("nan")), 3: (31, 100 * PS),
-                4: (32, 102 * PS), 5: (31, 100 * PS), 6: (63, 170 * PS)}
-        figures = segment_post.carry_figures(base)
+        rows = [(31, 100, 100), (32, 102, 102), (31, 100, 100), (63, 170, 170), (64, 172, 172),
+                (63, 170, 170)]
+        edges = self.blocks(rows)
+        edges[8] = (-1, float("nan"))
+        figures = segment_post.carry_figures(edges)
         self.assertEqual(figures["unread_edges"], 1)
-        self.assertEqual(figures["carries_up"], 2)
-        self.assertEqual(figures["carries_down"], 1)
+        self.assertEqual(figures["carries_up"], 1)
+        self.assertEqual(figures["carries_down"], 2)
         with self.assertRaises(MeasureError):
             segment_post.carry_figures({0: (31, 1e-10), 1: (32, float("nan"))})
+
+    def test_first_edges_needed(self):
+        """fails when no carry reaches two edges at its new code"""
+        edges = {n: (code, 1e-10 + n * PS) for n, code in enumerate([31, 31, 32, 31, 31])}
+        with self.assertRaises(MeasureError):
+            segment_post.carry_figures(edges)
 
 
 class DutyTest(unittest.TestCase):
