@@ -13,10 +13,11 @@ ROOT = BENCHES.parent
 LEVELS = ["netlist/keesh_segment.spice", "netlist/keesh_finereg.spice",
           "netlist/keesh_codepath.spice", "netlist/keesh_core.spice"]
 
-# a singular first try of the operating point is no failure once gmin stepping, source
-# stepping or the transient operating point completes
+# a singular first try of the operating point is no failure once gmin or source stepping
+# completes; the transient form of the operating point is, because it ignores .ic and once left
+# vctrl at -1.3 V in a segment run at ss -40 C
 TROUBLE = re.compile(r"^\s*error|fatal|aborted|timestep too small|singular|"
-                     r"could not find a valid modelname|no convergence", re.I)
+                     r"could not find a valid modelname|no convergence|transient op started", re.I)
 
 
 class BenchError(Exception):
@@ -39,8 +40,7 @@ def includes(header, netlist):
 def log_trouble(text, returncode=0):
     """Lines of an ngspice log that void its run, or the exit code when no line tells."""
     trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
-    if re.search(r"(gmin|source) stepping completed|transient op finished successfully", text,
-                 re.I):
+    if re.search(r"(gmin|source) stepping completed", text, re.I):
         trouble = [line for line in trouble
                    if not re.match(r"\s*warning: singular matrix", line, re.I)]
     if returncode != 0 and not trouble:

@@ -42,13 +42,13 @@ class LogTest(unittest.TestCase):
         self.assertEqual(len(decks.log_trouble(CLEAN_LOG + "Warning: singular matrix\n", 0)), 1)
 
     def test_transient_operating_point(self):
-        """passes a singular first try that the transient operating point then solved"""
+        """fails a run whose operating point came from the transient form, which ignores .ic"""
         log = (CLEAN_LOG + "Warning: singular matrix:  check node x.ramp\n"
                "Warning: source stepping failed\nNote: Transient op started\n"
                "Note: Transient op finished successfully\n")
-        self.assertEqual(decks.log_trouble(log, 0), [])
-        failed = log.replace("finished successfully", "failed")
-        self.assertEqual(len(decks.log_trouble(failed, 0)), 1)
+        trouble = decks.log_trouble(log, 0)
+        self.assertIn("Note: Transient op started", trouble)
+        self.assertIn("Warning: singular matrix:  check node x.ramp", trouble)
 
 
 class InstanceTest(unittest.TestCase):
