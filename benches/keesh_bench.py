@@ -501,9 +501,6 @@ def measured_segment(corner, folder):
     # take the taps from an edge at code 480, where every cell runs
     offsets = segment_post.tap_offsets(edges, last_edge(480), period)
     results = segment_post.range_figures(values, offsets)
-    paths = multiplexer_paths(edges, rises, delays, schedule, loads, duties, period)
-    results["step_spread_pct"] = segment_post.spread_pct(segment_post.selected_steps(offsets,
-                                                                                     paths))
     code0, fine31 = last_edge(0), last_edge(31)
     results["mux_delay_ps"], results["dtc_delay_ps"] = segment_post.code0_split(edges, code0,
                                                                                 period)
@@ -520,22 +517,13 @@ def measured_segment(corner, folder):
     return results, settled, cpu
 
 
-def multiplexer_paths(edges, rises, delays, schedule, loads, duties, period):
-    """Multiplexer path of each tap, averaged over the edges that segment_post.path_edges picks."""
-    paths = {}
-    for tap, n in segment_post.path_edges(delays, schedule, loads, duties):
-        start = edges.start(rises[n], period)
-        paths.setdefault(tap, []).append(segment_post.mux_path(edges, start, tap, period))
-    return {tap: float(np.mean(values)) for tap, values in paths.items()}
-
-
 def segment_bench(folder):
     corner = corner_from_environment(SEGMENT_FREF)
     figures, _, cpu = segment_figures(corner, folder)
-    names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps", "step_spread_pct",
-             "line_step_spread_pct", "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps",
-             "dtc_delay_ps", "duty_fine0_pct", "duty_fine31_pct", "duty_shift_low_ps",
-             "duty_shift_high_ps", "duty_shift_ps", "short_pulses",
+    names = ["delay_min_ps", "delay_max_ps", "fs_error_pct", "step_mean_ps",
+             "stride_span_max_ps", "mux_path_spread_ps", "mux_delay_ps", "dtc_delay_ps",
+             "duty_fine0_pct", "duty_fine31_pct", "duty_shift_low_ps", "duty_shift_high_ps",
+             "duty_shift_ps", "short_pulses",
              "single_edge_codes", "unread_edges", "wrong_code_edges", "code_latency",
              "fine_settled_error_pct"]
     results = {name: figures[name] for name in names}

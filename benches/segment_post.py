@@ -177,27 +177,6 @@ def settled(delays, schedule, loads):
     return values, single
 
 
-def path_edges(delays, schedule, loads, duties):
-    """The edge of each scheduled block at 50 % input duty on which its tap's multiplexer path is
-    read: the block's first edge that follows an edge of the same code, since the first edge after
-    a capture and the last before the next one can carry the code change's own effects. Returns
-    (tap, edge) pairs; a block that gave no such edge gives none."""
-    chosen = []
-    bounds = list(loads) + [max(delays) + 1]
-    for index, ((code, count), start, stop) in enumerate(zip(schedule, bounds,
-                                                             bounds[1:] + [bounds[-1]])):
-        first = loads[index] - loads[0]
-        if len(duties) < first + count or any(abs(duty - 0.5) > 1e-9
-                                              for duty in duties[first:first + count]):
-            continue
-        found = [n for n in range(start + 1, stop + 3)
-                 if n in delays and delays[n][0] == code and math.isfinite(delays[n][1])]
-        repeated = [n for n in found if n - 1 in found]
-        if repeated:
-            chosen.append((code // FINE_STEPS, repeated[0]))
-    return chosen
-
-
 def tap_offsets(edges, start, period):
     """Time from the input edge to each tap for the edge that starts at start."""
     offsets = []
@@ -246,45 +225,12 @@ def range_figures(values, offsets):
         "delay_max_ps": need(511) * 1e12,
         "fs_error_pct": 100 * (32 / 31 * np.mean(list(scales.values())) / step - 1),
         "step_mean_ps": step * 1e12,
-        "line_step_spread_pct": 100 * float(np.ptp(np.diff(offsets)) / step),
         "stride_span_max_ps": 2 * max(spans) * 1e12,
         "mux_path_spread_ps": spread * 1e12,
         "fine0_ps": [value * 1e12 for value in fine0],
         "full_scale_ps": [float(v) * 1e12 for v in np.interp(range(16), taps,
                                                              [scales[k] for k in taps])],
     }
-
-
-def mux_path(edges, start, tap, period):
-    """Selected tap to fine-stage input for the edge that starts at start."""
-    at = edges.arrival(start, tap, period)
-    later = edges.dtc_in[(edges.dtc_in > at) & (edges.dtc_in <= at + period)] \
-        if not math.isnan(at) else []
-    if not len(later):
-        raise MeasureError(f"{edges.path}: no fine-stage input edge after tap {tap} for the edge "
-                           f"at {start:.6g} s")
-    return float(later[0] - at)
-
-
-def selected_steps(offsets, paths, group=4):
-    """Tap-to-tap steps of the delay from the segment input to the fine-stage input, each tap
-    selected: the line's tap offsets plus the multiplexer path of each tap, in s.
-
-    paths holds the measured path of some taps. Any other tap takes the mean path of the
-    measured taps in its own group of four other than tap 0, because the segment input, not
-    a cell, drives tap 0.
-    """
-    delays = []
-    for k in range(16):
-        if k in paths:
-            delays.append(offsets[k] + paths[k])
-            continue
-        peers = [tap for tap in paths if tap // group == k // group and tap != 0]
-        if not peers:
-            raise MeasureError(f"no multiplexer path measured in the group of tap {k} other "
-                               f"than tap 0 (measured at taps {sorted(paths)})")
-        delays.append(offsets[k] + float(np.mean([paths[tap] for tap in peers])))
-    return np.diff(delays)
 
 
 def spread_pct(steps):

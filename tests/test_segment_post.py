@@ -181,58 +181,6 @@ class DelayTest(unittest.TestCase):
         self.assertAlmostEqual(segment_post.high_fraction(edges, start, PERIOD), 40.0, delta=0.1)
 
 
-class PathEdgeTest(unittest.TestCase):
-    def edges(self, latency):
-        """Edges of the schedule below when the bank takes each code latency edges late."""
-        schedule = [(0, 3), (64, 3), (64, 3), (160, 2)]
-        codes = [31] * latency + codes_of(schedule)
-        return schedule, {n: (code, 1e-10) for n, code in enumerate(codes)}
-
-    def test_second_edge_at_half_duty(self):
-        """takes each block's second edge, none from a block at 38 % duty or a single edge"""
-        duties = [0.5] * 6 + [0.38] * 3 + [0.5] * 2
-        schedule, delays = self.edges(1)
-        delays[11] = (-1, float("nan"))
-        chosen = segment_post.path_edges(delays, schedule, schedule_loads(schedule), duties)
-        self.assertEqual(chosen, [(0, 2), (2, 5)])
-
-        # one more edge of latency moves every pick one edge later
-        schedule, delays = self.edges(2)
-        chosen = segment_post.path_edges(delays, schedule, schedule_loads(schedule), duties)
-        self.assertEqual(chosen[:2], [(0, 3), (2, 6)])
-
-
-class SelectedStepTest(unittest.TestCase):
-    def test_tap_zero_and_groups(self):
-        """adds tap 0's own path to the first step and each group's path to its taps"""
-        offsets = [k * STEP for k in range(16)]
-        paths = {0: 105 * PS, 2: 100 * PS, 5: 100 * PS, 10: 100 * PS, 15: 100 * PS}
-        steps = segment_post.selected_steps(offsets, paths)
-        self.assertAlmostEqual(steps[0] / PS, 65.0, delta=1e-6)
-        self.assertTrue(np.allclose(steps[1:] / PS, 70.0))
-        self.assertAlmostEqual(segment_post.spread_pct(steps), 100 * 5 / np.mean(steps / PS),
-                               delta=1e-6)
-
-    def test_group_step_both_ends(self):
-        """puts a 3 ps longer group path into the steps into and out of a middle group, and into
-        the last group"""
-        offsets = [k * STEP for k in range(16)]
-        for tap, expected in ((5, {3: 73.0, 7: 67.0}), (15, {11: 73.0})):
-            paths = {0: 100 * PS, 2: 100 * PS, 5: 100 * PS, 10: 100 * PS, 15: 100 * PS}
-            paths[tap] += 3 * PS
-            steps = segment_post.selected_steps(offsets, paths) / PS
-            for step, value in expected.items():
-                self.assertAlmostEqual(steps[step], value, delta=1e-6)
-            others = [value for k, value in enumerate(steps) if k not in expected]
-            self.assertTrue(np.allclose(others, 70.0))
-
-    def test_first_group_needs_a_cell_driven_tap(self):
-        """fails when the first group has no measured tap other than tap 0"""
-        offsets = [k * STEP for k in range(16)]
-        with self.assertRaises(MeasureError):
-            segment_post.selected_steps(offsets, {0: 1e-10, 5: 1e-10, 10: 1e-10, 15: 1e-10})
-
-
 class RangeTest(unittest.TestCase):
     def values(self, steps, lsb=2.2 * PS, mux=None):
         """Delays at fine codes 0 and 31 of taps 0, 5, 10 and 15, and the tap offsets of the

@@ -44,3 +44,13 @@ at every corner needs the first cell's input edge to be a tap's edge (a buffer a
 segment, about one cell delay on the code-0 path) or a first cell sized against the receiver's
 edge, which would leave segment B, driven by a fine stage, unmatched; neither was tried. Segment B
 was not run with its taps probed.
+
+## Later: the figure moved to the carry bench
+
+With the multiplexer whose group pull-up is gated from the tap before the selected one, the
+selected slot's pass gate slows that tap by about 4 ps at ss, and every later tap with it. The
+line's offsets are timed on an edge at code 480, where only taps 14 and 15 carry that lag, so the
+segment bench's figure put about 4 ps into the step from tap 13 to tap 14: it read 6.7 to 8.6 % at
+ss and tt (commit de6b0c4 with the static bank latch, schematic), where the carry bench, which times
+every tap with that tap selected, read 3.3 % (ss), 4.5 % (tt) and 5.0 % (ff). The row now holds
+the carry bench's figure (carry.step_spread_pct), and the segment bench no longer prints a spread.
