@@ -37,3 +37,11 @@ it was taken back (commit 7527069). A static buffer between the bank and the mul
 devices, or select devices driven from a static inverter inside the multiplexer, would hold the
 select firmly without touching the latch; in the bank-clock bench a two-inverter buffer made the
 select edges 55 to 80 ps slower at tt.
+
+The operating point failure was the block decks' spice3 gmin stepping, later replaced by ngspice's
+dynamic gmin stepping (failure note segment-full-scale-cold). The last latch, with the cell enables
+of enable-group-coupling, was tried again on that basis (scratch branch on commit de6b0c4 with the
+new fine stage and multiplexer, schematic): every operating point converged, and the carry bench
+read -0.21 to 1.05 LSB up and -0.34 to 1.34 down at ss, -0.34 to 0.95 and -0.53 to 0.71 at tt, but at
+ff, -40 C it left 14 edges unread and 11 with a wrong code (first-edge difference 0.16 to 0.82 LSB
+at the three corners). It was not kept.
