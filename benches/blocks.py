@@ -60,7 +60,7 @@ def deck(title, corner, body, stop, step="10p", save=None, supply=("vdd vdd 0 {v
     lines += body
     lines += ["", ".option method=trap klu reltol=2e-3",
               f".tran 2p {stop:.6g} 0 {step}", "", ".control", *controls, "run",
-              "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15", "set wr_singlescale", "set wr_vecnames",
               f"wrdata run.dat {columns}", ".endc", ".end", ""]
     return "\n".join(lines)
 
