@@ -278,3 +278,98 @@ start, length and model figures). The reviewer ran an Icarus probe of the logic 
        and a run that would simulate more than 120 ns is not started.
      - The CPU table in the README. The 400 MHz transistor runs stay over the limit in CI (see
        signoff/pending) and are run by `make loop-400`, recorded in the README.
+
+Third reading, after the loop at every corner
+---------------------------------------------
+
+Three reviewers with no part in the design read the segment's circuits (with leaf and segment runs
+at ss 125 °C and tt), the benches and how each figure is made (with a CI run's logs and one model
+bench run without shared results), and the logic and the model. The segment's findings are below;
+the loop's figures, the model and the logic (F6 to F11, F13, F14) are answered separately.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss, 125 °C the segment took 314.9 ps at code 0: 159 ps in the multiplexer and 157 ps in
+       the fine stage, whose comparator, latch node and output added three gates after the ramp.
+       Two segments at code 0 then exceeded half a period at 800 MHz, so the master had no lock
+       point at ss.
+     - serious
+     - The fine stage discharges its ramp through a common-gate pfet whose drain falls at the trip
+       and pulls the output up through one pfet, so two gates follow the ramp. Its trip reference
+       is made in each fine stage from a supply tap less the gate-source voltage of a copy of the
+       comparator device. Its input is 6.2 µm of gate instead of 12.4. The multiplexer's group
+       nodes are pulled up from the tap before the selected one (F2). Failure note "Code-0 path
+       with two stages after the ramp".
+     - The segment bench prints delay_min_ps with mux_delay_ps and dtc_delay_ps at every corner at
+       -40, 27 and 125 °C (row segment_delay_min). The code-0 path bench (benches/dtc_path.sp)
+       prints each stage's delay (rows code0_path_total and code0_path_fine at tt). The loop bench
+       at ss, 800 MHz finds the master's lock point and runs the whole core.
+   * - F2
+     - Segment B's input is A's output, high 60 to 66 % of the period at ss, because the
+       multiplexer's fall took 346 ps against a 154 ps rise. At 66 % input duty the rising delay
+       moved 5.15 ps, and six pulses under a quarter period appeared. The duty row ran at 38 %
+       only.
+     - serious
+     - One pfet a group, gated through a pass gate from the tap before the selected one, pulls the
+       group node up within the low phase, so the multiplexer's output falls about 190 ps sooner;
+       slots 0 and 1 have narrower selects to match the lag the pass gate puts on the tap before.
+       The duty row runs at 38 and 66 % (failure note "Multiplexer group node did not settle within a short low phase").
+     - The segment bench prints duty_shift_low_ps, duty_shift_high_ps and their larger,
+       duty_shift_ps, at every corner and temperature (row rising_delay_against_duty), and
+       short_pulses over both duty blocks. The tapmux bench prints the multiplexer's own shift at
+       70 % duty.
+   * - F3
+     - The carry steps spread from -1.24 to 3.22 LSB, more than a full-scale error of -1.3 to
+       +5.8 % explains. The coarse steps spread 6.3 % at ss, 125 °C, and at 400 MHz the steps up
+       and down differed, which points to history in the first edge after a code change.
+     - serious
+     - Most of the 6.3 % was the figure: the first cell and tap 0's path are both slower, by the
+       same 5 ps, and the figure counted one and spread the other (failure note "Coarse step
+       spread read from the line alone"). The spread is now timed with each tap selected. A
+       dropped select floats above the supply until the next capture and makes the last edge
+       before it up to 4 ps fast (failure note "Dropped select floating above the supply until the next bank pulse"); the latch
+       that cures it was not kept. Not fixed: see signoff/pending.
+     - The carry bench prints step_spread_pct with each tap selected (row coarse_step_spread) and
+       the first edge after each carry against the second (row carry_first_edge), beside the four
+       carry rows.
+   * - F4
+     - Only the ramp and the DAC node carried wire estimates, and a femtofarad on the comparator's
+       output costs about 2.7 ps at code 0, so the fine stage could not be sized or drawn.
+     - serious
+     - Every internal node of the fine stage carries a wire estimate, put in before the redesign
+       and kept in it. The regulation's replicas are the same cell.
+     - The segment bench's delay_min_ps and fs_error_pct at nine points. The dtc bench, which
+       prints the full scale before and after extraction, comes with the drawn fine stage and is
+       not built yet.
+   * - F5
+     - dtc_dnl, dtc_history and dtc_range placed keesh_bankck with five ports and stopped; the
+       tapmux bench's tap_spread printed nothing. No row ran them, so CI did not show it.
+     - serious
+     - The decks are mended, and every leaf deck ends its control block with quit, because ngspice
+       in batch mode ran a deck with .meas lines twice and its param measurements failed on the
+       second run (failure note "Leaf decks printing failed measurements and wrong loads"). Every bench deck has a
+       row at tt.
+     - signoff run: rows on cell, tapmux, bankck, dec, ibuf, line, dtc_path, dtc_dnl, dtc_history,
+       dtc_range, finereg, finereg_low, cp, slf, frpulse and bias_vstart.
+   * - F12
+     - In the ss carry run the carry from tap 15 down to tap 14 was unread and counted nowhere, and
+       eight of nine segment runs printed an unread edge that no row judged.
+     - serious
+     - An unread edge inside the schedule counts as a wrong-code edge, and an edge's fine bits are
+       read where it reaches the fine stage, so that carry is now read.
+     - The carry bench's wrong_code_edges (row carry_wrong_codes) and the segment bench's
+       wrong_code_edges.
+
+The operating point of the block decks was found fragile on the way: with gmin stepped in 20 spice3
+steps, the segment deck at ss -40 °C fell back to ngspice's transient form of the operating point,
+which ignores .ic, and started with vctrl at -1.3 V (failure note "Segment full scale doubled at
+ss -40 C with the faster multiplexer"). The decks now use ngspice's dynamic gmin stepping, and a run
+whose operating point came from the transient form fails.

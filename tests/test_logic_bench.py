@@ -128,9 +128,9 @@ class RunTest(unittest.TestCase):
         self.assertEqual(failed, LISTED_MISSES)
 
 
-# cases that fail on the measured ss figures: the master has no lock point at 800 MHz at ss
-LISTED_MISSES = ["cold_start_800_ss", "latency_3_ss", "latency_4_ss", "latency_5_ss",
-                 "frequency_step_ss", "reset_while_locked_ss", "cold_start_800_ss_slow_bias"]
+# cases that fail on the measured figures: none since the ss master has a lock point at 800 MHz
+# (the seven ss cases listed here before pass on the figures measured by make figures)
+LISTED_MISSES = []
 
 
 if __name__ == "__main__":
