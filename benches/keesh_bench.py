@@ -14,7 +14,6 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
-import block_cache  # noqa: E402
 import blocks  # noqa: E402
 import core_run  # noqa: E402
 import loop_analysis  # noqa: E402
@@ -59,46 +58,42 @@ def measure_blocks(corner, folder):
 
     The blocks are measured at 800 MHz whatever the loop's frequency: the segment's delays, the
     detector's offset, latencies in edges and settling in updates do not depend on it, and a
-    run at 400 MHz costs twice the CPU for the same edges. The model and loop benches of one
-    corner share one set of block runs.
+    run at 400 MHz costs twice the CPU for the same edges. Every bench makes its own block
+    runs.
     """
     corner = blocks.Corner(corner.header, corner.netlist, corner.vdd, SEGMENT_FREF, corner.name)
 
-    def compute(folder):
-        figures, cpu = {}, 0.0
-        startup, seconds = blocks.run_startup(corner, folder / "startup")
-        figures.update(startup)
-        cpu += seconds
-        segment, settled, seconds = segment_figures(corner, folder)
-        figures.update(segment)
-        cpu += seconds
-        detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
-                                                folder / "detector")
-        figures.update(detector)
-        cpu += seconds
+    figures, cpu = {}, 0.0
+    startup, seconds = blocks.run_startup(corner, folder / "startup")
+    figures.update(startup)
+    cpu += seconds
+    segment, settled, seconds = segment_figures(corner, folder)
+    figures.update(segment)
+    cpu += seconds
+    detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
+                                            folder / "detector")
+    figures.update(detector)
+    cpu += seconds
 
-        # find the master's lock point with a first model run, then time the master there
-        first = folder / "figures_first.txt"
-        write_figures(dict(figures, master_offset_ps=0.0), corner, first,
-                      "master_offset_ps is not measured yet in this file, which only centres "
-                      "the lock-point run")
-        predicted = float(run_model(first, corner.fref)["lock_code"])
-        if not math.isfinite(predicted):
-            say(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz in the table: its "
-                f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against half a period "
-                f"of {corner.period / 2 * 1e12:.1f} ps, so the master is timed from code 0")
-            predicted = 0.0
-        lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
-        cpu += seconds
-        threshold = lock_threshold_ps(corner, figures)
-        if "lock_early_code" in lock:
-            figures["master_offset_ps"] = flip_offset(figures, lock["lock_early_code"], threshold)
-        else:
-            figures["master_offset_ps"] = master_offset(figures, near_lock(lock, threshold))
-        figures["lockpoint"] = lock
-        return (figures, settled), cpu
-
-    (figures, settled), cpu, _ = block_cache.shared(corner, "blocks", folder, compute)
+    # find the master's lock point with a first model run, then time the master there
+    first = folder / "figures_first.txt"
+    write_figures(dict(figures, master_offset_ps=0.0), corner, first,
+                  "master_offset_ps is not measured yet in this file, which only centres "
+                  "the lock-point run")
+    predicted = float(run_model(first, corner.fref)["lock_code"])
+    if not math.isfinite(predicted):
+        say(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz in the table: its "
+            f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against half a period "
+            f"of {corner.period / 2 * 1e12:.1f} ps, so the master is timed from code 0")
+        predicted = 0.0
+    lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+    cpu += seconds
+    threshold = lock_threshold_ps(corner, figures)
+    if "lock_early_code" in lock:
+        figures["master_offset_ps"] = flip_offset(figures, lock["lock_early_code"], threshold)
+    else:
+        figures["master_offset_ps"] = master_offset(figures, near_lock(lock, threshold))
+    figures["lockpoint"] = lock
     return figures, settled, cpu
 
 
@@ -273,6 +268,16 @@ def plan_core_run(folder, below, limit_ns=CORE_LIMIT_NS, plan_early=True):
     the model's master offset is moved to this clock's flip and the model settled again.
     """
     corner = corner_from_environment()
+
+    # refuse before the block runs a clock at which even the shortest core run is too long
+    if plan_early:
+        shortest = core_run.run_cycles(2 + TAIL_UPDATES + SPARE_UPDATES) * corner.period * 1e9
+        if shortest > limit_ns + 1e-6:
+            raise BenchError(f"the whole-core run at {corner.fref / 1e6:.0f} MHz would simulate "
+                             f"at least {shortest:.0f} ns (a step and a step back to the first "
+                             f"reversal, plus {TAIL_UPDATES + SPARE_UPDATES} updates), over the "
+                             f"bench's {limit_ns} ns limit")
+
     figures, settled, cpu = measure_blocks(corner, folder)
     path = folder / "figures.txt"
     write_figures(figures, corner, path)
@@ -447,14 +452,8 @@ def carry_schedule():
 
 
 def regulation_run(corner, folder):
-    """The regulation run, shared by every bench of this corner at this clock."""
-    def compute(folder):
-        figures, settled, cpu = blocks.run_regulation(corner, folder)
-        return (figures, settled), cpu
-
-    (figures, settled), cpu, _ = block_cache.shared(corner, "regulation", folder / "regulation",
-                                                    compute)
-    return figures, settled, cpu
+    """The fine regulation settled at this corner and clock."""
+    return blocks.run_regulation(corner, folder / "regulation")
 
 
 def segment_run(corner, folder, schedule, duties=None):
@@ -473,14 +472,8 @@ def segment_run(corner, folder, schedule, duties=None):
 
 
 def segment_figures(corner, folder):
-    """The segment run over segment_schedule() and its figures, with the regulation's, shared
-    by every bench of this corner."""
-    def compute(folder):
-        results, settled, cpu = measured_segment(corner, folder)
-        return (results, settled), cpu
-
-    (results, settled), cpu, _ = block_cache.shared(corner, "segment", folder, compute)
-    return results, settled, cpu
+    """The segment run over segment_schedule() and its figures, with the regulation's."""
+    return measured_segment(corner, folder)
 
 
 def measured_segment(corner, folder):
