@@ -14,6 +14,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
+import block_cache  # noqa: E402
 import blocks  # noqa: E402
 import core_run  # noqa: E402
 import loop_analysis  # noqa: E402
@@ -58,42 +59,46 @@ def measure_blocks(corner, folder):
 
     The blocks are measured at 800 MHz whatever the loop's frequency: the segment's delays, the
     detector's offset, latencies in edges and settling in updates do not depend on it, and a
-    run at 400 MHz costs twice the CPU for the same edges. Every bench makes its own block
-    runs.
+    run at 400 MHz costs twice the CPU for the same edges. The model and loop benches of one
+    corner share one set of block runs.
     """
     corner = blocks.Corner(corner.header, corner.netlist, corner.vdd, SEGMENT_FREF, corner.name)
 
-    figures, cpu = {}, 0.0
-    startup, seconds = blocks.run_startup(corner, folder / "startup")
-    figures.update(startup)
-    cpu += seconds
-    segment, settled, seconds = segment_figures(corner, folder)
-    figures.update(segment)
-    cpu += seconds
-    detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
-                                            folder / "detector")
-    figures.update(detector)
-    cpu += seconds
+    def compute(folder):
+        figures, cpu = {}, 0.0
+        startup, seconds = blocks.run_startup(corner, folder / "startup")
+        figures.update(startup)
+        cpu += seconds
+        segment, settled, seconds = segment_figures(corner, folder)
+        figures.update(segment)
+        cpu += seconds
+        detector, seconds = blocks.run_detector(corner, segment["receiver_delay_ps"] * 1e-12,
+                                                folder / "detector")
+        figures.update(detector)
+        cpu += seconds
 
-    # find the master's lock point with a first model run, then time the master there
-    first = folder / "figures_first.txt"
-    write_figures(dict(figures, master_offset_ps=0.0), corner, first,
-                  "master_offset_ps is not measured yet in this file, which only centres "
-                  "the lock-point run")
-    predicted = float(run_model(first, corner.fref)["lock_code"])
-    if not math.isfinite(predicted):
-        say(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz in the table: its "
-            f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against half a period "
-            f"of {corner.period / 2 * 1e12:.1f} ps, so the master is timed from code 0")
-        predicted = 0.0
-    lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
-    cpu += seconds
-    threshold = lock_threshold_ps(corner, figures)
-    if "lock_early_code" in lock:
-        figures["master_offset_ps"] = flip_offset(figures, lock["lock_early_code"], threshold)
-    else:
-        figures["master_offset_ps"] = master_offset(figures, near_lock(lock, threshold))
-    figures["lockpoint"] = lock
+        # find the master's lock point with a first model run, then time the master there
+        first = folder / "figures_first.txt"
+        write_figures(dict(figures, master_offset_ps=0.0), corner, first,
+                      "master_offset_ps is not measured yet in this file, which only centres "
+                      "the lock-point run")
+        predicted = float(run_model(first, corner.fref)["lock_code"])
+        if not math.isfinite(predicted):
+            say(f"the master has no lock point at {corner.fref / 1e6:.0f} MHz in the table: its "
+                f"delay at code 0 is {2 * figures['fine0_ps'][0]:.1f} ps against half a period "
+                f"of {corner.period / 2 * 1e12:.1f} ps, so the master is timed from code 0")
+            predicted = 0.0
+        lock, seconds = blocks.run_lockpoint(corner, settled, predicted, folder / "lockpoint")
+        cpu += seconds
+        threshold = lock_threshold_ps(corner, figures)
+        if "lock_early_code" in lock:
+            figures["master_offset_ps"] = flip_offset(figures, lock["lock_early_code"], threshold)
+        else:
+            figures["master_offset_ps"] = master_offset(figures, near_lock(lock, threshold))
+        figures["lockpoint"] = lock
+        return (figures, settled), cpu
+
+    (figures, settled), cpu, _ = block_cache.shared(corner, "blocks", folder, compute)
     return figures, settled, cpu
 
 
@@ -452,8 +457,14 @@ def carry_schedule():
 
 
 def regulation_run(corner, folder):
-    """The fine regulation settled at this corner and clock."""
-    return blocks.run_regulation(corner, folder / "regulation")
+    """The regulation run, shared by every bench of this corner at this clock."""
+    def compute(folder):
+        figures, settled, cpu = blocks.run_regulation(corner, folder)
+        return (figures, settled), cpu
+
+    (figures, settled), cpu, _ = block_cache.shared(corner, "regulation", folder / "regulation",
+                                                    compute)
+    return figures, settled, cpu
 
 
 def segment_run(corner, folder, schedule, duties=None):
@@ -472,8 +483,14 @@ def segment_run(corner, folder, schedule, duties=None):
 
 
 def segment_figures(corner, folder):
-    """The segment run over segment_schedule() and its figures, with the regulation's."""
-    return measured_segment(corner, folder)
+    """The segment run over segment_schedule() and its figures, with the regulation's, shared
+    by every bench of this corner."""
+    def compute(folder):
+        results, settled, cpu = measured_segment(corner, folder)
+        return (results, settled), cpu
+
+    (results, settled), cpu, _ = block_cache.shared(corner, "segment", folder, compute)
+    return results, settled, cpu
 
 
 def measured_segment(corner, folder):
