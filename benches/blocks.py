@@ -119,7 +119,7 @@ def rest_ramps(paths):
 
 # Regulation run
 
-def regulation_deck(corner, release_updates=2, updates=9):
+def regulation_deck(corner, release_updates=2, updates=24):
     """Receiver, bias, divider and regulation; preset released after release_updates."""
     update = UPDATE_CYCLES * corner.period
     cycles = (release_updates + updates + 1) * UPDATE_CYCLES

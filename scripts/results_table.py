@@ -36,6 +36,17 @@ def load_rows(config):
     return rows
 
 
+def bench_names(config):
+    return {bench["name"] for bench in tomllib.loads(config.read_text()).get("bench", [])}
+
+
+def source(bench, benches):
+    """Where a bench's figures come from: every leaf bench runs its cells on the schematic."""
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return "schematic" if bench in benches else "not built"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the results table of a report.json.")
     parser.add_argument("report", type=Path)
@@ -44,6 +55,7 @@ def main(argv=None):
 
     report = json.loads(args.report.read_text())
     rows = load_rows(args.config)
+    benches = bench_names(args.config)
     items = report.get("checks", {}).get("spec", {}).get("items")
     if not items:
         print(f"results_table: {args.report} has no spec items", file=sys.stderr)
@@ -64,7 +76,7 @@ def main(argv=None):
             status += " (pending)"
         text = item["text"].replace("|", "/").replace("\n", " ")
         print(f"| {item['name']} | {limit_text(row)} | {text} | "
-              f"{SOURCES.get(bench, 'not built')} | {status} |")
+              f"{source(bench, benches)} | {status} |")
     return 0
 
 
