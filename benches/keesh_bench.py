@@ -31,7 +31,8 @@ HIGH_DUTY = 0.66
 START_BELOW = 3
 ACQUIRE_BELOW = 6
 TAIL_UPDATES = loop_analysis.TAIL_UPDATES
-SPARE_UPDATES = 1
+# two spare updates, so a core that turns one update after the model still shows two more
+SPARE_UPDATES = 2
 
 # The whole core costs 8 (tt) to 14 (ff) s of CPU a simulated nanosecond at 800 MHz. A
 # lock-point run over the same codes took 2.1 times the CPU at 400 MHz as at 800, because the
