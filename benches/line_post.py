@@ -11,7 +11,7 @@ from measure import (MeasureError, crossings, decode_bus, pulse_widths, read_par
                      window_mean)
 
 TAPS = 16
-MUX_TAPS = (0, 3, 4, 7, 8, 15)
+MUX_TAPS = (0, 1, 2, 3, 4, 7, 8, 15)
 TAP_BITS = ["v(c5)", "v(c6)", "v(c7)", "v(c8)"]
 TAP_NODES = ["v(line_in)"] + [f"v(t{k})" for k in range(1, TAPS)]
 BIAS = ["v(vbp)", "v(vbn)"]
@@ -85,12 +85,13 @@ def measure(table, vdd, tref, settle):
 
 
 def tap_path_delays(table, vdd, tref, tap_of, in_rises, in_falls):
-    """Multiplexer delay from the selected tap to the output in the static phase, per tap."""
+    """Multiplexer delay from the selected tap to the output in the static phase, and the
+    selected tap's rise after the input, per tap."""
     hysteresis = 0.05 * vdd
     time = table.time
     out_rises = crossings(time, table.column("v(mux_out)"), vdd / 2, "rise", hysteresis)
     out_falls = crossings(time, table.column("v(mux_out)"), vdd / 2, "fall", hysteresis)
-    rise, fall = {}, {}
+    rise, fall, arrival = {}, {}, {}
     for k in range(TAPS):
         n = 2 * k + 1
         if tap_of.get(n) != k or n not in in_rises or n not in in_falls:
@@ -103,12 +104,13 @@ def tap_path_delays(table, vdd, tref, tap_of, in_rises, in_falls):
         if t_out is None:
             raise MeasureError(f"{table.path}: no rising edge through tap {k} in cycle {n}")
         rise[k] = t_out - t_tap
+        arrival[k] = t_tap - in_rises[n]
         t_tap = edge_after(tap_falls, in_falls[n] - 10e-12, tref)
         t_out = edge_after(out_falls, t_tap, tref) if t_tap is not None else None
         if t_out is None:
             raise MeasureError(f"{table.path}: no falling edge through tap {k} in cycle {n}")
         fall[k] = t_out - t_tap
-    return rise, fall
+    return rise, fall, arrival
 
 
 def replica_step(table, vdd, settle, stop):
@@ -185,10 +187,15 @@ def figures(table, params):
     result["step_spread_pct"] = float(np.ptp(steps)) / mean * 100
     result["step_replica_error_pct"] = float(np.max(np.abs(steps - replica))) / replica * 100
 
-    # the multiplexer alone, each tap to the output
-    rise, fall = tap_path_delays(table, vdd, tref, tap_of, in_rises, in_falls)
-    for k in MUX_TAPS:
+    # the line and the multiplexer apart, each tap selected
+    # A selected tap's arrival includes the lag that the multiplexer puts on it and on the tap
+    # before it, so the steps between arrivals and between paths show where a step comes from.
+    rise, fall, arrival = tap_path_delays(table, vdd, tref, tap_of, in_rises, in_falls)
+    for k in range(1, TAPS):
+        result[f"arrival_t{k}_ps"] = arrival[k] * ps
+    for k in range(TAPS):
         result[f"mux_rise_t{k}_ps"] = rise[k] * ps
+    for k in MUX_TAPS:
         result[f"mux_fall_t{k}_ps"] = fall[k] * ps
     cell_driven = np.array([rise[k] for k in range(1, TAPS)])
     result["mux_rise_ps"] = max(rise.values()) * ps

@@ -156,9 +156,12 @@ class LinePostTest(unittest.TestCase):
             self.near(figures, f"step{k}_ps", step / PS)
         self.near(figures, "step_replica_ps", REPLICA / PS)
         self.near(figures, "step_replica_error_pct", 100 * 1.5 / 65.5, delta=0.05)
-        for k in (0, 3, 4, 7, 8, 15):
+        for k in range(16):
             self.near(figures, f"mux_rise_t{k}_ps", MUX_RISE / PS)
+        for k in (0, 1, 2, 3, 4, 7, 8, 15):
             self.near(figures, f"mux_fall_t{k}_ps", MUX_FALL / PS)
+        for k in range(1, 16):
+            self.near(figures, f"arrival_t{k}_ps", np.sum(STEPS[:k]) / PS)
         self.near(figures, "mux_rise_spread_ps", 0.0)
         self.near(figures, "delay_code0_ps", MUX_RISE / PS)
         self.near(figures, "delay_tap15_ps", (MUX_RISE + np.sum(STEPS)) / PS)
@@ -190,6 +193,8 @@ class LinePostTest(unittest.TestCase):
             fall[16 - tap] += 40 * PS
             figures = self.figures(mux_rise=rise, mux_fall=fall, setup={40: 300 * PS})
             self.near(figures, "mux_rise_ps", 117.0)
+            self.near(figures, f"mux_rise_t{tap}_ps", 117.0)
+            self.near(figures, f"mux_rise_t{16 - tap}_ps", 110.0)
             self.near(figures, "mux_rise_spread_ps", 7.0)
             self.near(figures, "mux_fall_ps", 300.0)
 
