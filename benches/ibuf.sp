@@ -19,7 +19,7 @@ xrepb rep_b repb_out vdd 0 keesh_ibuf
 xrx2 ck_p ck_n seg seg_b vdd 0 keesh_rx
 xsegb seg_b segb_out vdd 0 keesh_ibuf
 cw_seg seg 0 3f
-xc1 seg t1 vdd vbp vbn vdd 0 keesh_cell
+xc1 seg t1 vdd vbp vbn vdd 0 keesh_firstcell
 xc2 t1 t2 vdd vbp vbn vdd 0 keesh_cell
 xmux seg t1 t2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd seg_out seg_sense vdd 0 keesh_tapmux
 cw_t1 t1 0 3f

@@ -57,7 +57,7 @@ rpreset_n preset_n_src preset_n 1k
 xpreset preset_n preset vdrv 0 keesh_inv
 
 * Coarse line, as in keesh_coarse
-xc1 line_in t1 vdd_line vbp vbn vdd_line 0 keesh_cell
+xc1 line_in t1 vdd_line vbp vbn vdd_line 0 keesh_firstcell
 xc2 t1 t2 e2 vbp vbn vdd_line 0 keesh_cell
 xc3 t2 t3 e3 vbp vbn vdd_line 0 keesh_cell
 xc4 t3 t4 e4 vbp vbn vdd_line 0 keesh_cell

@@ -37,15 +37,12 @@ xin15 sb15 s15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 
 * Pull the group nodes down
 * Each tap drives one low-Vt nfet, with its select nfet on the group node so that an
-* unselected tap that toggles never reaches the node. While slot k (k of 2 or more) is
-* selected, cell k-1 also charges x through its pass gate and its tap lags by about 4 ps at ss.
-* Taps 0 and 1 see no such lag, since the segment input drives x for them, so slots 0 and 1
-* have narrower selects that lag by the same amount and every coarse step stays equal.
-xns0 g0 s0 nk0 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.3125 ad=0.3625 ps=0.25 pd=2.79 ; narrower, lags like the later taps
+* unselected tap that toggles never reaches the node.
+xns0 g0 s0 nk0 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09 ; select, low-Vt, neighbours share the drain on the group node
 xnd0 nk0 t0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25 ; tap, low-Vt, the rising edge that sets the code-0 delay
-xns1 g0 s1 nk1 vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.15 as=0.2875 ad=0.3335 ps=0.25 pd=2.59 ; narrower still, tap 1 has a cell delay of its own to match
+xns1 g0 s1 nk1 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
 xnd1 nk1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
-xns2 g0 s2 nk2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09 ; select, low-Vt, neighbours share the drain on the group node
+xns2 g0 s2 nk2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
 xnd2 nk2 t2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
 xns3 g0 s3 nk3 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
 xnd3 nk3 t3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
@@ -73,7 +70,6 @@ xns14 g3 s14 nk14 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 
 xnd14 nk14 t14 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
 xns15 g3 s15 nk15 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.35 ad=0.406 ps=0.25 pd=3.09
 xnd15 nk15 t15 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 as=0.812 ad=0.35 ps=6.18 pd=0.25
-xnsd0 g0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 as=0.232 ad=0.116 ps=2.18 pd=1.09 ; off, gives g0 the select drain width of the other groups
 
 * Pass the tap before the selected one to the group's pull-up
 * x follows the tap one step ahead of the selected tap, so the pull-up is off before the
@@ -113,6 +109,24 @@ xgn15 x3 s15 t14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.12
 xgp15 x3 sb15 t14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xgn16 x16 vss t15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off, gives t15 the junctions of the other taps
 xgp16 x16 vdd t15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Load tap 1 like the tap before a selected slot
+* While slot k (k of 2 or more) is selected, tap k-1 charges x through its pass gate and lags
+* by about 4 ps, which every later tap carries too. Slot 1's pass gate hangs on the segment input,
+* whose receiver barely slows, so while slot 1 is selected tap 1 charges a copy of x instead: the
+* pull-up's gate, the hold device and the three pass gates that are off on x. Taps 1 and 2 then
+* carry the same lag, whichever is selected.
+xcn1 xc1 s1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as the pass gates on x
+xcp1 xc1 sb1 t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcg1 vdd xc1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; the pull-up's gate
+xch1 xc1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds the copy high while slot 1 is idle, as xxh0 holds x0
+xco0n xc1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slot 0's pass gate, off
+xco0p xc1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xco1n xc1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; two more pass gates, off
+xco1p xc1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xco2n xc1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xco2p xc1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+cw_xc1 xc1 vss 1f ; as cw_x0
 
 * Decode the group selects
 * h is high while one of the group's four selects is high, so it always agrees with them.

@@ -7,7 +7,7 @@
 * The segment input drives the first cell and the tap-0 devices of the multiplexer directly, so
 * every segment input presents the same load and keesh_ibuf replicates it. Cells 1 to tap+1 run
 * (e2 to e16 form a thermometer from the code register), and cell 16 only loads t15.
-xc1 in t1 vdd vbp vbn vdd vss keesh_cell
+xc1 in t1 vdd vbp vbn vdd vss keesh_firstcell
 xc2 t1 t2 e2 vbp vbn vdd vss keesh_cell
 xc3 t2 t3 e3 vbp vbn vdd vss keesh_cell
 xc4 t3 t4 e4 vbp vbn vdd vss keesh_cell
