@@ -54,3 +54,10 @@ segment bench's figure put about 4 ps into the step from tap 13 to tap 14: it re
 ss and tt (commit de6b0c4 with the static bank latch, schematic), where the carry bench, which times
 every tap with that tap selected, read 3.3 % (ss), 4.5 % (tt) and 5.0 % (ff). The row now holds
 the carry bench's figure (carry.step_spread_pct), and the segment bench no longer prints a spread.
+
+## Later: a first cell sized against the receiver's edge
+
+With the pass-gate pull-up of the multiplexer, the first group's steps grew again (4.81 % in the
+line bench at tt on commit 8465369). The first cell is now keesh_firstcell, with a wider input
+nfet, and tap 1 carries the pass-gate lag of the later taps; see the failure note "Coarse steps of
+the first group long". Segment B's first cell, driven by segment A's fine stage, was not timed.
