@@ -69,7 +69,8 @@ alone. At ss the multiplexer's path in the carry bench also moves by 1.2 ps betw
 the carry bench's steps spread by 1.95 % at tt, 2.57 % at ss and 4.15 % at ff.
 
 These were tried in scratch copies of the line deck (schematic, 800 MHz, on the circuits of commit
-8465369 and the changes named; steps from tap 0 to 1 and 1 to 2, mean of the others about 66.2 ps at tt, 85.2 ps at ss and 51.4 ps at ff):
+8465369 and the changes named; steps from tap 0 to 1 and 1 to 2, mean of the others about 66.2 ps
+at tt, 85.2 ps at ss and 51.4 ps at ff):
 
 | Attempt | tt | ss | ff |
 |---|---|---|---|
