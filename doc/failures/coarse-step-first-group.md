@@ -29,25 +29,25 @@ from the runs above):
 | Path from tap 0 over the path from taps 2 to 15 | 5.4 ps | 8.8 ps | 2.8 ps |
 | Path from tap 1 over the path from taps 2 to 15 | 2.2 ps | 4.1 ps | 1.4 ps |
 
-While slot k (k of 2 or more) is selected, tap k-1 charges the group pull-up's gate through its
-pass gate, so every tap from 2 on carries that lag. Slot 1's pass gate hangs on the segment input,
-which the receiver drives, so tap 1 carried no lag of its own and the narrower select of slot 1
-made up only about a third of it: the step from tap 1 to tap 2 was 3.0 ps long at tt. The step
-from tap 0 to tap 1 holds the first cell's slower input edge, less the tap-0 path's own delay
-(the same slow edge and the slot-0 pull-up, which its own tap turns off), and came out 1.9 ps long
-at tt. With tap 1 mended, it is 4.9 ps long at tt, 3.4 ps at ss and 4.7 ps at ff.
+While slot k (k of 2 or more) is selected, tap k-1 charges the group pull-up's gate through its pass
+gate, so every tap from 2 on carries that lag. Slot 1's pass gate hangs on the segment input, which
+the receiver drives, so tap 1 carried no lag of its own and the narrower select of slot 1 made up
+only about a third of it: the step from tap 1 to tap 2 was 3.0 ps long at tt. The step from tap 0 to
+tap 1 holds the first cell's slower input edge, less the tap-0 path's own delay (the same slow edge
+and the slot-0 pull-up, which its own tap turns off), and came out 1.9 ps long at tt. With tap 1
+mended, it is 4.9 ps long at tt, 3.4 ps at ss and 4.7 ps at ff.
 
 ## Fix
 
 Partly. While slot 1 is selected, tap 1 now charges a copy of x0 (the pull-up's gate, the hold
-device and the three pass gates that are off on x0), so tap 1 lags as the tap before a selected
-slot does at every corner, and the selects of slots 0 and 1 are back to 2.8 um. The first cell is
-keesh_firstcell, whose input nfet is 2.3 um instead of 1.7 um, so it is faster by the step from
-tap 0 to tap 1 at tt. keesh_ibuf carries the wider select and a 2.15 um input nfet, which matches
-a segment input within 0.03 ps at tt (ibuf bench, commit 012131c; 0.09 ps on commit 8465369).
+device and the three pass gates that are off on x0), so tap 1 lags as the tap before a selected slot
+does at every corner, and the selects of slots 0 and 1 are back to 2.8 um. The first cell is
+keesh_firstcell, whose input nfet is 2.3 um instead of 1.7 um, so it is faster by the step from tap
+0 to tap 1 at tt. keesh_ibuf carries the wider select and a 2.15 um input nfet, which matches a
+segment input within 0.03 ps at tt (ibuf bench, commit 012131c; 0.09 ps on commit 8465369).
 
-The line bench read (schematic, 800 MHz; tt on commit 012131c, ss and ff on the same circuits
-with keesh_ibuf's input nfet at 2.3 um):
+The line bench read (schematic, 800 MHz; tt on commit 012131c, ss and ff on the same circuits with
+keesh_ibuf's input nfet at 2.3 um):
 
 | Corner | Tap 0 to 1 | Tap 1 to 2 | Other steps | Spread | Code-0 multiplexer path |
 |---|---|---|---|---|---|
@@ -55,22 +55,23 @@ with keesh_ibuf's input nfet at 2.3 um):
 | ss 125 C | 83.03 ps | 85.53 ps | 84.92 to 85.28 ps | 2.94 % | 119.45 ps (120.67 before) |
 | ff -40 C | 52.53 ps | 51.66 ps | 51.04 to 51.86 ps | 2.89 % | 66.93 ps (67.19 before) |
 
-The carry bench on commit 012131c read 2.35 % at tt, 2.93 % at ss and 5.93 % at ff. The first
-cell's speed-up does not track the corners: the 0.6 um of nfet took 6.2 ps at tt, 8.1 ps at ss
-and 4.3 ps at ff off the step from tap 0 to tap 1, where 4.9, 3.4 and 4.7 ps were needed, so the
-step is 2.0 ps short at ss and 1.1 ps long at ff in the line bench.
+The carry bench on commit 012131c read 2.35 % at tt, 2.93 % at ss and 5.93 % at ff. The first cell's
+speed-up does not track the corners: the 0.6 um of nfet took 6.2 ps at tt, 8.1 ps at ss and 4.3 ps
+at ff off the step from tap 0 to tap 1, where 4.9, 3.4 and 4.7 ps were needed, so the step is 2.0 ps
+short at ss and 1.1 ps long at ff in the line bench.
 
 The carry bench adds effects that the line bench does not have. The fine stage's own delay at a
 fixed fine code moves over the first taps of the run (on commit 012131c at ff, fine code 31, it
 falls from 144.35 ps at tap 0 to 138.70 ps at tap 4, and at fine code 0 it is 93.87 ps at tap 1
 against 91.08 ps at tap 0), so the first steps differ by up to 2.5 ps at ff from the fine stage
-alone. At ss the multiplexer's path in the carry bench also moves by 1.2 ps between groups 0 and
-1 and by 1.6 ps between taps 9 and 10, where the line bench shows under 0.1 ps. Taken on the delays from the input to the fine-stage input alone,
-the carry bench's steps spread by 1.95 % at tt, 2.57 % at ss and 4.15 % at ff.
+alone. At ss the multiplexer's path in the carry bench also moves by 1.2 ps between groups 0 and 1
+and by 1.6 ps between taps 9 and 10, where the line bench shows under 0.1 ps. Taken on the delays
+from the input to the fine-stage input alone, the carry bench's steps spread by 1.95 % at tt, 2.57 %
+at ss and 4.15 % at ff.
 
 These were tried in scratch copies of the line deck (schematic, 800 MHz, on the circuits of commit
-8465369 and the changes named; steps from tap 0 to 1 and 1 to 2, mean of the others about 66.2 ps
-at tt, 85.2 ps at ss and 51.4 ps at ff):
+8465369 and the changes named; steps from tap 0 to 1 and 1 to 2, mean of the others about 66.2 ps at
+tt, 85.2 ps at ss and 51.4 ps at ff):
 
 | Attempt | tt | ss | ff |
 |---|---|---|---|
@@ -85,9 +86,10 @@ at tt, 85.2 ps at ss and 51.4 ps at ff):
 | Kept circuit, tap-0 nfet 4 um | | 94.19, 85.35 | 58.56, 51.69 |
 
 The narrower slot-0 pass gate slows the code-0 path by 2.0 ps at tt and 4.7 ps at ss. The wider
-tap-0 nfet makes the code-0 path 10.9 ps faster at ss and 6.0 ps faster at ff, but moves the step from tap 0 to tap 1 by about as much, in nearly the same ratio
-over the corners as the first cell's nfet, so the two do not cancel each other at every corner.
-Segment B's first cell is driven by segment A's fine stage, not by the receiver, and was not
-timed; the carry and line benches run segment A only. Meeting 2 % at ss and ff needs a correction
-of the first step that is smaller at ss than at tt and ff, which none of these gives, and a carry
-bench whose fine stage holds its delay over the run.
+tap-0 nfet makes the code-0 path 10.9 ps faster at ss and 6.0 ps faster at ff, but moves the step
+from tap 0 to tap 1 by about as much, in nearly the same ratio over the corners as the first cell's
+nfet, so the two do not cancel each other at every corner. Segment B's first cell is driven by
+segment A's fine stage, not by the receiver, and was not timed; the carry and line benches run
+segment A only. Meeting 2 % at ss and ff needs a correction of the first step that is smaller at ss
+than at tt and ff, which none of these gives, and a carry bench whose fine stage holds its delay
+over the run.
