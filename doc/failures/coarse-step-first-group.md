@@ -17,7 +17,7 @@ The carry bench on commit 3825998 read 4.05 % at tt, 5.82 % at ss and 6.01 % at 
 ## Cause
 
 The line bench times each tap's rise with that tap selected (arrival) apart from the multiplexer's
-path from the tap to its output. Three effects add up in the first group (figures at tt, ss and ff
+path from the tap to its output. These effects add up in the first group (figures at tt, ss and ff
 from the runs above):
 
 | Effect | tt | ss | ff |
