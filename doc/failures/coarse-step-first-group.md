@@ -69,6 +69,14 @@ and by 1.6 ps between taps 9 and 10, where the line bench shows under 0.1 ps. Ta
 from the input to the fine-stage input alone, the carry bench's steps spread by 1.95 % at tt, 2.57 %
 at ss and 4.15 % at ff.
 
+The short first step at ss moves the carry down from code 32 to 31 from +0.34 to -1.07 LSB (carry
+bench ss 125 C, commit 8465369 against 012131c, schematic), which is now the carry bench's
+carry_down_min_lsb at ss (-0.76 LSB before). On the segment bench the code-0 delay read 212.61 ps at
+ss 125 C (213.40 ps before) and the duty shift 0.89 ps (0.86 ps); at ss -40 C the duty shift read
+1.40 ps (1.13 ps), where the fine stage's own shift at 66 % duty is -1.21 ps (-1.15 ps) and the rest
+is the 50 % reference edge, whose multiplexer path sits 0.27 ps above the edges before it (0.12 ps
+before).
+
 These were tried in scratch copies of the line deck (schematic, 800 MHz, on the circuits of commit
 8465369 and the changes named; steps from tap 0 to 1 and 1 to 2, mean of the others about 66.2 ps at
 tt, 85.2 ps at ss and 51.4 ps at ff):
