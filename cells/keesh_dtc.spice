@@ -65,16 +65,15 @@ xhd hold pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 p
 xhkp hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
 xhkn hold release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak keeper
 xdum ramp hold ramp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; takes back part of the charge that xpre injects as it turns off
-xdc vdd hold dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; keeps the floating DAC node above vdd - Vt while the plates are held, which sets its charge after power-up; off otherwise
+xdc dac release vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; returns the DAC node towards vdd while the plates are held, so a full-code step never takes it below ground; high-Vt and small, it only trims the node a little each cycle
 xhbp release hold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; release edge into five plate drivers
 xhbn release hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holding edge
 
 * Capacitor array
-* The binary array sits on the floating DAC node and reaches the ramp through seven units. Seven
-* keep the code-0 start 0.03 V (ss -40 C) to 0.08 V (ss 125 C) above the trip; eight left it at
-* the trip. The DAC
-* node has no precharge device: its charge is kept from cycle to cycle, so only the ramp is
-* recharged. Every capacitor is the same 1 um unit.
+* The binary array sits on the DAC node and reaches the ramp through seven units. Seven keep the
+* code-0 start 0.03 V (ss -40 C) to 0.08 V (ss 125 C) above the trip; eight left it at the trip.
+* The DAC node is pulled towards vdd by xdc while the plates are held and floats otherwise.
+* Every capacitor is the same 1 um unit.
 xcs_1 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; coupling units
 xcs_2 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcs_3 ramp dac sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -118,32 +117,32 @@ xc4_16 dac b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * A plate is pulled up while release is low and follows its code bit afterwards. The code bit
 * only drives a small inverter, so the retiming latch sees about 2 fF, and a late 1-to-0 step
 * pulls the plate down through nfets alone.
-xk0p k0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d0
-xk0n k0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
+xk0p k0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; inverts d0, four times the pull-down so k0 rises early on a slow falling bit
+xk0n k0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xb0a b0 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
 xb0b b0 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; raises the plate during the hold, twice the first size so b4 is up before the precharge ends at ss -40 C
 xb0c b0 release s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series pair, pulls an unselected plate low after the release
 xb0d s0 k0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xk1p k1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d1
-xk1n k1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
+xk1p k1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; inverts d1, four times the pull-down so k1 rises early on a slow falling bit
+xk1n k1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xb1a b1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds a selected plate
 xb1b b1 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xb1c b1 release s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; series pair, pulls an unselected plate low after the release
 xb1d s1 k1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xk2p k2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; inverts d2
-xk2n k2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half the pull-up
+xk2p k2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; inverts d2, four times the pull-down so k2 rises early on a slow falling bit
+xk2n k2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xb2a b2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; holds a selected plate
 xb2b b2 release vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18
 xb2c b2 release s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; series pair, pulls an unselected plate low after the release
 xb2d s2 k2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xk3p k3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; inverts d3
-xk3n k3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 ; half the pull-up
+xk3p k3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 ; inverts d3, four times the pull-down so k3 rises early on a slow falling bit
+xk3n k3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
 xb3a b3 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holds a selected plate
 xb3b b3 release vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78
 xb3c b3 release s3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; series pair, pulls an unselected plate low after the release
 xb3d s3 k3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xk4p k4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; inverts d4
-xk4n k4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the pull-up
+xk4p k4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; inverts d4, four times the pull-down so k4 rises early on a slow falling bit
+xk4n k4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xb4a b4 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; holds a selected plate
 xb4b b4 release vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 xb4c b4 release s4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pair, pulls an unselected plate low after the release
