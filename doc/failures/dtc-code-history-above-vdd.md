@@ -30,3 +30,8 @@ until the precharge device is off. benches/dtc_history.sp (signoff sim, schemati
 0.65 % between static and alternating codes at 35, 50 and 65 % duty at tt and at ss and ff at -40
 and 125 C, with the code reaching the DTC 150 ps before the rising input at ss -40 C. What remains
 comes from the discharge kick on vcl (see dtc-vcl-memory).
+
+The nfet floor let the DAC node go below ground on a step from code 31 to code 0 at ss, and the
+figures above no longer hold for the present stage at ss. The node is now returned towards vdd by a
+small high-Vt pfet while the plates are held (see dtc-dac-node-history for the figures and what is
+left).
