@@ -42,9 +42,17 @@ therefore still move by 0.1 to 0.3 ps an edge at code 31.
 ## Fix
 
 xdc is now a 0.42 um high-Vt pfet from vdd gated by release, on while the plates are held. The node
-stays between the rails. In the same scratch deck (commit 4e37220) it never fell below 0.37 V and
-settled at 0.32 V, and the first code-0 edge was 104.21 ps against 103.84 ps on the next one
-(+0.37 ps). The plate inverters' pull-ups are twice as wide, so a slow falling bit reaches its
+stays between the rails. In the same scratch deck the first code-0 edge less the next one, and
+the node's lowest level, were:
+
+| Corner | Before (commit ea23790) | After (commit 4e37220) |
+|---|---|---|
+| ss, 125 C | +2.81 ps, -0.61 V | +0.37 ps, 0.32 V |
+| ss, -40 C | +3.55 ps, -0.49 V | +1.07 ps, 0.30 V |
+| tt, 27 C | +0.40 ps, -0.59 V | -0.03 ps, 0.34 V |
+| ff, -40 C | +0.10 ps, -0.48 V | +0.05 ps, 0.38 V |
+
+What is left at ss, -40 C is the late plates of cause 2. The plate inverters' pull-ups are twice as wide, so a slow falling bit reaches its
 plate earlier (history_shift_ps at ss, 125 C 2.52 ps with the pfet alone, 2.37 ps with both).
 On commit 4e37220 benches/dtc_history.sp (signoff sim, schematic) gives:
 
