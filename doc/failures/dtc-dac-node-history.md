@@ -69,6 +69,18 @@ At ss, -40 C the duty figure is the code-0 delay at 70 % input duty (105.28 ps a
 dtc_path on the same commit gives 98.2 ps for the fine stage at tt (98.7 ps before) and
 104.6 ps at ss, 125 C (105.3 ps before).
 
+The segment and carry benches (signoff sim, schematic, 800 MHz) read, before (commit ea23790) and
+after (commit 4e37220):
+
+| Bench, corner | fs_error_pct | delay_min_ps | duty_shift_ps | first_edge_max_lsb |
+|---|---|---|---|---|
+| segment, ss, 125 C | 4.32 / 4.06 | 213.83 / 213.78 | 0.94 / 0.96 | |
+| segment, ss, -40 C | 4.22 / 3.95 | 211.65 / 211.56 | 1.16 / 1.21 | |
+| carry, ss, 125 C | | | | 1.06 / 1.10 |
+
+The carry bench's first-edge figure does not move, so at ss, 125 C it is set by terms outside the
+fine stage (carry-first-edge-history).
+
 Other changes were tried on commit ea23790 with signoff sim of benches/dtc_history.sp, schematic,
 and not kept. The code-0 figures are the delay at 50 % duty at ss, 125 C against 104.17 ps before
 any change.
@@ -90,6 +102,7 @@ any change.
 | xpre 20 um | 0.61 / 1.48 ps | code 0 +17 ps |
 | xpre 20 um and eight coupling units | 0.67 / 1.81 ps | code 0 +11 ps; ss -40 C 1.09 / 2.87 ps |
 | plate inverters and plate devices all twice as wide | 5.69 / 2.39 ps | |
+| on commit 4e37220, plate pull-down pairs twice as wide | 3.72 / 2.38 ps | ss -40 C 1.83 / 1.30 ps |
 
 A faster precharge is what clears cause 3, but every device added to the ramp or to d so far has
 cost the code-0 path 3 to 17 ps, because those nodes' capacitance takes swing from the DAC.
