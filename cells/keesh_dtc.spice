@@ -115,7 +115,7 @@ xc4_16 dac b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * Plate drivers
 * A plate is pulled up while release is low and follows its code bit afterwards. The code bit
-* only drives a small inverter, so the retiming latch sees about 2 fF, and a late 1-to-0 step
+* only drives a small inverter, so the retiming latch sees about 3 fF, and a late 1-to-0 step
 * pulls the plate down through nfets alone.
 xk0p k0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; inverts d0, four times the pull-down so k0 rises early on a slow falling bit
 xk0n k0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
