@@ -5,8 +5,10 @@ The plan was read three times by reviewers who had no part in it. The first read
 any circuit was drawn (D1 to D10, and R1 from a second look at the start-up). The second came after
 the first closed loop on transistors (E1 to E10), and the third read the plan as changed by it (P1
 to P5). Each finding was shown with a failing case and the plan was changed before the design work
-that followed. A last reading (Q rows) took the places where the built design departs from the
-changed plan. The last column names the test or run of this project that covers each fault today,
+that followed. A fourth reading (Q rows) took the places where the built design departs from the
+changed plan. After the loop ran at every corner, a third review of the plan measured the segment
+at ss (F rows), and the redesign that followed was read again where it departs from the plan
+(S rows). The last column names the test or run of this project that covers each fault today,
 or says that it is not built yet. The figures of those runs are in the README.
 
 First reading
@@ -373,3 +375,88 @@ steps, the segment deck at ss -40 °C fell back to ngspice's transient form of t
 which ignores .ic, and started with vctrl at -1.3 V (failure note "Segment full scale doubled at
 ss -40 C with the faster multiplexer"). The decks now use ngspice's dynamic gmin stepping, and a run
 whose operating point came from the transient form fails.
+
+Departures after the third reading
+----------------------------------
+
+One reviewer with no part in the design read the specification, the plan and the cells where the
+built design departs from the plan after the third reading (the fine stage's common-gate trip and
+its reference made in each cell, the multiplexer's pass-gated group pull-ups and narrowed selects,
+and the replica cells with a multiplexer input). The reviewer worked each case on copies of the
+project's decks (schematic, commit 8465369) and ran a mismatch deck of three fine stages at ss,
+125 °C over 20 seeds. The start-up of the trip reference (settled within about 20 ns of power-up),
+the code-0 start above the trip (at least 22.8 mV over the seeds at ss, -40 °C), the pass gates'
+timing and the second rank's timing were checked and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plates are released three gates after pk clears, and pk clears only once the input is
+       low, so at ss the fine stage needs its input low for about 315 ps. The code-0 rising delay
+       moved +1.51 ps at 66 % segment input duty, +5.15 ps at 68 % and +16.6 ps at 70 % against
+       50 % at ss, -40 °C (copy of the code-0 path deck). Segment B's input is high 61 % of the
+       period.
+     - medium
+     - Not fixed. Every faster precharge tried (a wider precharge device, precharging the
+       comparator's drain, sensing there) added 3 to 17 ps to code 0 (failure note "Fine-stage
+       DAC node below ground after a run of code 31"). The row rising_delay_against_duty stays in
+       signoff/pending.
+     - The segment bench's duty_shift_ps at 38 and 66 % at every corner (row
+       rising_delay_against_duty). No bench runs 70 %.
+   * - S2
+     - The DAC node had no precharge and a floor of vdd less a threshold, so after a run of code 31
+       the first step to code 0 took it to -0.66 V and that edge came 3.47 ps late at ss,
+       125 °C. The dtc_history bench read fine_history_shift 3.16 ps and fine_duty_shift 1.93 ps
+       there, where its rows (at tt) pass.
+     - medium
+     - A 0.42 µm high-Vt pfet returns the DAC node towards vdd while the plates are held, and the
+       plate inverters' pull-ups are twice as wide. The first code-0 edge after code 31 is now
+       +0.37 ps (ss, 125 °C) and +1.07 ps (ss, -40 °C) from the next. The history left at ss
+       (2.37 ps at 125 °C) comes from plates that settle after the input rises and from the short
+       precharge at 35 % duty (failure note "Fine-stage DAC node below ground after a run of code 31").
+     - The dtc_history bench (rows fine_history_shift and fine_duty_shift at tt). The carry bench's
+       first_edge_max_lsb (row carry_first_edge) at every corner.
+   * - S3
+     - The trip reference is made in each fine stage, and its copy pfet carries under 5 µA, so
+       vref sits at 0.02 to 0.21 V across the corners. With mismatch on every device at ss, 125 °C,
+       one stage's delay had a sigma of 1.17 ps at code 0 and 2.32 ps at code 31, a third of it
+       from vref, so the fine stages alone give 8.5 ps of slave error at three sigma against the
+       9 ps the plan gives to all mismatch.
+     - medium
+     - Not fixed. A reference shared by the five fine stages would cancel in the slave's error;
+       larger copy and divider devices would cut the spread. Taken up with the drawn fine stage.
+     - The lockpoint bench at ss with ten mismatch samples (row static_phase_error), not built yet.
+   * - S4
+     - With a trip that does not follow the supply, a 20 mV, 20 MHz sine on the fine stage alone
+       moved its delay 1.06 to 2.04 ps peak to peak at 400 MHz (2.04 ps at ss, -40 °C), against
+       the fine stage's 2 ps share of the supply-jitter budget.
+     - low
+     - Not fixed. The trip can follow the supply through a copy biased at the comparator's
+       current density, or the margin can come from the coarse line's share.
+     - The psij bench (row supply_jitter), not built yet.
+   * - S5
+     - The narrower selects of slots 0 and 1 did not match the pass-gate lag of the other taps,
+       so the carry bench at ss read a coarse step spread of 5.82 %.
+     - medium
+     - Tap 1 drives a copy of the pull-up gate's load while slot 1 is selected, both selects are
+       back at 2.8 µm, and the first cell (keesh_firstcell) has a wider input device for the
+       segment input's slower edge. The line bench's spread fell from 4.81 to 1.23 % at tt and the
+       carry bench's to 2.35 % (tt) and 2.93 % (ss), still over 2 % (failure note "Coarse steps of
+       the first group long").
+     - The line bench (row line_step_spread) and the carry bench (row coarse_step_spread).
+   * - S6
+     - The benches of a corner still share their regulation, segment and lock-point runs through
+       benches/block_cache.py, so one bench's figures come from another's run and its printed CPU
+       leaves them out.
+     - medium
+     - Not fixed. Without the cache the ss loop run would take about 31 CPU minutes, over its
+       limit; the cache goes with the loop bench's lock-point run, in its next rework. Listed in
+       signoff/pending.
+     - None yet.
