@@ -9,14 +9,22 @@ xgb refg refgb vdd vss keesh_frinv
 cw_refgb refgb vss 5f ; 30 um to the three edge drivers
 
 * Replica DTCs at codes 0 and 31
+* Each replica output drives a segment input copy, as a segment's fine stage drives the next
+* segment, and the copy's output stops the pulse gate. The output load moves the full scale: with
+* the pulse gate alone on the output, the replicas' full scale came out 5 % under a segment's at
+* the same vctrl (tt 125 C).
 xd0 refgb i0 vdd vss keesh_frinv
 xd31 refgb i31 vdd vss keesh_frinv
 cw_i0 i0 vss 10f ; 65 um to the replica input
 cw_i31 i31 vss 10f ; 65 um to the replica input
 xrep0 i0 o0 vss vss vss vss vss vctrl vdd vss keesh_dtc
 xrep31 i31 o31 vdd vdd vdd vdd vdd vctrl vdd vss keesh_dtc
-cw_o0 o0 vss 10f ; 65 um to the pulse gate, close to a segment output wire
-cw_o31 o31 vss 10f ; 65 um to the pulse gate
+cw_o0 o0 vss 10f ; as a segment output into the next segment
+cw_o31 o31 vss 10f
+xl0 o0 q0 vdd vss keesh_ibuf
+xl31 o31 q31 vdd vss keesh_ibuf
+cw_q0 q0 vss 5f ; 35 um to the pulse gate
+cw_q31 q31 vss 5f
 
 * Replica coarse cells
 * c1 and c2 each drive a cell and exactly the multiplexer input of a tap: the tap nfet and its
@@ -59,9 +67,9 @@ xi2n stop2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 * 32 full scales less 31 cell delays and every pulse's own offset cancels in its pair.
 xwin refg win vdd vss keesh_frwin
 cw_win win vss 5f ; 30 um to four gates
-xpu1 win o31 up1 up1n vdd vss keesh_frpulse
+xpu1 win q31 up1 up1n vdd vss keesh_frpulse
 xpu2 win stop1 up2 up2n vdd vss keesh_frpulse
-xpd1 win o0 dn1 dn1n vdd vss keesh_frpulse
+xpd1 win q0 dn1 dn1n vdd vss keesh_frpulse
 xpd2 win stop2 dn2 dn2n vdd vss keesh_frpulse
 
 * Pump and filter
