@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/keesh.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup test unit-test loop segment signoff plot loop-acquire loop-400 carry-sweep figures \
-	power-shares line-long clean
+	power-shares line-long finereg-long clean
 
 all: logic-so bench-so
 
@@ -54,6 +54,10 @@ carry-sweep: setup
 line-long: setup bench-so
 	signoff sim $(SIGNOFF_CONFIG) line_long --corner tt --at cycles=130 --at settle=20e-9 -j 1 \
 		--out build/line-long
+
+# the regulation bench run on to 36 updates at tt, where it has settled, outside CI
+finereg-long: setup
+	signoff sim $(SIGNOFF_CONFIG) finereg_long --corner tt --at nupd=36 -j 1 --out build/finereg-long
 
 # measured block figures of each corner for the logic bench (written to tests/cases)
 figures: setup model

@@ -1,6 +1,6 @@
 Keesh fine regulation bench
-* Receiver, bias, divider and the fine regulation from a pad clock, with vctrl loaded by the
-* three segment DTCs. The preset holds vctrl at vstart for the first 15 ns, then the loop runs
+* Bias, divider and the fine regulation from a pad clock, with vctrl loaded by the three segment
+* fine stages' gate filters. The preset holds vctrl at vstart for the first 15 ns, then the loop runs
 * for twelve updates. finereg_post.py turns the per-update replica figures in
 * finereg_updates.txt into the settling count. The bench body is in finereg_body.sp.
 

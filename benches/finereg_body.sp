@@ -3,23 +3,14 @@ vdd vdd 0 {vdd}
 vfr vdd_fr 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* Pad clock, 60 ps edges through 200 ohm
+* Pad clock, 60 ps edges through 200 ohm into the auxiliary buffer
+* The receiver and its other loads only shape ref, so the pad clock drives the buffer that feeds
+* the divider and the regulation, as the receiver does in the core.
 vckp ckp_src 0 pulse(0 {vdd} 0 60p 60p {tref/2 - 60p} {tref})
-vckn ckn_src 0 pulse({vdd} 0 0 60p 60p {tref/2 - 60p} {tref})
-rckp ckp_src ck_p 200
-rckn ckn_src ck_n 200
-xrx ck_p ck_n ref refb vdd 0 keesh_rx
-
-* Receiver loads as in the core
+rckp ckp_src ref 200
 cw_ref ref 0 15f ; 100 um to three inputs
-cw_refb refb 0 15f
-xseg_a ref seg_a vdd 0 keesh_ibuf
-xseg_s ref seg_s vdd 0 keesh_ibuf
 xaux ref ref_aux vdd 0 keesh_ibuf
 cw_ref_aux ref_aux 0 20f ; 150 um to the divider and the regulation
-xdet_in refb det_d vdd 0 keesh_obuf
-xdummy1 refb dummy1 vdd 0 keesh_ibuf
-xdummy2 refb dummy2 vdd 0 keesh_ibuf
 
 * Bias and divider
 xbias vbp vbn vstart vdd 0 keesh_bias
@@ -36,10 +27,19 @@ xpreset preset_n preset vdrv 0 keesh_inv
 
 cw_vstart vstart 0 20f ; 150 um from the bias
 
-* Segment DTCs on vctrl, idle
-xseg_a_dtc 0 seg_a_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
-xseg_b_dtc 0 seg_b_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
-xseg_s_dtc 0 seg_s_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
+* Segment fine stages on vctrl
+* The three segments' fine stages idle with their inputs low, where each loads vctrl only through
+* its gate filter: 3 kohm into 0.8 pF and the discharge device's gate, sized as in keesh_dtc. Three
+* idle keesh_dtc instances cost about a third of the bench's CPU.
+xrv_a vctrl vcl_a 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xcv_a vcl_a 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_a 0 vcl_a 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
+xrv_b vctrl vcl_b 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xcv_b vcl_b 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_b 0 vcl_b 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
+xrv_s vctrl vcl_s 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xcv_s vcl_s 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_s 0 vcl_s 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
 
 .csparam tref_v={tref}
 .csparam trel_v={trelease}
@@ -100,4 +100,7 @@ let pfr = -ifr * $&vdd_v * 1000
 let pall = -(ifr + iall) * $&vdd_v * 1000
 echo "power_mw = $&pfr"
 echo "bench_power_mw = $&pall"
+
+* Leave before ngspice repeats the transient as a batch run
+quit
 .endc
