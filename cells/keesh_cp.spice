@@ -49,8 +49,9 @@ xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.
 * hold on md, because the copy pulls from out the same charge as the input takes from md, and
 * referred to hold every step of hold would be copied out of out a second time. The mirror's
 * lag holds out under hold for most of an update, so the pair is unequal and md settles under
-* ref too. Its ratio is trimmed on the segment bench, whose full scale sits about 3 % above the
-* replicas'.
+* ref too. The ratio of one and a half was a trim for replicas that ran 3 % short of a segment's
+* fine stage, a difference since removed at the replicas' output load. With it the regulation
+* settles 2 % short at tt 27 C.
 xat at pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=32 as=4.64 ad=4.64 ps=39.28 pd=39.28 ; tail, 32 units
 xaa da md at vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; low-Vt pair for headroom at out's level
 xab g ref at vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; one and a half times xaa, so md settles about 12 mV under ref

@@ -20,3 +20,7 @@ Not removed. The pump's mirror drive is trimmed instead (its reference side 1.5 
 twice), which moved the segment figure at tt 27 C from +4.0 % to +2.6 %. Counting only the
 last windows of an update, once the replicas' gate filters carry the same kick as a segment's,
 would remove the cause.
+
+The replicas' full scale was later found to follow their output load, and the replicas now drive
+a segment input copy (replica-output-load.md), which removed the offset at its source. The pump's
+trim stays at one and a half.

@@ -44,7 +44,7 @@ segment's fine stage and the replica pair on one vctrl:
 
 | Corner | Before (scratch) | After |
 |---|---|---|
-| tt 27 C | +20.8 % | -0.20 % |
+| tt 27 C | +21.9 % | -0.20 % |
 | tt -40 C | | -0.08 % |
 | tt 125 C | | +0.08 % |
 | ss 125 C | | +0.01 % |
@@ -56,6 +56,19 @@ input route (an intermediate step) gave -0.10 % at 125 C and +1.09 % at 27 C.
 The segment bench's regulation still starts its segment run unsettled. Its regulation run has two
 preset updates and nine free ones, ending at -3.9 % (tt 27 C) and -7.7 % (tt 125 C) while still
 moving, and the segment run restarts the divider with the filter nodes of the last time point,
-so the first shares of the segment run move vctrl by up to 28 mV (tt 125 C). The 36-update
-regulation bench at tt 27 C (old replica wiring, a scratch copy of benches/finereg.sp) settled at
--1.26 % after about 25 updates.
+so the first shares of the segment run move vctrl by up to 28 mV (tt 125 C). The regulation
+bench run on to 36 updates at tt 27 C (schematic, scratch copies of benches/finereg.sp) settled at
+-1.26 % with the old replica wiring and at -2.03 % with the new one, after about 18 to 25
+updates. With the replica cell 0.4 % over the mean step and the copy at -0.2 %, a segment at tt 27 C
+would settle near -2.6 %, so the segment bench's figures above come mostly from the regulation
+still moving through its segment run.
+
+Segment bench after the fix (schematic, commit 046cd50), against the sign-off run of commit 3825998
+(the same circuits as 8465369, whose tt runs here gave the same figures):
+
+| Corner | Before | After |
+|---|---|---|
+| tt 27 C | +5.02 % | +2.62 % |
+| tt 125 C | +7.67 % | +2.79 % |
+| ff 125 C | +6.09 % | +1.38 % |
+| ff -40 C | -0.29 % | -1.70 % |
