@@ -345,8 +345,12 @@ the loop's figures, the model and the logic (F6 to F11, F13, F14) are answered s
        output costs about 2.7 ps at code 0, so the fine stage could not be sized or drawn.
      - serious
      - Every internal node of the fine stage carries a wire estimate, put in before the redesign
-       and kept in it. The regulation's replicas are the same cell.
-     - The segment bench's delay_min_ps and fs_error_pct at nine points. The dtc bench, which
+       and kept in it. The regulation's replicas are the same cell, and each drives a segment
+       input copy as a segment's fine stage drives the next segment, since the output load moves
+       the full scale (failure note "Replica fine stages lighter loaded than a segment's").
+     - The segment bench's delay_min_ps and fs_error_pct at nine points. The replica copy bench
+       holds a segment's fine stage within 1 % of the replicas on one vctrl (row
+       finereg_replica_copy). The dtc bench, which
        prints the full scale before and after extraction, comes with the drawn fine stage and is
        not built yet.
    * - F5
