@@ -57,7 +57,7 @@ line-long: setup bench-so
 
 # the regulation bench run on to 36 updates at tt, where it has settled, outside CI
 finereg-long: setup
-	signoff sim $(SIGNOFF_CONFIG) finereg_long --corner tt --at nupd=36 -j 1 --out build/finereg-long
+	signoff sim $(SIGNOFF_CONFIG) finereg_long --corner tt -j 1 --out build/finereg-long
 
 # measured block figures of each corner for the logic bench (written to tests/cases)
 figures: setup model

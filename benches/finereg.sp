@@ -1,7 +1,7 @@
 Keesh fine regulation bench
-* Bias, divider and the fine regulation from a pad clock, with vctrl loaded by the three segment
-* fine stages' gate filters. The preset holds vctrl at vstart for the first 15 ns, then the loop runs
-* for twelve updates. finereg_post.py turns the per-update replica figures in
+* Receiver, bias, divider and the fine regulation from a pad clock, with vctrl loaded by the three
+* segment fine stages' gate filters. The preset holds vctrl at vstart for the first 15 ns, then the
+* loop runs for twelve updates. finereg_post.py turns the per-update replica figures in
 * finereg_updates.txt into the settling count. The bench body is in finereg_body.sp.
 
 .include $ROOT/netlist/keesh_finereg.spice

@@ -3,14 +3,25 @@ vdd vdd 0 {vdd}
 vfr vdd_fr 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* Pad clock, 60 ps edges through 200 ohm into the auxiliary buffer
-* The receiver and its other loads only shape ref, so the pad clock drives the buffer that feeds
-* the divider and the regulation, as the receiver does in the core.
+* Pad clock, 60 ps edges through 200 ohm
 vckp ckp_src 0 pulse(0 {vdd} 0 60p 60p {tref/2 - 60p} {tref})
-rckp ckp_src ref 200
+vckn ckn_src 0 pulse({vdd} 0 0 60p 60p {tref/2 - 60p} {tref})
+rckp ckp_src ck_p 200
+rckn ckn_src ck_n 200
+xrx ck_p ck_n ref refb vdd 0 keesh_rx
+
+* Receiver loads as in the core
+* Keep the receiver: with the pad clock straight into the auxiliary buffer the regulation settled
+* 2.2 % higher at tt 27 C (36 updates).
 cw_ref ref 0 15f ; 100 um to three inputs
+cw_refb refb 0 15f
+xseg_a ref seg_a vdd 0 keesh_ibuf
+xseg_s ref seg_s vdd 0 keesh_ibuf
 xaux ref ref_aux vdd 0 keesh_ibuf
 cw_ref_aux ref_aux 0 20f ; 150 um to the divider and the regulation
+xdet_in refb det_d vdd 0 keesh_obuf
+xdummy1 refb dummy1 vdd 0 keesh_ibuf
+xdummy2 refb dummy2 vdd 0 keesh_ibuf
 
 * Bias and divider
 xbias vbp vbn vstart vdd 0 keesh_bias
@@ -30,7 +41,7 @@ cw_vstart vstart 0 20f ; 150 um from the bias
 * Segment fine stages on vctrl
 * The three segments' fine stages idle with their inputs low, where each loads vctrl only through
 * its gate filter: 3 kohm into 0.8 pF and the discharge device's gate, sized as in keesh_dtc. Three
-* idle keesh_dtc instances cost about a third of the bench's CPU.
+* idle keesh_dtc instances gave the same figures to four digits for 40 % more CPU.
 xrv_a vctrl vcl_a 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xcv_a vcl_a 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs_a 0 vcl_a 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
