@@ -11,6 +11,8 @@ rckn ckn_src ck_n 200
 xrx ck_p ck_n ref refb vdd 0 keesh_rx
 
 * Receiver loads as in the core
+* Keep the receiver: with the pad clock straight into the auxiliary buffer the regulation settled
+* 2.2 % higher at tt 27 C (36 updates).
 cw_ref ref 0 15f ; 100 um to three inputs
 cw_refb refb 0 15f
 xseg_a ref seg_a vdd 0 keesh_ibuf
@@ -36,10 +38,19 @@ xpreset preset_n preset vdrv 0 keesh_inv
 
 cw_vstart vstart 0 20f ; 150 um from the bias
 
-* Segment DTCs on vctrl, idle
-xseg_a_dtc 0 seg_a_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
-xseg_b_dtc 0 seg_b_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
-xseg_s_dtc 0 seg_s_out 0 0 0 0 0 vctrl vdd 0 keesh_dtc
+* Segment fine stages on vctrl
+* The three segments' fine stages idle with their inputs low, where each loads vctrl only through
+* its gate filter: 3 kohm into 0.8 pF and the discharge device's gate, sized as in keesh_dtc. Three
+* idle keesh_dtc instances gave the same figures to four digits for 40 % more CPU.
+xrv_a vctrl vcl_a 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xcv_a vcl_a 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_a 0 vcl_a 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
+xrv_b vctrl vcl_b 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xcv_b vcl_b 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_b 0 vcl_b 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
+xrv_s vctrl vcl_s 0 sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xcv_s vcl_s 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs_s 0 vcl_s 0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.3 as=4.495 ad=4.495 ps=31.58 pd=31.58
 
 .csparam tref_v={tref}
 .csparam trel_v={trelease}
@@ -100,4 +111,7 @@ let pfr = -ifr * $&vdd_v * 1000
 let pall = -(ifr + iall) * $&vdd_v * 1000
 echo "power_mw = $&pfr"
 echo "bench_power_mw = $&pall"
+
+* Leave before ngspice repeats the transient as a batch run
+quit
 .endc
