@@ -52,7 +52,7 @@ carry-sweep: setup
 
 # the line bench through its sweeps and duty steps at tt, outside CI
 line-long: setup bench-so
-	signoff sim $(SIGNOFF_CONFIG) line_long --corner tt --at cycles=130 --at settle=20e-9 -j 1 \
+	signoff sim $(SIGNOFF_CONFIG) line_long --corner tt -j 1 \
 		--out build/line-long
 
 # the regulation bench run on to 36 updates at tt, where it has settled, outside CI
