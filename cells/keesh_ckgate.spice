@@ -18,7 +18,7 @@ xnb g loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 * should have dropped stayed high for a cycle.
 xpg1 gd1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; weak, with the capacitor sets the delay
 xng1 gd1 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcg1 gd1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; about 22 fF, about 200 ps at ss
+xcg1 gd1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; about 22 fF, adds about 400 ps at ss, 125 C and 250 ps at tt
 xpg2 gd2 gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; restores the edge
 xng2 gd2 gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpc1 gckb gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; drives the output stage

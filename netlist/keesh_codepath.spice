@@ -2,9 +2,9 @@
 .subckt keesh_codepath cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 ref load sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 fd0 fd1 fd2 fd3 fd4 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 stable vdd vss
 
 * Clock the register and flag a settled code
-* The register opens on the low phase of ref that load marks, a little after stable has
-* fallen, and stable rises again once the register's outputs have settled. The banks take
-* a code only while stable is high.
+* The register opens on the low phase of ref that load marks, about a bank pulse after stable
+* has fallen, and stable rises again once the register's outputs have settled. A bank starts a
+* capture only if stable was already high when its sense rose.
 xckg ref load gck stable vdd vss keesh_ckgate
 cw_gck gck vss 20f ; along the code register
 cw_stable stable vss 30f ; 200 um to the three banks

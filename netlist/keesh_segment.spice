@@ -48,10 +48,10 @@ xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 
 
 * Retime the code
 * The first rank takes the selects and the fine bits together, just after the selected tap
-* rises, and starts only while stable is high, so both always come from one register state. The
-* second rank copies the fine bits after the fine stage's ramp has tripped. While preset is high
-* the first rank stays open and the second opens on every edge, so the bank follows the code
-* register.
+* rises, and starts only if stable was high when sense rose, so both always come from one
+* register state. The second rank copies the fine bits after each pulse, once the fine stage's
+* ramp has tripped, and holds them from the next rise of sense. While preset is high both ranks
+* stay open, so the bank follows the code register.
 xbck sense preset stable bck bckd vdd vss keesh_bankck
 cw_bck bck vss 25f ; 160 um along the first rank
 cw_bckd bckd vss 10f ; the second rank

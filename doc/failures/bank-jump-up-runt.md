@@ -38,3 +38,18 @@ gave no short pulse. With the cell enables now set by group, the register also d
 to 16 while tap 15 is still selected, and the last tap-15 edge before the capture came 3.4 ps late
 as their enables fell. Still no fix: the capture would have to wait for the new tap's own level,
 or the bank would have to walk one tap a pulse.
+
+## Seen again on the jump from code 511 to 80
+
+In the segment bench (schematic, 800 MHz) the jump down from tap 15 to tap 2 that leads into the
+duty codes loses one edge at every corner. On commit 8465369 at ss, 125 C the capture waited for
+stable, the selects moved after tap 15 had fallen while tap 2 was high, and the fine-stage input
+made a 52 ps low and a 193 ps high pulse (short_pulses 2, one unread edge). On commit 0c554fa, where
+a capture is armed only while sense is low, the bank takes code 80 one edge later, while tap 15
+and tap 2 are both high, so the two edges merge into one long high phase: no short pulse, one
+unread edge. At ff, -40 C tap 2's next edge rises only 25 ps before tap 15 falls, so there is no
+time at which both are high. The selects moved while tap 15 was high and tap 2 low, and the
+fine-stage input was low for 97 ps (short_pulses 1). On a jump down of less than half a period of
+delay only a narrow band of capture times keeps both the last old pulse and the first low phase
+over a quarter period, and a longer jump always merges two edges. Still no fix: the bank would
+have to walk one tap a pulse, which is not built.
