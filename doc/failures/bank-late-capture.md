@@ -54,19 +54,25 @@ carry run, not committed) and in the carry bench:
 | register opened about 400 ps later at ss, stable held low until the copy settled (commit 81f112e) | carry bench: no wrong code at ss and tt, 2 short pulses at ss, but an arm that came just before sense opened the window 72 ps late, the selects moved after taps 7 and 8 had fallen on the carry from code 256 down to 255, and that edge ran 10.6 ps long: carry_down_min -3.83 LSB and first_edge_down 4.02 LSB at ss |
 
 With all of these (commit 0c554fa, schematic, 800 MHz) the carry bench reads no wrong code at ss,
-125 C, tt, 27 C and ff, -40 C, and 1 short pulse at ss (3 before), 0 at tt and ff:
+125 C, tt, 27 C and ff, -40 C, and 1 short pulse at ss (3 before), 0 at tt and ff. The figures of
+commit 8465369, run the same way, are in parentheses:
 
 | Figure | ss, 125 C | tt, 27 C | ff, -40 C |
 |---|---|---|---|
-| wrong_code_edges | 0 (1 on commit 8465369) | 0 | 0 |
-| short_pulses | 1 (3) | 0 | 0 |
-| carry_up_min_lsb | 0.08 (-0.46) | -0.26 | 1.21 |
-| carry_up_max_lsb | 1.76 (1.54) | 0.79 | 2.73 |
-| carry_down_min_lsb | -0.95 (-0.76) | -0.42 | 1.12 |
-| carry_down_max_lsb | 1.16 (1.03) | 1.14 | 3.33 |
-| first_edge_max_lsb | 1.40 (1.06) | 1.15 | 0.86 |
+| wrong_code_edges | 0 (1) | 0 (0) | 0 (0) |
+| short_pulses | 1 (3) | 0 (0) | 0 (0) |
+| carry_up_min_lsb | 0.08 (-0.46) | -0.26 (-0.42) | 1.21 (1.39) |
+| carry_up_max_lsb | 1.76 (1.54) | 0.79 (0.88) | 2.73 (2.72) |
+| carry_down_min_lsb | -0.95 (-0.76) | -0.42 (-0.38) | 1.12 (1.21) |
+| carry_down_max_lsb | 1.16 (1.03) | 1.14 (0.87) | 3.33 (3.48) |
+| first_edge_max_lsb | 1.40 (1.06) | 1.15 (0.63) | 0.86 (0.72) |
+| step_spread_pct | 5.11 (5.82) | 5.76 (4.05) | 7.45 (6.01) |
 
 The short pulse left at ss is on the carry down from code 256 to 255 (tap 8 to 7, across two
 groups of the multiplexer): the selects moved just after tap 7 had fallen, and the multiplexer's
 output fell 452 ps after tap 7, so the fine-stage input was low for 305.5 ps. The segment bench at
 ss, 125 C reads no short pulse (2 before) and the same code-0 delay (213.3 ps against 213.4 ps).
+
+The first edge after a carry now differs more from the second (1.40 LSB at ss against 1.06, 1.15
+at tt against 0.63, 0.86 at ff against 0.72), and so does the coarse step spread at tt and ff. Its
+cause among the changes above is not isolated.
