@@ -23,4 +23,6 @@ transparent while the logic is in reset and takes the decoder's one-hot output. 
 the bank keeps that code and from then on is clocked by the DTC output.
 
 The segment testbench (schematic, 800 MHz, code tap 5 fine 10, preset high for 20 ns) was started
-with every bank node at 0 and again with every node at 1, at tt, 27 C, 1.8 V. RESULT_START
+with every bank node at 0 and again with every node at 1, at tt, 27 C, 1.8 V. The outcome of
+those two runs was not written down when they were made, and they have not been repeated on the
+present bank; the segment and carry benches hold every bank open through preset for their first 2 ns.
