@@ -32,104 +32,113 @@ one coarse cell. The loop logic is SystemVerilog, clocked at the reference divid
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/keesh.toml` on commit a0fbab9
-(2026-12-21; the same figures as the run of commit c83d513 before it), whose report is build/signoff/keesh/report.json, and was generated from it by
-scripts/results_table.py. "Schematic" means transistors with junction areas and estimated wire
-capacitors. No block is drawn yet, so no figure is from an extracted layout. The loop rows combine
-the model's settling run from reset with a whole-core run on transistors (the two-run form), and
-lock_time comes from the model alone, with block figures measured on the schematic at the same
-corner. Where a row runs at several corners and temperatures, the worst figure is given with its
-place, and the spread of the others after it.
+Every figure below comes from the CI run of `signoff run signoff/keesh.toml` on commit 03f1ae4
+(2026-12-22, a clean clone, 8 cores), whose report is build/signoff/keesh/report.json, and was
+generated from it by scripts/results_table.py. "Schematic" means transistors with junction areas
+and estimated wire capacitors. No block is drawn yet, so no figure is from an extracted layout.
+The loop rows combine the model's settling run from reset with a whole-core run on transistors
+(the two-run form), and lock_time comes from the model alone, with block figures measured on the
+schematic at the same corner. Where a row runs at several corners and temperatures, the worst
+figure is given with its place, and the spread of the others after it. The run ended SIGNOFF FAIL,
+because lock_time, power and line_step_spread had failed without a row in signoff/pending; they
+are listed there now, with their causes.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| segment_delay_min | at most 280 ps | 314.8757 ps (at most 280) at ss temp=125; 9 values from 201.28 to 314.88, 3 outside | schematic | missed (pending) |
-| segment_delay_max | at least 700 ps | 1017.634 ps (at least 700) at ff temp=-40; 9 values from 1017.6 to 1673.6 | schematic | met |
+| segment_delay_min | at most 280 ps | 212.7724 ps (at most 280) at ss temp=125; 9 values from 157.47 to 212.77 | schematic | met |
+| segment_delay_max | at least 700 ps | 976.7407 ps (at least 700) at ff temp=-40; 9 values from 976.74 to 1575.7 | schematic | met |
 | static_phase_error | -20 to 20 ps | there is no [[bench]] named lockpoint yet | not built | missed (pending) |
-| fine_full_scale_error | -10 to 10 % | 5.7654 % (at least -10, at most 10) at ff temp=125; 9 values from -1.2757 to 5.7654 | schematic | met |
+| fine_full_scale_error | -10 to 10 % | 6.0731 % (at least -10, at most 10) at tt temp=27; 9 values from 1.4676 to 6.0731 | schematic | met |
 | fine_dnl | at most 0.5 LSB | there is no [[bench]] named dtc yet | not built | missed (pending) |
 | supply_jitter | at most 15 ps | there is no [[bench]] named psij yet | not built | missed (pending) |
 | random_jitter | at most 4 ps | there is no [[bench]] named rj yet | not built | missed (pending) |
-| lock_time | at most 2 us | 1.7002 us (at most 2) at ff fref=400000000.0; 3 values from 1.4603 to 1.7002 | model from schematic blocks | met |
-| power | at most 10 mW | 9.1853 mW (at most 10) at tt fref=800000000.0 | model and schematic | met |
+| lock_time | at most 2 us | 1 of 3 runs gave no value: at ff fref=400000000.0, the command of bench model exited with 1: keesh_bench: /work/keesh-ci/build/signoff/keesh/spec/model/ff_fref_400000000.0/lockpoint/run.dat: early is not monotonic over the codes ([(91, 1), (92, 1), (93, 1), (94, 0), (95, 0), (96, 1), (97, 1), (98, 0), (99, 0), (100, 0), (101, 0)]); see build/signoff/keesh/spec/model/ff_fref_400000000.0/command.log | model from schematic blocks | no figure |
+| power | at most 10 mW | 10.206 mW (at most 10) at tt fref=800000000.0 | model and schematic | missed |
 | lock_typical | at least 1 | 1 (at least 1) at tt fref=800000000.0 | model and schematic | met |
-| lock_every_corner | at least 1 | 4 of 6 runs gave no value: at tt fref=400000000.0, the command of bench loop exited with 1: keesh_bench: the whole-core run at 400 MHz would simulate 210 ns to the model's first reversal plus 3 updates, over the bench's 120 ns limit; see build/signoff/keesh/spec/loop/tt_fref_400000000.0/command.log | model and schematic | no figure (pending) |
-| model_agreement | at most 20 % | 1 of 3 runs gave no value: at ss fref=800000000.0, the command of bench loop exited with 1: keesh_bench: the master has no lock point at 800 MHz: its delay at code 0 is 629.8 ps against half a period of 625.0 ps; see build/signoff/keesh/spec/loop/ss_fref_800000000.0/command.log | model and schematic | no figure (pending) |
-| logic_bench_failures | at most 0 | 7 (at most 0) at tt | logic and model | missed (pending) |
+| lock_every_corner | at least 1 | 4 of 6 runs gave no value: at tt fref=400000000.0, the command of bench loop exited with 1: keesh_bench: the whole-core run at 400 MHz would simulate at least 150 ns (a step and a step back to the first reversal, plus 4 updates), over the bench's 120 ns limit; see build/signoff/keesh/spec/loop/tt_fref_400000000.0/command.log | model and schematic | no figure (pending) |
+| model_agreement | at most 20 % | 1 of 3 runs gave no value: at ff fref=800000000.0, the command of bench loop exited with 1: keesh_bench: /work/keesh-ci/build/signoff/keesh/spec/loop/ff_fref_800000000.0/lockpoint/run.dat: early is not monotonic over the codes ([(91, 1), (92, 1), (93, 1), (94, 0), (95, 0), (96, 1), (97, 1), (98, 0), (99, 0), (100, 0), (101, 0)]); see build/signoff/keesh/spec/loop/ff_fref_800000000.0/command.log | model and schematic | no figure (pending) |
+| logic_bench_failures | at most 0 | 0 (at most 0) at tt | logic and model | met |
 | logic_bench_cases | at least 6 | 35 (at least 6) at tt | logic and model | met |
 | logic_reset_unknown | at most 0 | 0 (at most 0) at tt | logic and model | met |
 | flow_route_violations | at most 0 | there is no [[bench]] named flow yet | not built | missed (pending) |
 | flow_setup_slack | at least 0 ns | there is no [[bench]] named flow yet | not built | missed (pending) |
 | flow_hold_slack | at least 0 ns | there is no [[bench]] named flow yet | not built | missed (pending) |
-| segment_short_pulses | at most 0 | 2 (at most 0) at tt temp=-40; 9 values from 0 to 2, 3 outside | schematic | missed (pending) |
-| rising_delay_against_duty | at most 1 ps | 3.329 ps (at most 1) at ss temp=27; 9 values from 0.2488 to 3.329, 4 outside | schematic | missed (pending) |
-| stride_span | at most 625 ps | 516.4066 ps (at most 625) at ss temp=125; 3 values from 502 to 516.41 | schematic | met |
-| carry_step_up_least | 0 to 2 LSB | -0.3987 LSB (at least 0, at most 2) at tt; 3 values from -0.3987 to 0.5528, 1 outside | schematic | missed (pending) |
-| carry_step_up_greatest | 0 to 2 LSB | 3.0591 LSB (at least 0, at most 2) at ff; 3 values from 2.3691 to 3.0591, 3 outside | schematic | missed (pending) |
-| carry_step_down_least | 0 to 2 LSB | -1.2425 LSB (at least 0, at most 2) at ss; 3 values from -1.2425 to 1.0202, 1 outside | schematic | missed (pending) |
-| carry_step_down_greatest | 0 to 2 LSB | 3.2241 LSB (at least 0, at most 2) at ff; 3 values from 1.4343 to 3.2241, 2 outside | schematic | missed (pending) |
+| segment_short_pulses | at most 0 | 1 (at most 0) at ff temp=-40; 9 values from 0 to 1, 2 outside | schematic | missed (pending) |
+| rising_delay_against_duty | at most 1 ps | 1.6604 ps (at most 1) at ss temp=-40; 9 values from 0.5853 to 1.6604, 3 outside | schematic | missed (pending) |
+| stride_span | at most 625 ps | 516.2043 ps (at most 625) at ss temp=125; 3 values from 505.13 to 516.2 | schematic | met |
+| coarse_step_spread | at most 2 % | 5.7596 % (at most 2) at ss; 3 values from 2.4699 to 5.7596, 3 outside | schematic | missed (pending) |
+| carry_step_up_least | 0 to 2 LSB | -0.8645 LSB (at least 0, at most 2) at tt; 3 values from -0.8645 to 0.2391, 2 outside | schematic | missed (pending) |
+| carry_step_up_greatest | 0 to 2 LSB | 2.8997 LSB (at least 0, at most 2) at ff; 3 values from 1.6082 to 2.8997, 1 outside | schematic | missed (pending) |
+| carry_step_down_least | 0 to 2 LSB | -1.5839 LSB (at least 0, at most 2) at ss; 3 values from -1.5839 to 0.6823, 2 outside | schematic | missed (pending) |
+| carry_step_down_greatest | 0 to 2 LSB | 2.9811 LSB (at least 0, at most 2) at ff; 3 values from 1.6745 to 2.9811, 1 outside | schematic | missed (pending) |
 | carry_wrong_codes | at most 0 | 0 (at most 0) at tt; 3 values from 0 to 0 | schematic | met |
+| carry_first_edge | at most 0.2 LSB | 1.3289 LSB (at most 0.2) at ss; 3 values from 0.864 to 1.3289, 3 outside | schematic | missed (pending) |
 | carry_short_pulses | at most 0 | 1 (at most 0) at ss; 3 values from 0 to 1, 1 outside | schematic | missed (pending) |
-| first_step_upward | at least 1 | 4 of 6 runs gave no value: at tt fref=400000000.0, the command of bench loop exited with 1: keesh_bench: the whole-core run at 400 MHz would simulate 210 ns to the model's first reversal plus 3 updates, over the bench's 120 ns limit; see build/signoff/keesh/spec/loop/tt_fref_400000000.0/command.log | model and schematic | no figure (pending) |
+| first_step_upward | at least 1 | 4 of 6 runs gave no value: at tt fref=400000000.0, the command of bench loop exited with 1: keesh_bench: the whole-core run at 400 MHz would simulate at least 150 ns (a step and a step back to the first reversal, plus 4 updates), over the bench's 120 ns limit; see build/signoff/keesh/spec/loop/tt_fref_400000000.0/command.log | model and schematic | no figure (pending) |
+| pump_balance_error | at most 3 % | 3.22235 % (at most 3) at tt | schematic | missed (pending) |
+| filter_share_residual | at most 10 % | 0.184014 % (at most 10) at tt | schematic | met |
+| pulse_gate_rate_shift | at most 0.5 ps | 0.1497 ps (at most 0.5) at tt | schematic | met |
+| vstart_settle | at most 320 ns | 59.0602 ns (at most 320) at tt | schematic | met |
+| code0_path_total | at most 250 ps | 179.403 ps (at most 250) at tt | schematic | met |
+| code0_path_fine | at most 115 ps | 98.979 ps (at most 115) at tt | schematic | met |
+| fine_dnl_nominal | at most 0.3 LSB | 0.164361 LSB (at most 0.3) at tt | schematic | met |
+| fine_duty_shift | at most 1 ps | 0.3978 ps (at most 1) at tt | schematic | met |
+| fine_history_shift | at most 1 ps | 0.67135 ps (at most 1) at tt | schematic | met |
+| fine_range_long | at least 80 ps | 133.966 ps (at least 80) at tt | schematic | met |
+| fine_range_short | at most 41 ps | 24.0591 ps (at most 41) at tt | schematic | met |
+| finereg_ratio | at most 3 % | 2.183 % (at most 3) at tt | schematic | met |
+| finereg_replica_copy | at most 1 % | 0.293046 % (at most 1) at tt | schematic | met |
+| finereg_low_recovery | at least 0.6 V | 0.7318 V (at least 0.6) at tt | schematic | met |
+| tapmux_tap_spread | at most 1.3e-12 s | 6.48524e-14 s (at most 1.3e-12) at tt | schematic | met |
+| ibuf_load_mismatch | at most 1e-12 s | 3.01333e-14 s (at most 1e-12) at tt | schematic | met |
+| cell_step | 42 to 82 ps | 65.0263 ps (at least 42, at most 82) at tt | schematic | met |
+| bankck_pulse_spare | at least 0 ps | 162.938 ps (at least 0) at tt | schematic | met |
+| bankck_ranks_apart | at least 0 ps | 53.5448 ps (at least 0) at tt | schematic | met |
+| dec_decode_errors | at most 0 | 0 (at most 0) at tt | schematic | met |
+| line_step_spread | at most 2 % | 200.733 % (at most 2) at tt | schematic | missed |
 
-Notes on the rows that gave no single figure:
+Notes on the rows:
 
-- lock_every_corner and first_step_upward: lock_held was 1 and the first step +1 at tt and ff,
-  800 MHz. At ss the master has no lock point at 800 MHz (two segments at code 0 already exceed
-  half a period), and at 400 MHz the whole-core run would simulate 210 ns at every corner, over
-  the loop bench's 120 ns limit, so no transistor run was made in CI. `make loop-400` (below)
-  made the 400 MHz runs at every corner on commit 6d6a737: each held, with its first step +1.
-- model_agreement: 0 % at tt and at ff. The model and the whole core each took 50 ns from the
-  first tracking update to the first reversal, both turning at the same code (37 at tt, 76 at
-  ff). The ss run stopped for the missing lock point above.
-- power: 9.19 mW at tt, 800 MHz, over the whole-core run. The same run at ff printed 10.22 mW.
-- logic_bench_failures: 7 of 35 cases fail, every one at ss, 800 MHz, for the missing lock point
-  above (model/README.md). The logic bench runs on the model bench's measured figures
-  (tests/cases/figures_measured_*.txt), taken from the model bench's runs on commit 0c11c24.
+- segment_delay_min is met at all nine points: 210.0 to 212.8 ps at ss (multiplexer 106.6 to
+  111.5 ps, fine stage 102.9 to 104.3 ps), 178.6 to 184.2 ps at tt and 157.5 to 167.9 ps at ff.
+- lock_time and model_agreement at ff: the lock-point run read early at codes 91 to 93 and 96
+  to 97 and late at 94 and 95, because the master's first edge after each code change runs up to
+  5 ps long (failure note "Whole core turning two updates after the model").
+- lock_every_corner and first_step_upward: lock_held 1 and first step +1 at tt and ss, 800 MHz.
+  At 400 MHz the loop bench refuses the run before any block run, since even the shortest
+  whole-core run would simulate 150 ns, over its 120 ns limit.
+- model_agreement: 28.6 % at tt and 66.7 % at ss; the whole core turned after 8 and 4 updates,
+  the model after 6.
+- power: 10.21 mW at tt over the whole-core run, 9.60 mW at ss.
+- line_step_spread: the line bench timed two edges at the wrong tap, because the bank now takes
+  some codes one edge later than the deck assumes. On the bank before it the deck read 1.23 %.
+- logic_bench_failures: 0 of 35 on the figures files measured on commit 7dfb171
+  (model/README.md).
 
-The segment bench at tt, 27 °C printed a code-0 delay of 250 ps (multiplexer 119 ps, fine stage
-131 ps), a coarse step of 66 ps and a fine full-scale error of +3.8 %. Every row that is not met,
-and every part of the specification not built yet, is listed with its reason in signoff/pending,
-which CI prints.
+Every row that is not met, and every part of the specification not built yet, is listed with its
+reason in signoff/pending, which CI prints.
 
 ## Run time
 
-The whole core has 2,682 MOSFETs and 222 kit capacitors and resistors, besides the estimated
-wire capacitors. On this machine (AMD EPYC, 8 cores, one ngspice thread a run) it cost 4.9 s (tt)
-to 6.8 s (ff) of CPU for each simulated nanosecond at 800 MHz in the CI run below; on the machine
-of the earlier runs (Intel Xeon at 2.0 GHz) it cost 8 s to 11 s. Expanding the kit's subcircuits
-costs about 100 s (on the earlier machine) at the start of every large run. The operating point
-of the core at ff took about 180 s in a short run there, because each of its iterations cost 0.6 s
-against 0.03 s for a transient iteration. The core deck sets xtrtol to 5, because ngspice holds
-trtol at 1 in a deck with XSPICE devices. In 25 ns runs at tt and ff this removed every rejected
-time point, cut the points by a fifth (tt) and a third (ff) and moved no edge of ref, clk_div or
-early after 3 ns by more than 0.36 ps. A longer step limit than 10 ps failed there and in the
-segment bench (15 ps moved the segment's largest delay by 11 ps and its full-scale error from 3.8
-to 6.2 %). Saving only the vectors the segment bench reads did not change its CPU (337 against
-333 s at tt, 27 C, on this machine with four other runs sharing it). CPU time here grows with the
-load: the same segment run took 194 s in CI. The benches of one corner
-share their regulation, segment and lock-point runs (benches/block_cache.py), so whichever bench
-of a corner comes first pays for them.
+The CPU of each bench in the CI run of commit 03f1ae4 (one ngspice thread a run, 8 runs at once):
 
-The CPU of each bench in the CI run of commit a0fbab9 on this machine, with no other run sharing
-it:
+| Bench | Runs | CPU a run | Notes |
+|---|---|---|---|
+| segment (regulation over 24 updates and one segment) | 9 | 420 to 544 s | |
+| carry (one segment over every carry) | 3 | 408 to 496 s | regulation taken from the segment bench's run |
+| model (startup, detector and lock-point runs, then the model) | 3 | 282 to 331 s | ff stopped at the lock-point run |
+| loop at 800 MHz (whole core) | 3 | 649 s (ss), 698 s (tt) | ff stopped at the lock-point run |
+| loop at 400 MHz | 3 | under 1 s | refused before any block run |
+| leaf decks | 17 | 1.5 to 167 s | line, finereg, finereg_low and cp over a minute |
 
-| Bench | Runs | CPU a run | CPU in all | The same on the earlier machine (commit c83d513) |
-|---|---|---|---|---|
-| segment (regulation and one segment) | 9 | 152 to 196 s | 27 min | 389 to 469 s |
-| carry (one segment over every carry) | 3 | 308 to 345 s | 16 min | 587 to 672 s |
-| model (startup, detector and lock-point runs, then the model) | 3 | 157 to 278 s | 11 min | 297 to 528 s |
-| loop at 800 MHz (whole core) | 3 | 510 s at tt, 716 s at ff; ss stops with no lock point | 20 min | 806 and 1,195 s |
-| loop at 400 MHz | 3 | stops before any transistor run (over 120 ns of core) | under 1 min | the same |
-| logic (model cases and Icarus reset test) | 1 | not printed | | |
-
-The benches printed 74 minutes of CPU in all (the build and the unit tests are not counted), and
-the whole CI run took 1,229 s (20.5 minutes) of wall time on 8 cores. On this machine every
-segment run is within its budget of 5 CPU minutes and every carry run within its 6 (the largest
-345 s); on the earlier machine neither was. No run takes over 12 minutes. A second CI run, of commit 185d909 (the
-bench scripts tidied, no deck changed), gave the same figures in 1,188 s of wall time, with
-segment runs of 178 to 221 s, carry runs of 284 to 349 s, whole-core runs of 469 s (tt) and 657 s
-(ff), and 75 minutes of printed CPU in all.
+The benches of a corner share their regulation, segment and lock-point runs
+(benches/block_cache.py), so whichever bench of a corner comes first pays for them; the table
+gives each bench's own printed CPU. The signoff run took 147 minutes of CPU (user) and the whole
+CI run 26.8 minutes of wall time. No run took over 20 minutes of CPU. The leaf decks' CPU was
+measured one at a time at tt with `signoff sim` on this machine with other runs sharing it: cell
+4 s, tapmux 8 s, ibuf 3 s, dtc_path 4 s, dtc_dnl 23 s, dtc_history 26 s, dtc_range 14 s, line 77
+to 102 s, bankck 4 s, dec 7 s, finereg 97 s, finereg_low 167 s, finereg_copy 13 s, cp 61 s, slf
+17 s, frpulse 1.5 s and bias_vstart 15 s.
 
 ## Recorded runs
 
@@ -259,6 +268,7 @@ signoff sim signoff/keesh.toml segment --corner ss --at temp=-40
 | `make loop-400` | the loop bench at 400 MHz at every corner, with its whole-core runs (about an hour of CPU a corner) |
 | `make carry-sweep` | the carry bench at 400 and 556 MHz at every corner |
 | `make line-long` | the line bench at tt through its sweeps and duty steps |
+| `make finereg-long` | the regulation bench at tt run on to 36 updates |
 | `make power-shares` | the loop bench's whole-core run at tt, 800 MHz with an ammeter on each block (about half an hour of CPU) |
 | `make figures` | the model bench at every corner, copied to tests/cases for the logic bench |
 | `make logic-bench` | the logic closed around the model in every case, on the synthetic figures |

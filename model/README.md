@@ -224,16 +224,14 @@ test as it runs and exits with status 1 on any failure.
 
 ## Results with today's logic
 
-The measured figures files are copied by scripts/copy_figures.py from the model bench's runs in the
-CI run of commit 3ff1a9a (schematic, every block measured at 800 MHz). `python3 benches/logic.py`
-runs the 35 cases on them in about 0.1 s of CPU, and 28 pass. The 7 that fail all run the ss
-corner at 800 MHz: cold_start_800_ss, latency_3_ss, latency_4_ss, latency_5_ss,
-frequency_step_ss, reset_while_locked_ss and cold_start_800_ss_slow_bias. The measured ss table has
-no lock point at 800 MHz, because two segments at code 0 (297 to 315 ps each at ss in the segment
-bench) already exceed half a period with the detector's offset, so the search ends in cal_fail.
-These are misses of the segment's code-0 delay, not of the logic, and stay in the bench as listed
-misses (tests/test_logic_bench.py names them). stride_boundary_800_ss passes because it scales the
-ss table to put the lock at code 98.
+The measured figures files are copied by scripts/copy_figures.py from the model bench's runs of
+commit 7dfb171 (`make figures`; schematic, every block measured at 800 MHz, with the two-stage fine
+stage and the multiplexer whose group pull-up is gated from the tap before). `python3
+benches/logic.py` runs the 35 cases on them in about 0.1 s of CPU, and all 35 pass. The ss table
+now has a lock point at 800 MHz: two segments at code 0 take 427 ps there, under half a
+period. The seven ss cases that failed on the figures of commit 3ff1a9a, where the master had no
+lock point at ss, pass. The figures files have not been measured again since the bank, multiplexer
+and fine-stage changes that followed commit 7dfb171.
 
 The lock times at 400 MHz from reset release, on the measured figures, are 1.62 us (tt), 1.46 us
 (ss) and 1.70 us (ff). With the synthetic figures all 35 cases pass.
