@@ -31,7 +31,7 @@ HIGH_DUTY = 0.66
 START_BELOW = 3
 ACQUIRE_BELOW = 6
 TAIL_UPDATES = loop_analysis.TAIL_UPDATES
-# two spare updates, so a core that turns one update after the model still shows two more
+# two spare updates, so a core that turns up to two updates after the model still shows its tail
 SPARE_UPDATES = 2
 
 # The whole core costs 8 (tt) to 14 (ff) s of CPU a simulated nanosecond at 800 MHz. A
