@@ -1,4 +1,5 @@
 * Clock receiver
+* inp and inn: complementary full-swing CMOS clocks, 0 V to vdd; this is not a low-swing receiver
 .subckt keesh_rx inp inn out outb vdd vss
 
 * invert each input

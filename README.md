@@ -30,6 +30,11 @@ one coarse cell. The loop logic is SystemVerilog, clocked at the reference divid
   Each segment: 16 × keesh_cell (taps t0..t15) ─► keesh_tapmux ─► keesh_dtc, with a retiming bank
 ```
 
+The clock inputs ck_p and ck_n are complementary full-swing CMOS clocks, 0 V to vdd, such as a pad
+receiver's outputs. The receiver keesh_rx is a pair of CMOS inverters with a cross-coupled pair, so
+it does not receive a low-swing clock: a pad's low-swing differential clock needs its own receiver
+ahead of Keesh. The benches drive ck_p and ck_n full swing, 0 V to vdd.
+
 ## Results
 
 Every figure below comes from the CI run of `signoff run signoff/keesh.toml` on commit 03f1ae4
@@ -99,6 +104,10 @@ are listed there now, with their causes.
 
 Notes on the rows:
 
+- fine_full_scale_error: the segment bench holds each code for three reference cycles and reads
+  fs_error_pct from its second or third edge, within three cycles of each code change. The figure
+  therefore includes the fine stage's first-edge history (see carry_first_edge in signoff/pending)
+  and reads several points above the steady full scale.
 - segment_delay_min is met at all nine points: 210.0 to 212.8 ps at ss (multiplexer 106.6 to
   111.5 ps, fine stage 102.9 to 104.3 ps), 178.6 to 184.2 ps at tt and 157.5 to 167.9 ps at ff.
 - lock_time and model_agreement at ff: the lock-point run read early at codes 91 to 93 and 96
